@@ -1,0 +1,42 @@
+# Netlists, the compiled controller and the recorded review runs
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lpf_gm lpf_capbank lpf_bias lpf_ladder lpf_intsw lpf_strongarm
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists rtl clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem leaves the top cell's .subckt lines commented unless top_is_subckt is set
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/cells --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@ has missing symbols"; rm -f $@; exit 1; }
+
+rtl: build/rtl/lpf_cal_ctrl.vvp
+
+build/rtl/lpf_cal_ctrl.vvp: rtl/lpf_cal_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf build
+
+# CHECKS
+.PHONY: check test signoff calibrate
+check: all test signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lpf.toml
+	@cat signoff/pending
+
+# Calibrate the whole filter at tt and print its code, settling time and cutoff
+calibrate: all
+	signoff sim signoff/lpf.toml ac --corner tt

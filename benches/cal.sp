@@ -1,0 +1,29 @@
+* cal: power-up, reset release at the end of the supply ramp, calibration, 1.5 us of hold
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.param tramp=0.2u trst=0.2u
+.param a1=0 a2=0 f1=1meg f2=10meg ton=0
+.include cells.inc
+.include levels.inc
+.include fixture.inc
+
+.options method=gear reltol=1e-4
+.tran 0.2n 5.6u
+
+* SETTLING
+* Time from reset release to DONE, with the code then read off the held lines
+.meas tran tdone when v(done)={vdd/2} rise=1
+.meas tran settled_us param='(tdone-trst)*1e6'
+.meas tran code4 find v(code4) at=5.5u
+.meas tran code3 find v(code3) at=5.5u
+.meas tran code2 find v(code2) at=5.5u
+.meas tran code1 find v(code1) at=5.5u
+.meas tran code0 find v(code0) at=5.5u
+.meas tran code param='(16*code4+8*code3+4*code2+2*code1+code0)/vdd'
+
+* POWER AFTER CALIBRATION
+.meas tran idd avg i(vdd) from=4.1u to=5.6u
+.meas tran power_mw param='-idd*vdd*1e3'
+.end

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Calibrate the whole filter from reset, then run a small-signal analysis at the code it holds.
+
+Run by signoff as a command bench: `held_code.py ac` or `held_code.py noise`.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open")
+
+CAL_END = 4.3e-6  # reset release at 0.2 us plus 74 periods, with margin
+
+ANALYSES = {
+    "ac": """
+.ac dec 100 1k 100meg
+.meas ac dc_gain_db find vdb(outp,outn) at=1k
+.meas ac fc when vdb(outp,outn)='dc_gain_db-3' fall=1
+.meas ac fc_mhz param='fc/1e6'
+.meas ac fc_err_pct param='(fc/10e6-1)*100'
+.meas ac g40_db find vdb(outp,outn) at=40meg
+.meas ac att40_db param='dc_gain_db-g40_db'
+""",
+    "noise": """
+.control
+noise v(outp,outn) vinp dec 50 1meg 20meg
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+print vn_uvrms
+.endc
+""",
+}
+
+
+def values(text):
+    """{name: value} of the lines 'name = number' that ngspice prints; a line that says 'failed' is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2]
+        if word.lower() == "failed" or re.search(r"\bfailed\b", line, re.I):
+            raise RuntimeError(f"the measure {name} failed")
+        if re.fullmatch(NUMBER, word):
+            found[name] = float(word)
+    return found
+
+
+def code_of(found, vdd):
+    """The 5-bit code from the held control lines, each required to sit within 10% of a rail."""
+    code = 0
+    for bit in range(5):
+        name = f"code{bit}"
+        if name not in found:
+            raise RuntimeError(f"the calibration run printed no {name}")
+        level = found[name] / vdd
+        if 0.1 < level < 0.9:
+            raise RuntimeError(f"{name} sits at {found[name]:.3f} V, between the rails")
+        code |= (level >= 0.9) << bit
+    return code
+
+
+def simulate(deck, folder):
+    path = folder / deck[0]
+    path.write_text(deck[1])
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / (path.stem + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed on {path.name}; see {path.stem}.log")
+    return done.stdout
+
+
+def common(header, netlist):
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"',
+                      *(f'.include "{BENCHES.parent / "spice" / name}"' for name in ("lpf_biquad.spice", "lpf_replica.spice", "lpf_top.spice"))])
+
+
+def calibration_deck(header, netlist, controller):
+    fixture = (BENCHES / "fixture.inc").read_text().replace("$ROOT/build/rtl/lpf_cal_ctrl.vvp", controller)
+    measures = "\n".join(f".meas tran code{bit} find v(code{bit}) at={CAL_END:g}" for bit in range(5))
+    return ("cal.sp", f"""* calibration from reset
+{common(header, netlist)}
+.param tramp=0.2u trst=0.2u a1=0 a2=0 f1=1meg f2=10meg ton=0
+{fixture}
+.options method=gear reltol=1e-4
+.tran 0.2n {CAL_END:g}
+.meas tran tdone when v(done)={{vdd/2}} rise=1
+{measures}
+.end
+""")
+
+
+def held_deck(header, netlist, code, kind):
+    return (f"{kind}.sp", f"""* {kind} at the held code
+{common(header, netlist)}
+.param code={code}
+{(BENCHES / "held.inc").read_text()}
+.options method=gear reltol=1e-4
+{ANALYSES[kind]}
+.end
+""")
+
+
+def main(kind):
+    if kind not in ANALYSES:
+        raise SystemExit(f"held_code.py takes one of {', '.join(ANALYSES)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+    # ngspice lowers the case of a path in sim_args, so the controller is linked here
+    controller = folder / "ctrl.vvp"
+    controller.unlink(missing_ok=True)
+    controller.symlink_to(BENCHES.parent / "build" / "rtl" / "lpf_cal_ctrl.vvp")
+
+    calibrated = values(simulate(calibration_deck(header, netlist, "./ctrl.vvp"), folder))
+    if "tdone" not in calibrated:
+        raise RuntimeError("the calibration did not finish")
+    code = code_of(calibrated, vdd)
+    print(f"code = {code}")
+    print(f"settled_us = {(calibrated['tdone'] - 0.2e-6) * 1e6:.4f}")
+
+    measured = values(simulate(held_deck(header, netlist, code, kind), folder))
+    wanted = {"ac": ("fc_mhz", "fc_err_pct", "dc_gain_db", "att40_db"), "noise": ("vn_uvrms",)}[kind]
+    for name in wanted:
+        if name not in measured:
+            raise RuntimeError(f"the {kind} run printed no {name}")
+        print(f"{name} = {measured[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:2])
+    except (RuntimeError, KeyError) as error:
+        sys.exit(f"held_code.py: {error}")

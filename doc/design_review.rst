@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any design work,
+and again later from the plan and the specification alone. Each finding below
+was shown with a failing case. The fix is in the design, and no limit of the
+specification was eased. The last column names the test or run that covers the
+finding. Runs marked "corners" come with the corner work and are not run yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The replica integrates its own offset with the step. A 2.1 mV cell
+       offset on a 64 mV step is a 3.3% sigma on gm/C, copied into every bank.
+     - Breaks the cutoff row on silicon
+     - The replica is chopped: input and output are swapped together on the
+       falling clock edge in mid-window.
+     - ``make cal-mismatch`` (corners): the ac bench over 30 fixed-seed
+       mismatch samples at tt, listing each calibrated cutoff
+   * - R2
+     - Three common-mode loops share each x node, so each sees 0.45 pF at
+       code 0 with MIM low, and a loop qualified at 1.5 pF rings.
+     - Breaks the CMFB row as built
+     - The CMFB is designed for 45 degrees from 0.45 pF to 10 pF per loop.
+     - cmfb bench, node x of section A with its three cells at code 0 and
+       node y of section A at code 31 (this release, every corner)
+   * - R3
+     - Keeping a bit whenever the ramp passes V_REF truncates: at tt the
+       search ends on code 14, 1.8% low, and up to 2.8% at code 0.
+     - Risks the cutoff row
+     - The replica's fixed part is half an LSB below the filter's, so the
+       search rounds. Systematic errors are trimmed in quarter-LSB steps of
+       the replica's fixed part.
+     - ac bench prints the code beside the cutoff at every corner
+   * - R4
+     - Replica droop pi/(2 A0) and the filter's own Q loss (Q^2 + 3)/A0 were
+       booked at a third of their size, so the budget summed to 7.3%.
+     - Risks the cutoff row
+     - A0 of at least 200 at every corner, the same cell in the replica and
+       the filter, with the remainder trimmed.
+     - ``make review-gm``: lpf_gm characterisation (Gm, A0, offset, noise
+       density), tt in this release, corners later
+   * - R5
+     - The cells' own capacitance adds 7.9% to node x of section A and the
+       comparator adds 6.7% to the replica, so fc is 4.3% high at tt.
+     - Risks the cutoff row at corners
+     - Each node's fixed part is 0.70 of its share less everything else on
+       the node, the comparator's input included on the replica.
+     - ``make review-nodes``: each node's total capacitance at the nominal
+       code from the schematic's operating point, against its share
+   * - R6
+     - The comparator's reference pair hangs on a bare 7 kOhm tap and sags
+       when it strobes, so every trial passes and the code ends at 31.
+     - Breaks the cutoff and function rows
+     - VREFP and VREFN each get a cap_cmim equal to the replica's node, and
+       the input pairs are long-channel with enough overdrive.
+     - ``make review-comparator``: trip point of the replica input against
+       the ladder's V_REF, tt in this release, corners later
+   * - R7
+     - With V_REF of 200 mV the replica swings 100 mV per side and leaves the
+       load 0.267 V at 1.08 V, where A0 is lowest.
+     - Risks the cutoff row at ss_cold
+     - V_REF = 140 mV and V_STEP = 44.5 mV, so the replica swings 70 mV.
+     - cal and ac benches at ss_cold (every corner in CI)
+   * - R8
+     - The fast and cold crossing needs about 1.30 C, beyond a bank to 1.30 C.
+     - Risks the cutoff row at a crossing
+     - The bank spans 0.70 C to 1.36 C with an LSB of 0.0213 C.
+     - ``make crossings`` (corners): each bench at the crossings, with the code
+   * - R9
+     - Three control lines set the window, and the comparator's aperture sat
+       inside it. An NMOS switch at VCM does not turn on at 1.08 V.
+     - Degrades the stretch row
+     - INTEG alone opens and closes the window; the held ramp is strobed half
+       a period later; the replica's switches are transmission gates sized at
+       ss_cold.
+     - ``make review-replica``: held ramp over pi V_STEP with the bank at the
+       nominal code, tt in this release, corners later
+   * - R10
+     - The noise estimate weighted every cell by the whole response; weighted
+       per section it is 258 uVrms at 85 C, not 170.
+     - Degrades the noise stretch row's margin
+     - The budget is per section, at most 21 nV/rtHz per cell at 85 C.
+     - noise bench at every corner (stretch row)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Between windows the open replica cell integrates its own offset to
+       about 0.4 V differential, and dumps it on the bank when INTEG rises:
+       about 10 mV on a 140 mV reference.
+     - Breaks the cutoff row on silicon
+     - lpf_intsw shorts the cell's outputs to each other whenever INTEG is
+       low and opens the short as the window opens.
+     - ``make cal-mismatch`` (corners), held to the cutoff limits
+   * - S2
+     - Reset released as the supply ramp ends, bias slow to settle: the MSB
+       trial runs on a low Gm, is rejected for good, and the cutoff lands 27%
+       high with DONE asserted.
+     - Breaks the cutoff row
+     - The controller waits 44 periods before the first trial (74 periods in
+       all, 3.7 us), and the cal bench releases reset as the supply ramp ends.
+     - cal bench (every corner) and startup bench
+   * - S3
+     - The idle replica cell drives only about 0.12 pF per side, well below the
+       CMFB's stable range, in every reset and for good after DONE.
+     - Risks the CMFB row and the live filter through shared nodes
+     - lpf_intsw switches a 0.45 pF cap_cmim onto each cell output while
+       INTEG is low.
+     - cmfb bench, idle replica case
+   * - S4
+     - A code found cold does not hold the cutoff when the part warms up,
+       since the pair's gm falls at constant bias current.
+     - Breaks the cutoff row in use
+     - An RSTN pulse with the supply up recalibrates; the datasheet states the
+       temperature change that needs it.
+     - ``make recal-temperature`` (corners): calibrate at one temperature and
+       measure at others

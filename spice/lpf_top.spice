@@ -1,0 +1,35 @@
+* Channel-select filter: two biquads, replica, ladder, comparator, bias and control drivers
+
+.subckt lpf_top VDD VSS INP INN OUTP OUTN VCM IREF CODE[4] CODE[3] CODE[2] CODE[1] CODE[0]
++ RSTI INTEG CHOP STROBE COMP
+
+* BIAS AND REFERENCES
+xbias VDD VSS IREF IB[8] IB[7] IB[6] IB[5] IB[4] IB[3] IB[2] IB[1] IB[0] ILP ILN VCM lpf_bias
+xladder VSS ILP ILN VCM VSTEPP VSTEPN VREFP VREFN lpf_ladder
+
+* FILTER
+* Section A has the low Q and comes first. Section B's output node carries the
+* 0.5 pF per side of the ADC driver, which is part of its 3.062 pF share.
+xsecta VDD VSS INP INN MIDP MIDN VCM IB[8] IB[7] IB[6] IB[5] B[4] B[3] B[2] B[1] B[0] lpf_biquad
++ cx=2.165p cy=7.391p parx=0.12p pary=0.06p
+xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[1] B[0] lpf_biquad
++ cx=5.226p cy=3.062p parx=0.12p pary=0.54p
+
+* CALIBRATION
+xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
++ c0=4p par=0.15p trim=0
+xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L lpf_strongarm
+
+* CONTROL DRIVERS
+* Each code bit drives ten bank switches; the window lines drive one switch set.
+xdrv4 B[4] CODE[4] VDD VSS sg13g2_buf_4
+xdrv3 B[3] CODE[3] VDD VSS sg13g2_buf_4
+xdrv2 B[2] CODE[2] VDD VSS sg13g2_buf_4
+xdrv1 B[1] CODE[1] VDD VSS sg13g2_buf_4
+xdrv0 B[0] CODE[0] VDD VSS sg13g2_buf_4
+xdrvr RSTI_B RSTI VDD VSS sg13g2_buf_2
+xdrvi INTEG_B INTEG VDD VSS sg13g2_buf_2
+xdrvc CHOP_B CHOP VDD VSS sg13g2_buf_2
+xdrvs STROBE_B STROBE VDD VSS sg13g2_buf_2
+xdrvq COMP COMP_L VDD VSS sg13g2_buf_1
+.ends lpf_top
