@@ -40,3 +40,13 @@ signoff: all
 # Calibrate the whole filter at tt and print its code, settling time and cutoff
 calibrate: all
 	signoff sim signoff/lpf.toml ac --corner tt
+
+# REVIEW RUNS
+# Recorded at tt with the schematic; each writes doc/runs/NAME.txt, failures too.
+REVIEW_RUNS := gm nodes comparator replica bank
+.PHONY: review $(REVIEW_RUNS:%=review-%)
+review: $(REVIEW_RUNS:%=review-%)
+
+$(REVIEW_RUNS:%=review-%): review-%: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml $* --corner tt"; signoff sim review/review.toml $* --corner tt 2>&1; } | tee doc/runs/$*.txt

@@ -18,13 +18,18 @@ CAL_END = 4.3e-6  # reset release at 0.2 us plus 74 periods, with margin
 
 ANALYSES = {
     "ac": """
-.ac dec 100 1k 100meg
-.meas ac dc_gain_db find vdb(outp,outn) at=1k
-.meas ac fc when vdb(outp,outn)='dc_gain_db-3' fall=1
-.meas ac fc_mhz param='fc/1e6'
-.meas ac fc_err_pct param='(fc/10e6-1)*100'
-.meas ac g40_db find vdb(outp,outn) at=40meg
-.meas ac att40_db param='dc_gain_db-g40_db'
+.control
+ac dec 100 1k 100meg
+let gain_db = db(v(outp) - v(outn))
+meas ac dc_gain_db find gain_db at=1k
+let target = dc_gain_db - 3
+meas ac fc when gain_db=$&target fall=1
+meas ac g40_db find gain_db at=40meg
+let fc_mhz = fc / 1e6
+let fc_err_pct = (fc / 10e6 - 1) * 100
+let att40_db = dc_gain_db - g40_db
+print fc_mhz fc_err_pct dc_gain_db att40_db
+.endc
 """,
     "noise": """
 .control

@@ -1,0 +1,92 @@
+* lpf_gm common-mode loop as built: phase margin at node x and y of section A and on the idle cell
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../build/cells/lpf_gm.spice
+
+.param vdd=1.2
+.param vcm={0.66*vdd}
+.options method=gear reltol=1e-4
+
+* The small signal enters on every VCM pin only. Inputs that are not tied to
+* a node of the loop sit on a DC copy of VCM, so the transfer from VCM to the
+* output common mode is T/(1+T) with T the loop gain.
+vsup vdd 0 {vdd}
+vref vcm 0 {vcm} ac 1
+vdc cmi 0 {vcm}
+
+* NODE X OF SECTION A
+* Input, feedback and damping cells share the node. The damping cell's inputs
+* are crossed onto its own outputs, and the forward cell's inputs load the
+* node too. Its own loop is kept out of the measurement by a DC reference and
+* a separate copy of node y. Code 0 leaves 0.70 x 2.165 pF per side.
+ixa 0 ixa 10u
+ixb 0 ixb 10u
+ixc 0 ixc 10u
+ixd 0 ixd 10u
+xin vdd 0 cmi cmi xp xn vcm ixa lpf_gm
+xfb vdd 0 cmi cmi xp xn vcm ixb lpf_gm
+xdamp vdd 0 xn xp xp xn vcm ixc lpf_gm
+xcxp xp 0 cap_cmim w=31.73u l=31.73u m=1
+xcxn xn 0 cap_cmim w=31.73u l=31.73u m=1
+xfwdx vdd 0 xp xn wp wn cmi ixd lpf_gm
+xcwp wp 0 cap_cmim w=40.9u l=40.9u m=4
+xcwn wn 0 cap_cmim w=40.9u l=40.9u m=4
+
+* NODE Y OF SECTION A
+* The forward cell alone drives 1.36 x 7.391 pF per side at code 31.
+iya 0 iya 10u
+xfwd vdd 0 cmi cmi yp yn vcm iya lpf_gm
+xcyp yp 0 cap_cmim w=40.9u l=40.9u m=4
+xcyn yn 0 cap_cmim w=40.9u l=40.9u m=4
+
+* IDLE CELL
+iza 0 iza 10u
+xidle vdd 0 cmi cmi zp zn vcm iza lpf_gm
+xczp zp 0 cap_cmim w=17.27u l=17.27u m=1
+xczn zn 0 cap_cmim w=17.27u l=17.27u m=1
+
+.control
+ac dec 100 1k 1g
+
+let hx = (v(xp)+v(xn))/2/v(vcm)
+let tx = hx/(1-hx)
+let tx_mag = mag(tx)
+let tx_deg = 180/pi*cph(tx)
+meas ac t0_x_a find tx_mag at=1k
+meas ac fu_x_a when tx_mag=1 fall=1
+meas ac ph_x_a find tx_deg when tx_mag=1 fall=1
+
+let hy = (v(yp)+v(yn))/2/v(vcm)
+let ty = hy/(1-hy)
+let ty_mag = mag(ty)
+let ty_deg = 180/pi*cph(ty)
+meas ac t0_y_a find ty_mag at=1k
+meas ac fu_y_a when ty_mag=1 fall=1
+meas ac ph_y_a find ty_deg when ty_mag=1 fall=1
+
+let hz = (v(zp)+v(zn))/2/v(vcm)
+let tz = hz/(1-hz)
+let tz_mag = mag(tz)
+let tz_deg = 180/pi*cph(tz)
+meas ac t0_idle find tz_mag at=1k
+meas ac fu_idle when tz_mag=1 fall=1
+meas ac ph_idle find tz_deg when tz_mag=1 fall=1
+
+let pm_x_a_deg = 180+ph_x_a
+let pm_y_a_deg = 180+ph_y_a
+let pm_idle_deg = 180+ph_idle
+let pm_xy = (pm_x_a_deg+pm_y_a_deg-abs(pm_x_a_deg-pm_y_a_deg))/2
+let pm_deg = (pm_xy+pm_idle_deg-abs(pm_xy-pm_idle_deg))/2
+let fu_x_a_mhz = fu_x_a/1e6
+let fu_y_a_mhz = fu_y_a/1e6
+let fu_idle_mhz = fu_idle/1e6
+echo "fu_x_a_mhz = $&fu_x_a_mhz"
+echo "fu_y_a_mhz = $&fu_y_a_mhz"
+echo "fu_idle_mhz = $&fu_idle_mhz"
+echo "pm_x_a_deg = $&pm_x_a_deg"
+echo "pm_y_a_deg = $&pm_y_a_deg"
+echo "pm_idle_deg = $&pm_idle_deg"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,104 @@
+* nodes: total capacitance per side of each integrating node at the nominal code
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.param vcm={0.66*vdd}
+.include ../benches/cells.inc
+.include ../benches/levels.inc
+
+* Each node is built as in lpf_biquad and lpf_replica, with every cell input
+* that does not sit on the node held at VCM and every cell output that does not
+* drive the node tied to VCM, so no loop closes through another node. A
+* differential AC current of 1 A then sees the node's capacitance and the
+* damping cell's conductance alone: C per side = 2 Im(I/V) / w.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+vb4 b4 0 0
+vb3 b3 0 {vdd}
+vb2 b2 0 {vdd}
+vb1 b1 0 {vdd}
+vb0 b0 0 0
+
+* NODE X OF SECTION A: input, feedback and damping outputs; damping and forward inputs
+.subckt xnode VDD VSS VCM XP XN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p parx=0.12p
+ii1 VDD i1 10u
+ii2 VDD i2 10u
+ii3 VDD i3 10u
+ii4 VDD i4 10u
+xin   VDD VSS VCM VCM XP XN VCM i1 lpf_gm
+xfb   VDD VSS VCM VCM XP XN VCM i2 lpf_gm
+xdamp VDD VSS XN XP XP XN VCM i3 lpf_gm
+xfwd  VDD VSS XP XN VCM VCM VCM i4 lpf_gm
+xbxp VSS XP B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={0.70*cx-parx}
+xbxn VSS XN B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={0.70*cx-parx}
+.ends xnode
+
+* NODE Y: forward output; feedback input and the next stage's input
+.subckt ynode VDD VSS VCM YP YN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p pary=0.06p
+ii1 VDD i1 10u
+ii2 VDD i2 10u
+ii3 VDD i3 10u
+xfwd  VDD VSS VCM VCM YP YN VCM i1 lpf_gm
+xfb   VDD VSS YN YP VCM VCM VCM i2 lpf_gm
+xnext VDD VSS YP YN VCM VCM VCM i3 lpf_gm
+xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+.ends ynode
+
+* NODE Y OF SECTION B: forward output and feedback input; the output load is outside
+.subckt ylast VDD VSS VCM YP YN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p pary=0.06p
+ii1 VDD i1 10u
+ii2 VDD i2 10u
+xfwd  VDD VSS VCM VCM YP YN VCM i1 lpf_gm
+xfb   VDD VSS YN YP VCM VCM VCM i2 lpf_gm
+xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+.ends ylast
+
+
+xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx=0.57p
+xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary=0.47p
+xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx=0.57p
+xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary=0.79p
+* The output load of 0.5 pF per side, part of the share of node y of section B
+cloadp byp 0 0.5p
+cloadn byn 0 0.5p
+
+* REPLICA NODE
+* Window open with the step sources at VCM, as the cell and the comparator
+* load the bank while it integrates.
+iir vdd ir 10u
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0=4p par=0.22p trim=0
+xcmp vdd vss rp rn vcm vcm vss q lpf_strongarm
+
+* DIFFERENTIAL TEST CURRENTS
+iax axn axp dc 0 ac 1
+iay ayn ayp dc 0 ac 1
+ibx bxn bxp dc 0 ac 1
+iby byn byp dc 0 ac 1
+irp rn rp dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+ac lin 1 10meg 10meg
+let w = 2*pi*10e6
+let ax_pf = 2*imag(1/v(axp,axn))/w*1e12
+let ay_pf = 2*imag(1/v(ayp,ayn))/w*1e12
+let bx_pf = 2*imag(1/v(bxp,bxn))/w*1e12
+let by_pf = 2*imag(1/v(byp,byn))/w*1e12
+let replica_pf = 2*imag(1/v(rp,rn))/w*1e12
+print ax_pf ay_pf bx_pf by_pf replica_pf
+
+* shares at the nominal code
+let share = 0.70 + 14*0.0213
+let ax_share_err_pct = (ax_pf/(2.165*share)-1)*100
+let ay_share_err_pct = (ay_pf/(7.391*share)-1)*100
+let bx_share_err_pct = (bx_pf/(5.226*share)-1)*100
+let by_share_err_pct = (by_pf/(3.062*share)-1)*100
+let replica_share_err_pct = (replica_pf/(4.0*(share-0.5*0.0213))-1)*100
+print ax_share_err_pct ay_share_err_pct bx_share_err_pct by_share_err_pct replica_share_err_pct
+.endc
+.end

@@ -1,0 +1,64 @@
+* replica: held ramp over pi V_STEP at a held code, one trial driven by hand
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.param code=14
+.param vcmin={0.66*vdd}
+.param topen=0.3u tclk=50n
+.include ../benches/cells.inc
+.include ../benches/levels.inc
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbench vbench 0 {vdd}
+iref vbench iref 10u
+rref vbench iref 1meg
+
+* FILTER INPUTS AT THE COMMON MODE
+vin in_s 0 {vcmin}
+rsp in_s inp 500
+rsn in_s inn 500
+
+* ONE TRIAL
+* Reset until the window opens, a window of one period with the chop in its
+* middle, and the strobe half a period after the window closes, as the
+* controller runs it. Edges of 100 ps.
+vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 code0 0 {vdd*(code-2*floor(code/2))}
+vrsti rsti 0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0)
+vinteg integ 0 pwl(0 0 {topen} 0 {topen+100p} {vdd} {topen+tclk} {vdd} {topen+tclk+100p} 0)
+vchop chop 0 pwl(0 0 {topen+tclk/2} 0 {topen+tclk/2+100p} {vdd} {topen+3*tclk/2} {vdd} {topen+3*tclk/2+100p} 0)
+vstrobe strobe 0 pwl(0 0 {topen+3*tclk/2} 0 {topen+3*tclk/2+100p} {vdd} {topen+2*tclk} {vdd} {topen+2*tclk+100p} 0)
+
+xdut vdd vss inp inn outp outn vcm iref code4 code3 code2 code1 code0 rsti integ chop strobe comp lpf_top
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.options method=gear reltol=1e-4
+.tran 0.1n {topen+3*tclk}
+
+* HELD RAMP
+* The ideal ratio is that of C0 to the replica bank at the code, with the
+* fixed part half an LSB below 0.70 C0.
+.meas tran vstepp find v(xdut.vstepp) at={topen-10n}
+.meas tran vstepn find v(xdut.vstepn) at={topen-10n}
+.meas tran vrefp find v(xdut.vrefp) at={topen-10n}
+.meas tran vrefn find v(xdut.vrefn) at={topen-10n}
+.meas tran rampp find v(xdut.rampp) at={topen+3*tclk/2-2n}
+.meas tran rampn find v(xdut.rampn) at={topen+3*tclk/2-2n}
+.meas tran vstep param='vstepp-vstepn'
+.meas tran vref param='vrefp-vrefn'
+.meas tran ramp param='rampp-rampn'
+.meas tran ramp_mv param='ramp*1e3'
+.meas tran vstep_mv param='vstep*1e3'
+.meas tran vref_mv param='vref*1e3'
+.meas tran ratio param='ramp/(3.14159265*vstep)'
+.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code)'
+.meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
+.meas tran comp_after find v(comp) at={topen+3*tclk-1n}
+.end

@@ -1,0 +1,83 @@
+# pairtune-lpf
+
+pairtune-lpf is a self-calibrating channel-select filter for the zero-IF
+receiver of a WLAN chip, in IHP SG13G2. It is a fully differential
+fourth-order gm-C Butterworth low-pass with a 10 MHz cutoff. At power-up a
+replica integrator measures its own gm/C against the 20 MHz clock, a StrongARM
+comparator judges the replica's ramp against a reference step, and a
+successive-approximation controller writes one 5-bit code into every MIM
+capacitor bank. The replica's step and the comparator's reference come from
+one bench current through matched rppd resistors, so the measurement is a ratio
+and the cutoff does not depend on the absolute values of rppd or MIM.
+
+## Block diagram
+
+```
+             +---------------- lpf_top ----------------------------------+
+  INP/INN -->| lpf_biquad A (Q 0.541) --> lpf_biquad B (Q 1.307) -------->|--> OUTP/OUTN
+             |   4 x lpf_gm, 4 x lpf_capbank    4 x lpf_gm, 4 x lpf_capbank |    (0.5 pF per side)
+             |        ^ B[4:0]                        ^ B[4:0]          |
+             |        +-------------+-----------------+                 |
+  CODE[4:0]->|-- sg13g2_buf_4 ------+                                   |
+             |                      v                                   |
+  IREF ----->| lpf_bias --IB[8:0]--> every lpf_gm      VCM ------------>|--> VCM
+             |     |ILP/ILN                                             |
+             |     v                                                    |
+             | lpf_ladder --VSTEP--> lpf_replica --RAMP--> lpf_strongarm |--> COMP
+             |            --VREF---------------------------^            |
+  RSTI/INTEG/CHOP/STROBE ---- sg13g2_buf_2 ---> replica switches, clock |
+             +----------------------------------------------------------+
+                 ^ CODE, RSTI, INTEG, CHOP, STROBE          | COMP
+                 +---- lpf_cal_ctrl (SystemVerilog, d_cosim) <+   CLK 20 MHz, RSTN
+```
+
+| block | kind | function |
+|---|---|---|
+| lpf_gm | xschem leaf | degenerated NMOS pair with PMOS loads and continuous-time CMFB, Gm = 125.7 uS |
+| lpf_capbank | xschem leaf | one side of a bank: fixed cap_cmim and five binary bits switched by sg13_lv_nmos |
+| lpf_bias | xschem leaf | cascoded mirrors of the 10 uA bench current, ladder source and sink, VCM = 0.66 VDD |
+| lpf_ladder | xschem leaf | matched rppd string: V_STEP = 7 units, V_REF = 22 units |
+| lpf_intsw | xschem leaf | replica input selection, chopper, window switch, bank reset, idle load |
+| lpf_strongarm | xschem leaf | StrongARM with two input pairs and an SR latch |
+| lpf_biquad, lpf_replica, lpf_top | SPICE | the levels above the leaves, in spice/ |
+| lpf_cal_ctrl | SystemVerilog | successive-approximation controller, in rtl/ |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the tools of this machine image: ngspice 45 with XSPICE and
+its Icarus co-simulation (d_cosim), xschem, Icarus Verilog, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command.
+`signoff run signoff/lpf.toml` simulates every bench at every corner and holds
+each figure to the specification. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, each with its reason and best figure.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up and checking:
+
+```
+make calibrate        # calibrate the whole filter at tt: prints the code, the settling time and the cutoff
+bash .ci/run          # installs what the checks use, then runs `make check`: tests and the whole sign-off
+```
+
+`make check` builds the netlists and the controller, runs the tests in tests/
+and then `signoff run signoff/lpf.toml`. The review's recorded runs are make
+targets (`make review`), with their results in doc/runs/.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf schematics |
+| spice/ | the hand-written SPICE levels above the leaves |
+| rtl/ | the calibration controller |
+| benches/ | ngspice benches that signoff runs, and their shared fixtures |
+| review/ | recorded review runs |
+| signoff/ | configuration, the locked limits and the pending list |
+| tests/ | tests of the project's own measurement code, cases and planted faults |
+| doc/ | design review, design notes and recorded runs |
