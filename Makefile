@@ -50,3 +50,10 @@ review: $(REVIEW_RUNS:%=review-%)
 $(REVIEW_RUNS:%=review-%): review-%: all
 	@mkdir -p doc/runs
 	{ echo "# signoff sim review/review.toml $* --corner tt"; signoff sim review/review.toml $* --corner tt 2>&1; } | tee doc/runs/$*.txt
+
+# The code found by the tt calibration, held while the temperature moves
+.PHONY: recal-temperature
+recal-temperature: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml held_ac --corner tt --at temp=-40,0,27,55,85"; \
+	  signoff sim review/review.toml held_ac --corner tt --at temp=-40,0,27,55,85 2>&1; } | tee doc/runs/recal_temperature.txt

@@ -10,7 +10,8 @@
 .include fixture.inc
 
 .options method=gear reltol=1e-4
-.tran 0.2n 5.6u
+.save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
+.tran 0.2n 5.6u 0 1n
 
 * SETTLING
 * Time from reset release to DONE, with the code then read off the held lines

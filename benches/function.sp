@@ -23,6 +23,7 @@ bi2s i2s 0 v=v(inp,inn)*sin(2*pi*f2*(time-ton))
 bi2c i2c 0 v=v(inp,inn)*cos(2*pi*f2*(time-ton))
 
 .options method=gear reltol=1e-4
+.save v(done) v(o1s) v(o1c) v(i1s) v(i1c) v(o2s) v(o2c) v(i2s) v(i2c)
 .tran 0.2n 6u 0 1n
 
 .meas tran tdone when v(done)={vdd/2} rise=1

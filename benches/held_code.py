@@ -94,7 +94,8 @@ def calibration_deck(header, netlist, controller):
 .param tramp=0.2u trst=0.2u a1=0 a2=0 f1=1meg f2=10meg ton=0
 {fixture}
 .options method=gear reltol=1e-4
-.tran 0.2n {CAL_END:g}
+.save v(done) {" ".join(f"v(code{bit})" for bit in range(5))}
+.tran 0.2n {CAL_END:g} 0 1n
 .meas tran tdone when v(done)={{vdd/2}} rise=1
 {measures}
 .end

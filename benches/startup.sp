@@ -10,7 +10,8 @@
 .include fixture.inc
 
 .options method=gear reltol=1e-4
-.tran 0.2n 4u
+.save i(vdd) v(vcm) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.rampp) v(xdut.rampn)
+.tran 0.2n 4u 0 1n
 
 * SETTLING
 * Each quantity's last exit from its band around the final value, counted

@@ -24,6 +24,7 @@ bh5s h5s 0 v=v(outp,outn)*sin(10*pi*f1*(time-ton))
 bh5c h5c 0 v=v(outp,outn)*cos(10*pi*f1*(time-ton))
 
 .options method=gear reltol=1e-4
+.save v(done) v(h1s) v(h1c) v(h2s) v(h2c) v(h3s) v(h3c) v(h4s) v(h4c) v(h5s) v(h5c)
 .tran 0.2n 7u 0 1n
 
 .meas tran tdone when v(done)={vdd/2} rise=1
