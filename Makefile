@@ -44,12 +44,14 @@ calibrate: all
 # REVIEW RUNS
 # Recorded at tt with the schematic; each writes doc/runs/NAME.txt, failures too.
 REVIEW_RUNS := gm nodes comparator replica bank
+REVIEW_FLAGS_replica := --samples 10 -j 4
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
 
 $(REVIEW_RUNS:%=review-%): review-%: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml $* --corner tt"; signoff sim review/review.toml $* --corner tt 2>&1; } | tee doc/runs/$*.txt
+	{ echo "# signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*)"; \
+	  signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) 2>&1; } | tee doc/runs/$*.txt
 
 # The code found by the tt calibration, held while the temperature moves
 .PHONY: recal-temperature

@@ -49,7 +49,8 @@ First review
      - A0 of at least 200 at every corner, the same cell in the replica and
        the filter, with the remainder trimmed.
      - ``make review-gm``: lpf_gm characterisation (Gm, A0, offset, noise
-       density), tt in this release, corners later
+       density), tt in this release, corners later. A0 is 148 at tt, short of
+       200; the remainder is trimmed in the replica
    * - R5
      - The cells' own capacitance adds 7.9% to node x of section A and the
        comparator adds 6.7% to the replica, so fc is 4.3% high at tt.
@@ -85,7 +86,8 @@ First review
        a period later; the replica's switches are transmission gates sized at
        ss_cold.
      - ``make review-replica``: held ramp over pi V_STEP with the bank at the
-       nominal code, tt in this release, corners later
+       nominal code, tt in this release, corners later. The run found the
+       ramp 9% low, mostly from charge shared at the chop
    * - R10
      - The noise estimate weighted every cell by the whole response; weighted
        per section it is 258 uVrms at 85 C, not 170.
@@ -112,7 +114,10 @@ Second review
      - Breaks the cutoff row on silicon
      - lpf_intsw shorts the cell's outputs to each other whenever INTEG is
        low and opens the short as the window opens.
-     - ``make cal-mismatch`` (corners), held to the cutoff limits
+     - ``make review-replica`` over 10 mismatch samples at tt: the idle
+       cell's outputs stay within 0.73 mV of each other as the window opens
+       (row replica_idle of review/review.toml); ``make cal-mismatch``
+       (corners), held to the cutoff limits
    * - S2
      - Reset released as the supply ramp ends, bias slow to settle: the MSB
        trial runs on a low Gm, is rejected for good, and the cutoff lands 27%
@@ -127,12 +132,13 @@ Second review
      - Risks the CMFB row and the live filter through shared nodes
      - lpf_intsw switches a 0.45 pF cap_cmim onto each cell output while
        INTEG is low.
-     - cmfb bench, idle replica case
+     - cmfb bench, idle replica case on 0.45 pF (every corner)
    * - S4
      - A code found cold does not hold the cutoff when the part warms up,
        since the pair's gm falls at constant bias current.
      - Breaks the cutoff row in use
      - An RSTN pulse with the supply up recalibrates; the datasheet states the
        temperature change that needs it.
-     - ``make recal-temperature`` (corners): calibrate at one temperature and
-       measure at others
+     - ``make recal-temperature``: the code found at 27 C held from -40 C to
+       85 C (tt, this release); the datasheet's statement comes with the
+       datasheet

@@ -61,4 +61,11 @@ cloadn outn 0 0.5p
 .meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
+
+* IDLE CELL
+* The open cell's outputs just before the window, which the idle short holds
+* together so that no integrated offset lands on the bank.
+.meas tran idlep find v(xdut.xreplica.gop) at={topen-1n}
+.meas tran idlen find v(xdut.xreplica.gon) at={topen-1n}
+.meas tran idle_mv param='(idlep-idlen)*1e3'
 .end

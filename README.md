@@ -44,7 +44,56 @@ and the cutoff does not depend on the absolute values of rppd or MIM.
 
 ## Results
 
-RESULTS_TABLE
+The first cut works on transistors at all three locked corners. Every figure
+below is from the schematic (no layout is extracted yet) and was printed by
+`signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
+the second column. The specification's limits are in signoff/lpf.limits.toml.
+
+| figure | bench | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| calibrated code | ac | 15 | 13 | 18 | |
+| calibrated -3 dB cutoff (MHz) | ac | 10.12 | 10.14 | 10.07 | 9.5 to 10.5 |
+| cutoff error (%) | ac | +1.18 | +1.43 | +0.69 | +-3 (stretch) |
+| reset release to DONE (us) | cal | 3.66 | 3.66 | 3.66 | 4.0 |
+| supply power after calibration (mW) | cal | 1.34 | 1.10 | 1.59 | 4.0 at tt |
+| DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
+| attenuation at 40 MHz (dB) | ac | 48.0 | 47.9 | 48.2 | 40 |
+| THD, 1 MHz, 200 mVpp (dBc) | thd | -42.3 | -40.7 | -42.9 | -40 |
+| output noise, 1 to 20 MHz (uVrms) | noise | 241 | 217 | 260 | 300 (stretch) |
+| 10 MHz against 1 MHz from power-up (dB) | function | -3.06 | -3.05 | -3.12 | -4.0 to -2.2 |
+| CMFB phase margin, worst load (deg) | cmfb | 75.4 | 74.8 | 75.2 | 45 |
+| start-up to settled bias (us) | startup | 0.87 | 1.02 | 0.77 | 2.0 |
+| output offset sigma, 30 samples (mV) | offset | 3.19 | | | 10 at tt |
+
+The noise figure is an estimate from .noise at the held code with the
+calibration clock stopped, because ngspice has no periodic noise analysis. The
+rows still open (the model, the controller's bench and flow, the layout) are
+listed in signoff/pending with their reasons.
+
+The ac and noise benches calibrate from reset in a transient and then run
+.ac or .noise at the code that the controller holds, through
+benches/held_code.py. The cal, function and thd benches run the whole circuit
+from power-up with the controller in d_cosim.
+
+### Recalibration
+
+The code is found once, at power-up. An RSTN pulse with the supply up repeats
+the whole search (74 clock periods). At a held code the cutoff moves with
+temperature, because the pair's gm falls at constant bias current: with the
+code found at 27 C the cutoff is 11.46 MHz at -40 C and 9.02 MHz at 85 C
+(`make recal-temperature`, schematic, tt models). Recalibrate after a
+temperature change of more than about 15 C to stay within the cutoff limit.
+
+### CPU time
+
+One ngspice thread per run. Seconds of ngspice elapsed time for each run, from
+the logs of one `signoff run` on 8 cores shared with other work:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+CPU_ROWS
+
+The whole `signoff run` took WHOLE_RUN.
 
 ## Tools
 

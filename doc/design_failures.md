@@ -60,3 +60,26 @@ passed as a variable.
 A command bench receives only the cells listed in its cell key, so the first
 ac run stopped on an unknown sg13g2_buf_4. The kit's buffers are now listed
 beside the leaves.
+
+## Chopper and input switches on one gate line
+With the bank switches and the input switches driven from the same lines, the
+cell's current during the chopper's break-before-make gap went to the wrong
+bank plate, a gain error of -1.44% at tt. Switching the input at the bank's
+break edge instead still cost -1.51% at ss_cold. In lpf_intsw the input
+switches now lead the bank switches by two inverters, and cross-coupled NAND
+gates keep the two bank paths from overlapping. The chop then costs -0.75% at
+tt with an ideal transconductor.
+
+## Bank plates leaking at ff_hot
+An off bit's lower plate sits at VSS through the switch's junction. When TOP
+falls, the plate goes below ground and the off switch leaks (44 nA in bit 4 at
+-70 mV, at ff_hot). The held ramp droops about 0.25% by the strobe. A longer
+switch leaks more in this kit, so the switch stays at 0.13 um. The fix, a PMOS
+pull-up per bit, needs a VDD port on lpf_capbank and is left for the corner
+work.
+
+## Operating point of the replica switches
+The operating point of lpf_intsw alone failed at ss_cold, with floating nodes
+in its NAND stacks, until `rshunt=1e12` was set; it also fails when OUTP and
+OUTN float with RSTI and INTEG both low. The whole-filter benches start with
+RSTI high and converge, with ngspice's own gmin and source stepping.
