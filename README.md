@@ -86,14 +86,25 @@ temperature change of more than about 15 C to stay within the cutoff limit.
 
 ### CPU time
 
-One ngspice thread per run. Seconds of ngspice elapsed time for each run, from
-the logs of one `signoff run` on 8 cores shared with other work:
+One ngspice thread per run, runs side by side. Seconds of elapsed time for
+each run of one `bash .ci/run` on a clean clone, on 8 cores shared with other
+work. The ac and noise benches include their calibration transient. Starred
+figures are taken from the run folder's file times, because ngspice prints no
+total for an analysis started from .control.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-CPU_ROWS
+| cal | 183 | 209 | 188 |
+| function | 178 | 165 | 121 |
+| thd | 218 | 242 | 187 |
+| ac | 175 | 176 | 173 |
+| noise | 156 | 157 | 148 |
+| startup | 46* | 44* | 40* |
+| cmfb | 1* | 1* | 1* |
+| offset, 30 samples at tt | 157* in all | | |
 
-The whole `signoff run` took WHOLE_RUN.
+The whole of `bash .ci/run` took 7 minutes of wall time and 38 minutes of CPU
+time, of which the spec check took 415 s of wall time.
 
 ## Tools
 
