@@ -44,7 +44,9 @@ cloadn outn 0 0.5p
 
 * HELD RAMP
 * The ideal ratio is that of C0 to the replica bank at the code, with the
-* fixed part half an LSB below 0.70 C0.
+* fixed part half an LSB below 0.70 C0 and moved by the trim that lpf_top
+* sets on its replica (in quarter-LSB steps).
+.param trim=-20
 .meas tran vstepp find v(xdut.vstepp) at={topen-10n}
 .meas tran vstepn find v(xdut.vstepn) at={topen-10n}
 .meas tran vrefp find v(xdut.vrefp) at={topen-10n}
@@ -58,7 +60,7 @@ cloadn outn 0 0.5p
 .meas tran vstep_mv param='vstep*1e3'
 .meas tran vref_mv param='vref*1e3'
 .meas tran ratio param='ramp/(3.14159265*vstep)'
-.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code)'
+.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code+0.25*0.0213*trim)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
 
