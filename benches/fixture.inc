@@ -14,10 +14,11 @@ iref vbench iref 10u
 rref vbench iref 1meg
 
 * SIGNAL SOURCES, 500 ohm per side
-vtp1 tp1 0 dc {vcmin} sin({vcmin} {a1/2} {f1} {ton})
-vtp2 inp_s tp1 dc 0 sin(0 {a2/2} {f2} {ton})
-vtn1 tn1 0 dc {vcmin} sin({vcmin} {-a1/2} {f1} {ton})
-vtn2 inn_s tn1 dc 0 sin(0 {-a2/2} {f2} {ton})
+* Each side carries a quarter of the peak-to-peak differential amplitude as its peak.
+vtp1 tp1 0 dc {vcmin} sin({vcmin} {a1/4} {f1} {ton})
+vtp2 inp_s tp1 dc 0 sin(0 {a2/4} {f2} {ton})
+vtn1 tn1 0 dc {vcmin} sin({vcmin} {-a1/4} {f1} {ton})
+vtn2 inn_s tn1 dc 0 sin(0 {-a2/4} {f2} {ton})
 rsp inp_s inp 500
 rsn inn_s inn 500
 

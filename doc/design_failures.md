@@ -83,3 +83,13 @@ The operating point of lpf_intsw alone failed at ss_cold, with floating nodes
 in its NAND stacks, until `rshunt=1e12` was set; it also fails when OUTP and
 OUTN float with RSTI and INTEG both low. The whole-filter benches start with
 RSTI high and converge, with ngspice's own gmin and source stepping.
+
+## Tone amplitude twice the intended
+The whole-circuit fixture gave each side half of the differential
+peak-to-peak amplitude as its peak, so every tone was twice as large as the
+deck asked. The THD bench ran at 400 mVpp differential instead of 200 mVpp and
+read -42.3 dBc at tt, and the function bench's tones were 200 mVpp each. This
+was found by reading the function bench's output waveform, which peaked at
+164 mV. Each side now carries a quarter of the peak-to-peak amplitude, and the
+THD bench prints the amplitude it applied (vin_mvpp, 200 mVpp). THD at tt is
+then -55.5 dBc.
