@@ -33,7 +33,7 @@ and the cutoff does not depend on the absolute values of rppd or MIM.
 
 | block | kind | function |
 |---|---|---|
-| lpf_gm | xschem leaf | degenerated NMOS pair with PMOS loads and continuous-time CMFB, Gm = 125.7 uS |
+| lpf_gm | xschem leaf | degenerated NMOS pair with PMOS loads, continuous-time CMFB and a degenerated cross pair that cancels most of the output conductance, Gm = 125.7 uS |
 | lpf_capbank | xschem leaf | one side of a bank: fixed cap_cmim and five binary bits switched by sg13_lv_nmos |
 | lpf_bias | xschem leaf | cascoded mirrors of the 10 uA bench current, ladder source and sink, VCM = 0.66 VDD |
 | lpf_ladder | xschem leaf | matched rppd string: V_STEP = 7 units, V_REF = 22 units |
@@ -58,9 +58,9 @@ the second column. The specification's limits are in signoff/lpf.limits.toml.
 | supply power after calibration (mW) | cal | 1.34 | 1.10 | 1.59 | 4.0 at tt |
 | DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
 | attenuation at 40 MHz (dB) | ac | 48.0 | 47.9 | 48.2 | 40 |
-| THD, 1 MHz, 200 mVpp (dBc) | thd | -42.3 | -40.7 | -42.9 | -40 |
+| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.5 | -54.3 | -56.0 | -40 |
 | output noise, 1 to 20 MHz (uVrms) | noise | 241 | 217 | 260 | 300 (stretch) |
-| 10 MHz against 1 MHz from power-up (dB) | function | -3.06 | -3.05 | -3.12 | -4.0 to -2.2 |
+| 10 MHz against 1 MHz from power-up (dB) | function | -2.87 | -2.84 | -2.94 | -4.0 to -2.2 |
 | CMFB phase margin, worst load (deg) | cmfb | 75.4 | 74.8 | 75.2 | 45 |
 | start-up to settled bias (us) | startup | 0.87 | 1.02 | 0.77 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | 3.19 | | | 10 at tt |
@@ -86,25 +86,23 @@ temperature change of more than about 15 C to stay within the cutoff limit.
 
 ### CPU time
 
-One ngspice thread per run, runs side by side. Seconds of elapsed time for
-each run of one `bash .ci/run` on a clean clone, on 8 cores shared with other
-work. The ac and noise benches include their calibration transient. Starred
-figures are taken from the run folder's file times, because ngspice prints no
-total for an analysis started from .control.
+One ngspice thread per run, runs side by side. Seconds of ngspice elapsed
+time for each run of one `bash .ci/run` on a clean clone, on 8 cores shared
+with other work. The ac and noise benches include their calibration transient.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal | 183 | 209 | 188 |
-| function | 178 | 165 | 121 |
-| thd | 218 | 242 | 187 |
-| ac | 175 | 176 | 173 |
-| noise | 156 | 157 | 148 |
-| startup | 46* | 44* | 40* |
-| cmfb | 1* | 1* | 1* |
-| offset, 30 samples at tt | 157* in all | | |
+| cal | 200 | 215 | 193 |
+| function | 256 | 243 | 209 |
+| thd | 257 | 265 | 268 |
+| ac | 156 | 182 | 169 |
+| noise | 195 | 219 | 184 |
 
-The whole of `bash .ci/run` took 7 minutes of wall time and 38 minutes of CPU
-time, of which the spec check took 415 s of wall time.
+ngspice prints no total for an analysis started from .control, so the startup,
+cmfb and offset benches were timed by `signoff sim` alone at tt: startup 67 s,
+cmfb 2 s, offset about 5 s a sample (30 samples). The whole of `bash .ci/run`
+took 9 minutes of wall time and 47 minutes of CPU time, of which the spec check
+took 533 s of wall time.
 
 ## Tools
 
