@@ -93,3 +93,14 @@ was found by reading the function bench's output waveform, which peaked at
 164 mV. Each side now carries a quarter of the peak-to-peak amplitude, and the
 THD bench prints the amplitude it applied (vin_mvpp, 200 mVpp). THD at tt is
 then -55.5 dBc.
+
+## Comparator offset of the plain StrongARM
+With at least 0.3 V of overdrive on its input pairs, the NMOS StrongARM's
+input stage has a gain of only about one before its latch regenerates, so the
+latch's own mismatch reaches the input almost undivided. Hand runs over 10
+mismatch samples at tt gave about 19 mV sigma of input offset, 14% of V_REF,
+which the corner runs (without mismatch) cannot show. An integrating input
+stage ahead of a PMOS-input latch was drawn and brings it to 2.1 mV sigma, but
+it presents 0.67 pF per input instead of 0.07 pF, so the replica's fixed part
+and trim must be found again before it replaces the committed cell. Until then
+the cutoff over mismatch is an open item.
