@@ -3,7 +3,6 @@ lpf_capbank capacitance at TOP, codes 0, 14 and 31
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 
 .param vdd=1.2 cnode=4p cfix=2.8p freq=1e6 iac=1u
 .param omega={6.283185307*freq}

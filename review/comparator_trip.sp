@@ -3,7 +3,6 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.temp 27
 .param vdd=1.2
 .param tclk=50n tstrobe={6*tclk} t0=1u nstrobe=50
 .param vlo=0.140 vhi=0.160

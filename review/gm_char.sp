@@ -3,7 +3,6 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/cells/lpf_gm.spice
-.temp 27
 
 .param vdd=1.2
 .param vcm={0.66*vdd}
