@@ -57,5 +57,45 @@ $(REVIEW_RUNS:%=review-%): review-%: all
 .PHONY: recal-temperature
 recal-temperature: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml held_ac --corner tt --at temp=-40,0,27,55,85"; \
-	  signoff sim review/review.toml held_ac --corner tt --at temp=-40,0,27,55,85 2>&1; } | tee doc/runs/recal_temperature.txt
+	{ echo "# signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85"; \
+	  signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85 2>&1; } | tee doc/runs/recal_temperature.txt
+
+# CORNERS AND MISMATCH
+# Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
+CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := gm comparator replica cmfb startup ac cal thd function noise
+JOBS ?= 6
+.PHONY: crossings cal-mismatch mismatch-sources review-corners
+
+# Each bench once at every crossing of the specified ranges
+crossings: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings 2>&1; } | tee doc/runs/crossings.txt
+
+# The ac bench over 30 fixed-seed mismatch samples at tt, each sample's code and cutoff listed
+cal-mismatch: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim signoff/lpf.toml ac --corner tt --samples 30 -j $(JOBS)"; \
+	  signoff sim signoff/lpf.toml ac --corner tt --samples 30 -j $(JOBS) --out build/signoff/cal_mismatch 2>&1; \
+	  echo "# each sample's code and cutoff (MHz), from its command.log"; \
+	  for log in build/signoff/cal_mismatch/spec/ac/tt_sample_*/command.log; do \
+	    echo "$$(basename $$(dirname $$log)) $$(awk '$$1 == "code" || $$1 == "fc_mhz" {printf "%s %s ", $$1, $$3}' $$log)"; \
+	  done | sort -V | tee build/signoff/cal_mismatch/samples.txt; \
+	  awk '{ for (i = 1; i < NF; i++) if ($$i == "fc_mhz") { n++; s += $$(i+1); q += $$(i+1)^2 } } \
+	    END { m = s/n; d = sqrt((q - n*m*m)/(n - 1)); printf "# %d samples: mean %.4f MHz, sigma %.4f MHz (%.2f%%)\n", n, m, d, 100*d/m }' \
+	    build/signoff/cal_mismatch/samples.txt; } | tee doc/runs/cal_mismatch.txt
+
+# Each random source of the calibrated cutoff alone, 30 samples at tt: the
+# replica's held ramp over V_STEP, the ladder's V_REF over V_STEP and the
+# filter's cutoff at a held code (the comparator's offset is review-comparator-mismatch)
+mismatch-sources: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS)"; \
+	  signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS) 2>&1; } | tee doc/runs/mismatch_sources.txt
+
+# lpf_gm characterisation, comparator trip and replica ramp at the three locked corners
+review-corners: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml gm comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
+	  signoff sim review/review.toml gm comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt

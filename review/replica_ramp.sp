@@ -56,10 +56,14 @@ cloadn outn 0 0.5p
 .meas tran vstep param='vstepp-vstepn'
 .meas tran vref param='vrefp-vrefn'
 .meas tran ramp param='rampp-rampn'
+.meas tran closep find v(xdut.rampp) at={topen+tclk+5n}
+.meas tran closen find v(xdut.rampn) at={topen+tclk+5n}
+.meas tran droop_pct param='((rampp-rampn)/(closep-closen)-1)*100'
 .meas tran ramp_mv param='ramp*1e3'
 .meas tran vstep_mv param='vstep*1e3'
 .meas tran vref_mv param='vref*1e3'
 .meas tran ratio param='ramp/(3.14159265*vstep)'
+.meas tran ladder_ratio param='vref/vstep'
 .meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code+0.25*0.0213*trim)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
