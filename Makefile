@@ -1,12 +1,12 @@
-# Netlists, the compiled controller and the recorded review runs
+# Netlists, the compiled controller, the drawn transconductor and the recorded review runs
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lpf_gm lpf_capbank lpf_bias lpf_ladder lpf_intsw lpf_strongarm
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl clean
-all: netlists rtl
+.PHONY: all netlists rtl layout clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,27 @@ build/rtl/lpf_cal_ctrl.vvp: rtl/lpf_cal_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# No .mag may be left in build/layout from an earlier run: the script's load
+# would read it back, and generated cells of the same names came out empty.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/lpf_gm.gds
+
+build/layout/lpf_gm.gds: layout/lpf_gm.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/lpf_gm.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lpf_gm.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+doc/lpf_gm_layout.png: build/layout/lpf_gm.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+.PHONY: layout-png
+layout-png: doc/lpf_gm_layout.png
+
 clean:
 	rm -rf build
 
@@ -34,6 +55,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/gm.toml
 	signoff run signoff/lpf.toml
 	@cat signoff/pending
 

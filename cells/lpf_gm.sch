@@ -158,51 +158,3 @@ C {lab_pin.sym} 380 1200 0 0 {name=l94 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 1230 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {same as MXT1} 360 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -400 0 0 {name=CW1 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1400 -430 0 1 {name=l97 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1400 -370 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {OUTP to CMFB, MX, pin} 1360 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=CW2 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 1 {name=l99 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1700 -370 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {same as OUTP} 1660 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 1 {name=l101 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1400 -170 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {MT1 to M1, R1} 1360 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -230 0 1 {name=l103 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1700 -170 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {same as SP} 1660 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l105 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1400 30 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {IB rail over 8 gates} 1360 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l107 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1700 30 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {PB across MP1, MP2} 1660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 1 {name=l109 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1400 230 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {CMC local} 1360 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 200 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 1 {name=l111 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 1700 230 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {CMX local} 1660 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 1 {name=l113 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 1400 430 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {TA local} 1360 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l115 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 1700 430 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {TB local} 1660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 1 {name=l117 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1400 630 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {XP, RX end} 1360 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 1 {name=l119 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1700 630 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {XN, RX end} 1660 645 0 0 0.2 0.2 {}
