@@ -104,3 +104,28 @@ stage ahead of a PMOS-input latch was drawn and brings it to 2.1 mV sigma, but
 it presents 0.67 pF per input instead of 0.07 pF, so the replica's fixed part
 and trim must be found again before it replaces the committed cell. Until then
 the cutoff over mismatch is an open item.
+
+## Snake rppd extracted with both ends on one net
+RX was first drawn as the generator's snake rppd (nine fingers of 24.1 um).
+Magic extracted it, from the .mag and from the GDS alike, as one rppd with
+both terminals on the same net and about 443 um of length. Snakes of two,
+three and five fingers failed the same way, with a negative width. RX is now
+one straight rppd of 225 um along the bottom edge of the lpf_gm layout, which
+sets the cell's length.
+
+## rppd without EXTBlock
+The first LVS trial of R1 and RX found no resistor where they lie, because
+Magic writes rppd without EXTBlock (111/0). layout/extblock.py now
+copies each rppd cell's pSD onto EXTBlock after Magic has written the GDS.
+
+## Small pads at the resistor ends
+The first DRC run of the lpf_gm layout gave six M2.d and four M3.d errors
+(area below 0.144 um^2) at the resistor ends. The via pads under the Metal4
+risers were 0.3 um squares, and the generator had added its own Via1 and
+Metal2 on each terminal. The resistors are now generated with vias 0, and the
+riser pads are 0.6 um by 0.3 um.
+
+## Leftover Magic cells
+In a trial run in a folder that held a .mag from an earlier run, R1 came out
+as an empty cell. The make rule now removes every .mag in build/layout before
+Magic starts, and the script writes none.
