@@ -59,10 +59,10 @@ xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
 .ends ylast
 
 
-xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx=0.57p
-xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary=0.47p
-xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx=0.57p
-xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary=0.79p
+xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx=0.616p
+xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary=0.492p
+xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx=0.613p
+xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary=0.804p
 * The output load of 0.5 pF per side, part of the share of node y of section B
 cloadp byp 0 0.5p
 cloadn byn 0 0.5p

@@ -11,9 +11,9 @@ xladder VSS ILP ILN VCM VSTEPP VSTEPN VREFP VREFN lpf_ladder
 * Section A has the low Q and comes first. Section B's output node carries the
 * 0.5 pF per side of the ADC driver, which is part of its 3.062 pF share.
 xsecta VDD VSS INP INN MIDP MIDN VCM IB[8] IB[7] IB[6] IB[5] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=2.165p cy=7.391p parx=0.57p pary=0.47p
++ cx=2.165p cy=7.391p parx=0.616p pary=0.492p
 xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=5.226p cy=3.062p parx=0.57p pary=0.79p
++ cx=5.226p cy=3.062p parx=0.613p pary=0.804p
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
