@@ -142,3 +142,40 @@ Second review
      - ``make recal-temperature``: the code found at 27 C held from -40 C to
        85 C (tt, this release); the datasheet's statement comes with the
        datasheet
+
+Review of the first release
+---------------------------
+
+The first release was read as landed, leaf netlists, SPICE levels, benches and
+the calibration waveform at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The plain StrongARM has about 19 mV of input offset sigma, and one code
+       step moves the held ramp by about 3.4 mV. Over 8 samples of the ac
+       bench the search ended on codes 10 to 22 and the cutoff on 8.67 to
+       11.33 MHz.
+     - Breaks the cutoff on silicon
+     - The comparator stores its preamplifier's offset during the bank reset
+       (see the comparator review below), and the replica's fixed part and
+       trim were found again for its input load.
+     - Row cutoff_mismatch (10 samples at tt, every CI run); ``make
+       cal-mismatch`` over 30 samples; ``make review-comparator-mismatch``
+       and ``make mismatch-sources`` for each source alone
+   * - L2
+     - With the code found at 27 C the cutoff is 11.46 MHz at -40 C and 9.02
+       MHz at 85 C, so a part calibrated cold and warmed by 25 C leaves the
+       5% window.
+     - A limit of use
+     - An RSTN pulse recalibrates in 3.7 us. The datasheet states the
+       temperature change that needs it.
+     - ``make recal-temperature``; the datasheet's statement comes with the
+       datasheet
