@@ -53,6 +53,24 @@ $(REVIEW_RUNS:%=review-%): review-%: all
 	{ echo "# signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*)"; \
 	  signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) 2>&1; } | tee doc/runs/$*.txt
 
+# The comparator's trip bench at the three corners, over 30 mismatch samples at
+# tt, and at the crossings of the specified ranges
+.PHONY: review-comparator-corners review-comparator-mismatch review-comparator-crossings
+review-comparator-corners: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml comparator -j 3"; \
+	  signoff sim review/review.toml comparator -j 3 2>&1; } | tee doc/runs/comparator_corners.txt
+
+review-comparator-mismatch: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml comparator --corner tt --samples 30 -j 2"; \
+	  signoff sim review/review.toml comparator --corner tt --samples 30 -j 2 2>&1; } | tee doc/runs/comparator_mismatch.txt
+
+review-comparator-crossings: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/comparator_crossings.toml comparator -j 3"; \
+	  signoff sim review/comparator_crossings.toml comparator -j 3 2>&1; } | tee doc/runs/comparator_crossings.txt
+
 # The code found by the tt calibration, held while the temperature moves
 .PHONY: recal-temperature
 recal-temperature: all

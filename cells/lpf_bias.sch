@@ -11,6 +11,7 @@ C {opin.sym} -400 -440 0 0 {name=p4 lab=IB[8:0] sim_pinnumber=4}
 C {opin.sym} -400 -400 0 0 {name=p5 lab=ILP sim_pinnumber=5}
 C {opin.sym} -400 -360 0 0 {name=p6 lab=ILN sim_pinnumber=6}
 C {opin.sym} -400 -320 0 0 {name=p7 lab=VCM sim_pinnumber=7}
+C {opin.sym} -400 -280 0 0 {name=p8 lab=ICMP sim_pinnumber=8}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RN w=1u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l8 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 -170 0 1 {name=l9 sig_type=std_logic lab=NG}
@@ -236,6 +237,20 @@ C {sg13g2_pr/cap_cpara.sym} 4050 -540 0 0 {name=CWPL model=cparasitic C=2f spice
 C {lab_pin.sym} 4050 -570 0 1 {name=l229 sig_type=std_logic lab=XPL}
 C {lab_pin.sym} 4050 -510 0 1 {name=l230 sig_type=std_logic lab=VSS}
 T {XP nets: 2f, local 20u} 1200 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=MPC l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -630 0 1 {name=l243 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4180 -600 0 0 {name=l244 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4220 -570 0 1 {name=l245 sig_type=std_logic lab=XPC}
+C {lab_pin.sym} 4220 -600 0 1 {name=l246 sig_type=std_logic lab=VDD}
+T {unit, comparator preamplifier} 4260 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -480 0 0 {name=MPCC l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -510 0 1 {name=l247 sig_type=std_logic lab=XPC}
+C {lab_pin.sym} 4180 -480 0 0 {name=l248 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 4220 -450 0 1 {name=l249 sig_type=std_logic lab=ICMP}
+C {lab_pin.sym} 4220 -480 0 1 {name=l250 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 4350 -540 0 0 {name=CWPC model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4350 -570 0 1 {name=l251 sig_type=std_logic lab=XPC}
+C {lab_pin.sym} 4350 -510 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RT w=1u l=39.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -230 0 1 {name=l233 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 -170 0 1 {name=l234 sig_type=std_logic lab=VCM}

@@ -72,7 +72,8 @@ cloadn byn 0 0.5p
 * load the bank while it integrates.
 iir vdd ir 10u
 xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0=4p par=0.22p trim=0
-xcmp vdd vss rp rn vcm vcm vss q lpf_strongarm
+iicmp vdd icmp 10u
+xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
 * DIFFERENTIAL TEST CURRENTS
 iax axn axp dc 0 ac 1

@@ -4,7 +4,7 @@
 + RSTI INTEG CHOP STROBE COMP
 
 * BIAS AND REFERENCES
-xbias VDD VSS IREF IB[8] IB[7] IB[6] IB[5] IB[4] IB[3] IB[2] IB[1] IB[0] ILP ILN VCM lpf_bias
+xbias VDD VSS IREF IB[8] IB[7] IB[6] IB[5] IB[4] IB[3] IB[2] IB[1] IB[0] ILP ILN VCM ICMP lpf_bias
 xladder VSS ILP ILN VCM VSTEPP VSTEPN VREFP VREFN lpf_ladder
 
 * FILTER
@@ -18,7 +18,7 @@ xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
 + c0=4p par=0.22p trim=-20
-xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L lpf_strongarm
+xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B INTEG_B ICMP lpf_strongarm
 
 * CONTROL DRIVERS
 * Each code bit drives ten bank switches; the window lines drive one switch set.
