@@ -113,7 +113,7 @@ let t_decided = t_last + 0.5 * tclk + 20n
 let t_read = t_last + 2 * tclk
 meas tran q_decided find v(q) at=$&t_decided
 meas tran q_read find v(q) at=$&t_read
-let q_lost = abs(q_read - q_decided) > half
+let q_lost = abs(q_read - q_decided) gt half
 
 * static current in the last reset, with the bias copy
 let t_idle = t_last - tclk
