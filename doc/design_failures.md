@@ -103,4 +103,36 @@ which the corner runs (without mismatch) cannot show. An integrating input
 stage ahead of a PMOS-input latch was drawn and brings it to 2.1 mV sigma, but
 it presents 0.67 pF per input instead of 0.07 pF, so the replica's fixed part
 and trim must be found again before it replaces the committed cell. Until then
-the cutoff over mismatch is an open item.
+the cutoff over mismatch is an open item. The cell that replaced it stores its offsets
+ahead of the latch instead (Calibration comparator, Offset storage).
+
+## Two-stage preamplifier short of gain
+The first comparator with stored offsets had two preamplifier stages with
+8u/0.5u pairs and latch inputs of 2u/0.26u. Over 30 mismatch samples at tt the
+trip error had a sigma of 0.72 mV and reached -1.6 mV. A hand run at tt found
+a gain of only 10.6 from the input to the latch. The input capacitor kept 0.6
+of the input, and each stage's gate took 40% of the signal from the coupling
+capacitor ahead of it, so the latch's own offset (its input pair alone 7.6 mV
+sigma) reached the input. Pairs of 4u/0.26u and latch inputs of 8u/0.5u behind
+a 150 fF coupling capacitor brought the sigma to 0.36 mV, and hand runs with
+mismatch on one group of devices at a time still put 0.27 mV of it in the
+latch. A third stage lifts the gain to about 55 and the sigma to 0.105 mV.
+
+## Trip bench run time
+The first trip bench took 2 min 47 s a run, because its print step of 0.1 ns
+also capped the time step through 5 us of mostly idle circuit. With a print
+step of 1 ns the integrator chooses its own steps, a run takes under a minute,
+and the trip point agrees within 5 uV.
+
+## Operating point of the input-capacitance analysis
+After the transient, the operating point for the AC analysis in the window or
+hold state failed gmin and source stepping and fell back to a transient
+operating point. The floating gate, coupling and plate nodes have no DC path
+but switch leakage. The bench now sets rshunt = 1e9 before the AC analysis, so
+the operating point converges; the hold capacitance moves by under 1% (14.17
+against 14.30 fF at tt).
+
+## Redirection in a control line
+The first recorded trip runs printed q_lost as a few microvolts instead of 0 or
+1. In an ngspice control line a bare > redirects the output of the line to a
+file, so the comparison was never made. The bench compares with gt.

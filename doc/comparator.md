@@ -1,0 +1,171 @@
+# Calibration comparator
+
+lpf_strongarm decides whether the replica's held ramp has passed the ladder's
+V_REF. It takes the difference of the two in the charge domain on a pair of
+input capacitors, amplifies it in three resistor-loaded stages and judges it
+with the StrongARM latch and SR latch of the first cut. Every offset ahead of
+the latch is stored on coupling capacitors while the replica's bank is held in
+reset, so the comparator's input-referred offset is 0.105 mV sigma over 30
+mismatch samples at tt, against about 19 mV for the plain StrongARM. All
+figures in this note are from the schematic.
+
+## Ports
+
+| port | direction | in lpf_top | function |
+|---|---|---|---|
+| VDD, VSS | supply | VDD, VSS | |
+| INP, INN | in | RAMPP, RAMPN | held ramp on the replica's bank |
+| REFP, REFN | in | VREFP, VREFN | the ladder's reference taps |
+| CLK | in | STROBE_B | strobe, evaluates while high |
+| Q | out | COMP_L | high when the ramp passed V_REF, held by the SR latch |
+| VCM | in | VCM | level to which the gate and coupling nodes are reset |
+| RSTI | in | RSTI_B | offsets are stored while high |
+| INTEG | in | INTEG_B | with RSTI, marks the hold |
+| ICMP | in | ICMP of lpf_bias | 10 uA into the preamplifier's bias diode |
+
+VCM, RSTI, INTEG and ICMP are new. ICMP is one more cascoded copy of the bench
+current in lpf_bias, built like its IB outputs.
+
+## Offset storage
+
+Each side has a 75 fF MIM capacitor (CIP, CIN) from a plate node to the gate
+of the first stage. While RSTI is high, the plates sit on REFP and REFN and
+the gates on VCM, and the replica's bank is shorted to VCM, so the
+preamplifier's input is zero and nothing but offsets reaches its stages. Each
+stage's output drives the next input through a coupling capacitor, and that
+next input is also held at VCM, so each coupling capacitor stores its own
+stage's output offset. On the falling edge of RSTI every reset switch opens
+at once and the gates float, while the plates stay on the reference taps
+through the window.
+
+When both RSTI and INTEG are low, in the hold after the window, the plates
+move from the reference taps to INP and INN. The gate difference then becomes
+
+    (GATEP - GATEN) = k [(INP - INN) - (REFP - REFN)],  k = CI / (CI + C_gate) = 0.78
+
+where REFP and REFN are the values they had when the plates left them. The
+trip point is therefore where the held ramp equals V_REF, whatever k, the
+capacitor ratios or the stages' gains are, and the common mode of the ramp
+does not enter to first order. Hand runs of the trip bench at tt with the
+test input's common mode 20 mV above and below VCM did not move the trip point
+measurably. Because the plates were charged to the reference, no charge passes
+between the plates and the bank at the trip point. In a hand run at tt the held
+input moved by 21 uV between the end of the window and the strobe.
+
+The residual offset is what the stored state does not cover: the latch's own
+offset divided by the preamplifier's gain (about 55 from INP to the latch in a
+hand run at tt), the charge of the reset switches as they open, and the
+kickback of the latch through the last coupling capacitors and loads.
+
+## Timing against the controller
+
+| phase | RSTI | INTEG | STROBE | comparator |
+|---|---|---|---|---|
+| 0, 1, 2 | high | low | low | offsets stored, plates on the reference |
+| 3 | low | high | low | gates float, plates on the reference, the bank integrates |
+| 4 | low | low | rises in mid-phase | plates on the ramp, the stages settle for 25 ns, the latch decides |
+| 5 | high | low | falls in mid-phase | storage starts again, the SR latch holds Q |
+
+The controller reads COMP at the rising edge that ends phase 5. RSTI rises 25
+ns after the strobe, while the latch is still clocked. By then the decision
+has long been made (1.5 ns at ss_cold with the least overdrive of the search),
+and the regenerated latch does not move when its inputs are reset under it.
+The trip bench checks that Q at the end of phase 5 equals Q during the strobe.
+
+INTEG is used so that the plates move only after the window has closed. Taking
+them off the reference on the falling RSTI edge would race with the replica's
+bank reset, and a plate that reached the bank before the reset switches opened
+would lose its reference charge to VCM. The error would be up to the ratio of
+the hold capacitance to the bank's, 0.35% of V_REF.
+
+## Sizes that matter
+
+| device | size | reason |
+|---|---|---|
+| CIP, CIN | cap_cmim 7u x 7u, 75 fF | four times the gate of stage 1, k = 0.78, kT/C of 0.2 mV per gate |
+| M1P to M3N | 4u/0.26u, ng 2 | small gates keep k and the coupling ratios high, and their offsets are stored |
+| R1P to R3N | rppd 0.5u x 77u, 40 kOhm | 0.42 V drop at 10 uA, a gain of about 5 per stage |
+| MT1 to MT3 | 16u/2u, ng 4 | 21 uA per stage from ICMP through MB (8u/2u) |
+| CC1, CC2 | cap_cmim 7u x 7u | four times the next gate |
+| CC3 | cap_cmim 10u x 10u | five times the latch input gate |
+| ML1, ML2 | 8u/0.5u, ng 2 | 2.8 mV pair offset at the latch, 0.05 mV at the input |
+| gate and coupling resets | TG 0.3u/0.6u | little channel charge, 21 kOhm at VCM at ss_cold (2 ns on a gate node) |
+| plate switches | TG 0.5u/1u | 12 kOhm at ss_cold, so the plate settles well within a nanosecond |
+
+The latch behind ML1 and ML2 (M5 to M8, resets, buffers and the NOR SR latch)
+is that of the first cut.
+
+## Results
+
+The trip bench runs 14 calibration trials with the controller's timing, as a
+binary search around the ladder's own V_REF. The table gives its results at
+the locked corners and at the crossings (`make review-comparator`,
+`make review-comparator-corners` and `make review-comparator-crossings`).
+
+| corner | V_REF (mV) | trip error (uV) | trip error (% of V_REF) | decision (ns) | supply (uA) |
+|---|---|---|---|---|---|
+| tt | 148.49 | +1.2 | +0.0008 | 0.49 | 75.4 |
+| ss_cold | 158.11 | +6.6 | +0.0042 | 1.47 | 67.2 |
+| ff_hot | 138.90 | -6.7 | -0.0048 | 0.37 | 82.3 |
+| ss, 1.08 V, 85 C | 160.96 | -0.6 | -0.0004 | 0.93 | 71.3 |
+| ff, 1.08 V, 85 C | 135.54 | -6.7 | -0.0049 | 0.53 | 77.2 |
+| ff, 1.32 V, -40 C | 136.03 | -7.1 | -0.0052 | 0.30 | 79.8 |
+| sf, 1.2 V, -40 C | 147.08 | -6.7 | -0.0046 | 0.50 | 72.2 |
+| sf, 1.2 V, 85 C | 149.69 | -6.7 | -0.0045 | 0.53 | 75.6 |
+| fs, 1.2 V, -40 C | 147.63 | +1.1 | +0.0007 | 0.51 | 75.0 |
+| fs, 1.2 V, 85 C | 150.79 | +1.1 | +0.0007 | 0.47 | 78.2 |
+
+The limit is 0.3% of V_REF, and the search ends within 2 uV. In every run Q
+was the same at the controller's read as in the strobe. The decision time is
+that of the last trial, the one with the least overdrive, from CLK to the
+latch's buffered outputs. The supply figure is the comparator's own static
+current in the reset plus its ICMP copy, and the three stages take about 64
+uA of it at tt. The slow crossings use the high resistor and capacitor models
+and the fast ones the low. sf and fs run at 1.2 V with typical passives.
+
+Over 30 fixed-seed mismatch samples at tt (`make review-comparator-mismatch`)
+the input-referred offset, which is the trip error in mV, has a sigma of 0.105
+mV (0.07% of V_REF) and a mean of +0.05 mV, and every sample lies between
+-0.11 mV and +0.28 mV.
+
+The comparator's input capacitance per side, from an AC analysis in the same
+bench, is 1.2 fF in the window and 14 fF in the hold at tt (13.6 to 14.8 fF
+over the corners and crossings). The window value is the load that the
+replica's bank integrates onto. The hold value carries no charge at the trip
+point, as above.
+
+## Effect on the calibration
+
+The replica's fixed part still allows for the first cut's comparator, about 70
+fF per side of gates on the bank. With the new comparator and the replica's
+trim unchanged, a hand run of the ac bench at tt (recorded with the runs of
+this note) calibrates to code 16 and 9.89 MHz, against 15 and 10.12 MHz with
+the first cut. Over the 10 mismatch samples of the row cutoff_mismatch the
+code was 16 or 17 and the cutoff 9.81 to 9.98 MHz, 0.51% sigma, where the
+plain StrongARM gave 9.1% sigma. The replica's fixed part and trim are to be
+found again for the new load.
+
+## Departures from the architecture
+
+The architecture gives lpf_strongarm two matched long-channel input pairs, one
+on the ramp and one crossed on the reference, and the ports VDD to Q. The
+reference is now subtracted on the input capacitors instead, so the two pairs'
+gain match no longer sets the trip point, and the cell has the four ports
+above in addition. The cap_cmim on each reference tap still matters, because
+it recharges the plates between trials.
+
+The supply budget gives the comparator, the ladder and the drivers 30 uA
+together. The comparator draws about 75 uA with its bias copy, also
+after the calibration, since the controller then holds RSTI high. This adds
+about 0.09 mW at tt to the filter's 1.34 mW, against the 4 mW limit.
+
+## Limits
+
+- Noise is not simulated, because trnoise cannot be seeded. By hand, the kT/C
+  sampled on the two gate nodes (about 100 fF each) gives about 0.4 mV rms at
+  the input per decision, 0.3% of V_REF, and the stages add less.
+- The gate and coupling nodes float from the falling RSTI edge to the
+  decision, 100 ns. Their switches see almost no voltage across them near the
+  trip point, so leakage has not been a concern in the runs up to 85 C.
+- The bench drives the held input from ideal switches and a 4 pF MIM node,
+  not from the replica itself.
