@@ -248,6 +248,7 @@ C {lab_pin.sym} 4220 -510 0 1 {name=l247 sig_type=std_logic lab=XPC}
 C {lab_pin.sym} 4180 -480 0 0 {name=l248 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 4220 -450 0 1 {name=l249 sig_type=std_logic lab=ICMP}
 C {lab_pin.sym} 4220 -480 0 1 {name=l250 sig_type=std_logic lab=VDD}
+T {cascode, as MPRC} 4260 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4350 -540 0 0 {name=CWPC model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4350 -570 0 1 {name=l251 sig_type=std_logic lab=XPC}
 C {lab_pin.sym} 4350 -510 0 1 {name=l252 sig_type=std_logic lab=VSS}

@@ -125,8 +125,10 @@ let idd_ua = 1e6 * (idd + icmp)
 print vtrip_mv vref_mv vos_mv trip_err_pct delay_ns q_lost idd_ua
 
 * INPUT CAPACITANCE
-* Small-signal capacitance into INP with the control lines held in the window
-* and in the hold, from an AC current into the floating 4 pF node.
+* Small-signal capacitance into INP with the control lines held in the hold
+* and then in the window, from an AC current into the 4 pF node. A 1 GOhm shunt
+* on every node gives the floating plates and gates a DC path, or the operating
+* point falls back to a transient one.
 option rshunt=1e9
 alter @vrsti[pulse] = [ 0 0 1 1n 1n 1 2 ]
 alter @vstrobe[pulse] = [ 0 0 1 1n 1n 1 2 ]

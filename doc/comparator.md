@@ -7,7 +7,8 @@ with the StrongARM latch and SR latch of the first cut. Every offset ahead of
 the latch is stored on coupling capacitors while the replica's bank is held in
 reset, so the comparator's input-referred offset is 0.105 mV sigma over 30
 mismatch samples at tt, against about 19 mV for the plain StrongARM. All
-figures in this note are from the schematic.
+figures in this note are from the schematic, and the hand runs of the
+whole-filter benches are recorded beside the comparator's own runs.
 
 ## Ports
 
@@ -138,11 +139,10 @@ point, as above.
 
 The replica's fixed part still allows for the first cut's comparator, about 70
 fF per side of gates on the bank. With the new comparator and the replica's
-trim unchanged, a hand run of the ac bench at tt (recorded with the runs of
-this note) calibrates to code 16 and 9.89 MHz, against 15 and 10.12 MHz with
-the first cut. Over the 10 mismatch samples of the row cutoff_mismatch the
-code was 16 or 17 and the cutoff 9.81 to 9.98 MHz, 0.51% sigma, where the
-plain StrongARM gave 9.1% sigma. The replica's fixed part and trim are to be
+trim unchanged, a hand run of the ac bench at tt calibrates to code 16 and
+9.89 MHz, against 15 and 10.12 MHz with the first cut. Over the 10 mismatch
+samples of the row cutoff_mismatch the code was 16 or 17 and the cutoff 9.81
+to 9.98 MHz, 0.51% sigma, where the plain StrongARM gave 9.1% sigma. The replica's fixed part and trim are to be
 found again for the new load.
 
 ## Departures from the architecture
@@ -155,9 +155,12 @@ above in addition. The cap_cmim on each reference tap still matters, because
 it recharges the plates between trials.
 
 The supply budget gives the comparator, the ladder and the drivers 30 uA
-together. The comparator draws about 75 uA with its bias copy, also
-after the calibration, since the controller then holds RSTI high. This adds
-about 0.09 mW at tt to the filter's 1.34 mW, against the 4 mW limit.
+together. The comparator draws about 75 uA with its bias copy, also after the
+calibration, since the controller then holds RSTI high. A hand run of the cal
+bench at tt gives 1.43 mW after the calibration, against 1.34 mW with the first
+cut and the 4 mW limit. The extra mirror in lpf_bias moves the start-up bench's
+settling to 0.89, 1.05 and 0.78 us at tt, ss_cold and ff_hot (hand run, limit
+2 us), from 0.87, 1.02 and 0.77 us.
 
 ## Limits
 

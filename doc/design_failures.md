@@ -103,8 +103,8 @@ which the corner runs (without mismatch) cannot show. An integrating input
 stage ahead of a PMOS-input latch was drawn and brings it to 2.1 mV sigma, but
 it presents 0.67 pF per input instead of 0.07 pF, so the replica's fixed part
 and trim must be found again before it replaces the committed cell. Until then
-the cutoff over mismatch is an open item. The cell that replaced it stores its offsets
-ahead of the latch instead (Calibration comparator, Offset storage).
+the cutoff over mismatch is an open item. The cell that replaced it stores its
+offsets ahead of the latch instead (Calibration comparator, Offset storage).
 
 ## Two-stage preamplifier short of gain
 The first comparator with stored offsets had two preamplifier stages with
@@ -129,8 +129,8 @@ After the transient, the operating point for the AC analysis in the window or
 hold state failed gmin and source stepping and fell back to a transient
 operating point. The floating gate, coupling and plate nodes have no DC path
 but switch leakage. The bench now sets rshunt = 1e9 before the AC analysis, so
-the operating point converges; the hold capacitance moves by under 1% (14.17
-against 14.30 fF at tt).
+the operating point converges. The shunt moves the hold capacitance by under
+1% (14.17 against 14.30 fF at tt).
 
 ## Redirection in a control line
 The first recorded trip runs printed q_lost as a few microvolts instead of 0 or
