@@ -71,7 +71,7 @@ cloadn byn 0 0.5p
 * Window open with the step sources at VCM, as the cell and the comparator
 * load the bank while it integrates.
 iir vdd ir 10u
-xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0=4p par=0.22p trim=0
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0=4p par=0.156p trim=0
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
