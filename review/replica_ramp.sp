@@ -46,7 +46,7 @@ cloadn outn 0 0.5p
 * The ideal ratio is that of C0 to the replica bank at the code, with the
 * fixed part half an LSB below 0.70 C0 and moved by the trim that lpf_top
 * sets on its replica (in quarter-LSB steps).
-.param trim=-20
+.param trim=-22
 .meas tran vstepp find v(xdut.vstepp) at={topen-10n}
 .meas tran vstepn find v(xdut.vstepn) at={topen-10n}
 .meas tran vrefp find v(xdut.vrefp) at={topen-10n}

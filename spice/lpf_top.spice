@@ -17,7 +17,7 @@ xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
-+ c0=4p par=0.156p trim=-20
++ c0=4p par=0.156p trim=-22
 xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B INTEG_B ICMP lpf_strongarm
 
 * CONTROL DRIVERS
