@@ -75,23 +75,12 @@ $(REVIEW_RUNS:%=review-%): review-%: all
 	{ echo "# signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*)"; \
 	  signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) 2>&1; } | tee doc/runs/$*.txt
 
-# The comparator's trip bench at the three corners, over 30 mismatch samples at
-# tt, and at the crossings of the specified ranges
-.PHONY: review-comparator-corners review-comparator-mismatch review-comparator-crossings
-review-comparator-corners: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml comparator -j 3"; \
-	  signoff sim review/review.toml comparator -j 3 2>&1; } | tee doc/runs/comparator_corners.txt
-
+# The comparator's trip bench over 30 mismatch samples at tt
+.PHONY: review-comparator-mismatch
 review-comparator-mismatch: all
 	@mkdir -p doc/runs
 	{ echo "# signoff sim review/review.toml comparator --corner tt --samples 30 -j 2"; \
 	  signoff sim review/review.toml comparator --corner tt --samples 30 -j 2 2>&1; } | tee doc/runs/comparator_mismatch.txt
-
-review-comparator-crossings: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/comparator_crossings.toml comparator -j 3"; \
-	  signoff sim review/comparator_crossings.toml comparator -j 3 2>&1; } | tee doc/runs/comparator_crossings.txt
 
 # The code found by the tt calibration, held while the temperature moves
 .PHONY: recal-temperature
@@ -103,11 +92,14 @@ recal-temperature: all
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSING_BENCHES := gm comparator replica cmfb startup ac cal thd function noise
+CROSSING_BENCHES := gm comparator replica cmfb startup ac thd
 JOBS ?= 6
 .PHONY: crossings cal-mismatch mismatch-sources review-corners
 
-# Each bench once at every crossing of the specified ranges
+# Every block bench, the ac bench and the thd bench once at each crossing of
+# the specified ranges. cal, function and noise are left out because each
+# repeats the ac bench's calibration transient (ac prints the code and the
+# settling time too), and CI runs them at the locked corners.
 crossings: all
 	@mkdir -p doc/runs
 	{ echo "# signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \

@@ -179,3 +179,64 @@ the calibration waveform at tt.
        temperature change that needs it.
      - ``make recal-temperature``; the datasheet's statement comes with the
        datasheet
+
+Review of the comparator change
+-------------------------------
+
+The comparator with stored offsets (comparator note) was given, with the
+specification and the architecture, to a reviewer who had no part in it. The
+reviewer worked through every phase of the search and ran the trip bench at
+the corners, at six crossings that the design runs had left out and over
+mismatch at ss_cold and ff_hot. No failing case was found in the comparator
+itself. ff_hot over 18 mismatch samples gave 0.24 mV of offset sigma (worst
+-0.61 mV), more than twice the tt figure and inside the 1 mV budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The replica's fixed part still allowed for the first comparator's 76
+       fF of gates per side, against 1.2 fF now, so the search lands 0.38 to
+       1.38 LSB high, -0.8% to -2.8% at code 16 and -5.5% worst with the
+       other terms summed.
+     - Risks the cutoff row
+     - The fixed part was found again from the node run (par 0.156 pF, every
+       node within 0.03% of its share) and the trim again from the replica
+       and held-code runs (-22 quarter-LSB steps).
+     - ``make review-nodes``; the trim run in doc/runs/trim.txt; ac bench at
+       every corner; row cutoff_mismatch; ``make cal-mismatch``; ``make
+       crossings``
+   * - C2
+     - The filter's fixed parts moved by 14 to 46 fF per node with no reason
+       given, so Q and the cutoff at a code could shift against the replica.
+     - Degrades a margin
+     - The change came from the extracted lpf_gm, whose wiring replaces the
+       schematic's wire loads; the node run sets every fixed part from the
+       extracted cell.
+     - ``make review-nodes`` on the extracted core
+   * - C3
+     - The comparator draws 75 uA at tt, also after DONE, because RSTI stays
+       high, against the architecture's 30 uA for the comparator, ladder and
+       drivers together.
+     - Degrades a margin
+     - None for now. Supply power after calibration is 1.43 mW at tt against
+       the 4 mW limit. Turning the preamplifier off with DONE needs DONE in
+       lpf_top and goes with the tracking mode of L2.
+     - cal bench, row power (tt)
+   * - C4
+     - The note said the reference is taken when the plates leave the taps,
+       but it is fixed when the gates float on the falling RSTI edge. A 4 fC
+       kick on VREFP 6 ns before that edge moved the trip by 1.9 mV, while a
+       kick in mid-window moved it by 0.015 mV.
+     - Degrades a margin
+     - The note is corrected. With the replica's own input switches loading
+       the step taps at that edge, the reviewer's run moved the trip by under
+       1 uV.
+     - ac bench and ``make cal-mismatch``, which carry the real replica and
+       ladder

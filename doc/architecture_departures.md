@@ -12,14 +12,20 @@ whose negative conductance cancels about 84% of the output conductance. A0 is
 148 at tt, 187 at ss_cold and 124 at ff_hot (review run `make review-gm` and
 hand runs), still short of the budget's 200.
 
-## Replica trim of -20 quarter-LSB steps
+## Replica trim of -22 quarter-LSB steps
 The architecture expects trims of a few quarter-LSB steps. The replica's held
-ramp is 9% below its ideal value at the nominal code, most of it charge shared
-at the chop by the cell's own output capacitance, and the filter's cutoff at
-the nominal code is 3.8% high. Both are systematic, and the replica's fixed
-part is trimmed by -20 steps (10.6% of C0). The calibrated cutoff is then
-within +0.7% to +1.4% at the three locked corners. Whether the trim holds at
-the crossings is checked with the corners.
+ramp is about 8.5% below its ideal value at the nominal code, most of it
+charge shared at the chop by the cell's own output capacitance, and the
+filter's cutoff at the nominal code is 3.5% high. Both are systematic, so the
+replica's fixed part is trimmed by -22 steps (11.7% of C0). The trim was found
+with the extracted lpf_gm and the comparator with stored offsets, from the
+replica ramp at two codes and the filter's cutoff at five codes, at the three
+corners (doc/runs/trim.txt). In that run the replica's decision point sits 1.5
+LSB below the filter's ideal code at ss_cold and 0.3 LSB below it at ff_hot,
+with tt between them, so the calibration carries about 1.2 LSB (2.6%) of
+corner-dependent tracking error between the replica and the filter. The
+trim centres tt, where the mismatch row is judged, and the calibrated cutoff
+then lands on 10.12, 10.16 and 9.86 MHz at tt, ss_cold and ff_hot.
 
 ## Cell capacitance on the integrating nodes
 The architecture booked the cells' own capacitance at 7.9% of node x of
@@ -38,3 +44,21 @@ instead of 70 mV.
 The controller waits 44 clock periods after reset release, not 24, so that
 the first trial never runs on a bias that is still settling (second review,
 case S2). A whole calibration takes 74 periods, 3.66 us from reset release.
+
+## Calibration comparator
+The architecture gives lpf_strongarm two matched long-channel input pairs
+into the latch. Their offset of about 19 mV sigma set the calibrated cutoff's
+spread (review finding L1). The comparator now subtracts the reference on a
+pair of input capacitors and amplifies the difference in three preamplifier
+stages whose offsets are stored while the replica's bank is in reset, ahead
+of the first cut's StrongARM latch. Its offset is 0.105 mV sigma over 30
+mismatch samples at tt (`make review-comparator-mismatch`, schematic). The
+cell has four more ports (VCM, RSTI, INTEG and ICMP, a new output of
+lpf_bias), and it draws about 75 uA, also after DONE, against the 30 uA that
+the architecture gives the comparator, ladder and drivers together. The
+comparator note has the circuit and its timing.
+
+## Drawn transconductor
+lpf_gm is drawn as one row of devices, 253 um by 22 um, because RX is a
+single straight rppd of 225 um (the kit generator's snake extracts wrongly).
+The layout note has the floorplan and the extracted figures.

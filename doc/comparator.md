@@ -44,8 +44,11 @@ move from the reference taps to INP and INN. The gate difference then becomes
 
     (GATEP - GATEN) = k [(INP - INN) - (REFP - REFN)],  k = CI / (CI + C_gate) = 0.78
 
-where REFP and REFN are the values they had when the plates left them. The
-trip point is therefore where the held ramp equals V_REF, whatever k, the
+where REFP and REFN are the values they had on the falling RSTI edge, when
+the gates were released. A disturbance of the reference taps after that edge
+moves the plates and the gates together and does not reach the decision, but
+one that is still settling at that edge does. The trip point is therefore
+where the held ramp equals V_REF, whatever k, the
 capacitor ratios or the stages' gains are, and the common mode of the ramp
 does not enter to first order. Hand runs of the trip bench at tt with the
 test input's common mode 20 mV above and below VCM did not move the trip point
@@ -89,7 +92,7 @@ the hold capacitance to the bank's, 0.35% of V_REF.
 | MT1 to MT3 | 16u/2u, ng 4 | 21 uA per stage from ICMP through MB (8u/2u) |
 | CC1, CC2 | cap_cmim 7u x 7u | four times the next gate |
 | CC3 | cap_cmim 10u x 10u | five times the latch input gate |
-| ML1, ML2 | 8u/0.5u, ng 2 | 2.8 mV pair offset at the latch, 0.05 mV at the input |
+| ML1, ML2 | 8u/0.5u | 2.8 mV pair offset at the latch, 0.05 mV at the input |
 | gate and coupling resets | TG 0.3u/0.6u | little channel charge, 21 kOhm at VCM at ss_cold (2 ns on a gate node) |
 | plate switches | TG 0.5u/1u | 12 kOhm at ss_cold, so the plate settles well within a nanosecond |
 

@@ -160,3 +160,12 @@ the operating point converges. The shunt moves the hold capacitance by under
 The first recorded trip runs printed q_lost as a few microvolts instead of 0 or
 1. In an ngspice control line a bare > redirects the output of the line to a
 file, so the comparison was never made. The bench compares with gt.
+
+## Circuit fault planted in a view no longer simulated
+Once signoff/lpf.toml gave lpf_gm its layout key, the planted CMFB sign fault
+still patched only cells/lpf_gm.sch. The filter's benches simulate the
+extracted layout, so the fault changed nothing they ran, and the fault check
+failed with cmfb_stability still met. The patch now makes the same slip in the
+schematic and in layout/lpf_gm.tcl, its build remakes both, and a hand run of
+the cmfb bench at tt with the patch applied lost its unity-gain crossing
+altogether.

@@ -102,5 +102,11 @@ TA, TB and PB join devices in different groups of the row.
   R1) reaches neither end of the resistor in any bench.
 - Mismatch was not simulated on the layout, and density and antenna rules are
   not run on this cell.
-- The filter benches in signoff/lpf.toml still simulate lpf_gm from its
-  schematic until that configuration gets the cell's layout key.
+- The routing is not symmetric between the two halves: OUTP carries 7 fF
+  more than OUTN, XP 18 fF more than XN and TB 18 fF more than TA. The
+  filter's fixed capacitors were found again from the node run with the
+  extracted cell, so the mean of each pair is taken out, and the difference
+  is left as a common-mode to differential imbalance of about 0.3% of the
+  smallest node.
+- The filter's configuration, signoff/lpf.toml, gives lpf_gm its layout key,
+  so every filter bench simulates the nine transconductors extracted.
