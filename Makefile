@@ -64,9 +64,11 @@ calibrate: all
 	signoff sim signoff/lpf.toml ac --corner tt
 
 # REVIEW RUNS
-# Recorded at tt with the schematic; each writes doc/runs/NAME.txt, failures too.
+# Recorded at tt, each to doc/runs/NAME.txt, failures too. lpf_gm is extracted
+# except in the gm run, which probes its devices by name.
 REVIEW_RUNS := gm nodes comparator replica bank
 REVIEW_FLAGS_replica := --samples 10 -j 4
+REVIEW_FLAGS_gm := --schematic
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)
 
@@ -92,7 +94,7 @@ recal-temperature: all
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSING_BENCHES := gm comparator replica cmfb startup ac thd
+CROSSING_BENCHES := comparator replica cmfb startup ac thd
 JOBS ?= 6
 .PHONY: crossings cal-mismatch mismatch-sources review-corners
 
@@ -103,7 +105,9 @@ JOBS ?= 6
 crossings: all
 	@mkdir -p doc/runs
 	{ echo "# signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings 2>&1; } | tee doc/runs/crossings.txt
+	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings 2>&1; \
+	  echo "# signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings_gm 2>&1; } | tee doc/runs/crossings.txt
 
 # The ac bench over 30 fixed-seed mismatch samples at tt, each sample's code and cutoff listed
 cal-mismatch: all
@@ -126,8 +130,12 @@ mismatch-sources: all
 	{ echo "# signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS)"; \
 	  signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS) 2>&1; } | tee doc/runs/mismatch_sources.txt
 
-# lpf_gm characterisation, comparator trip and replica ramp at the three locked corners
+# lpf_gm characterisation, comparator trip and replica ramp at the three locked
+# corners. The characterisation probes lpf_gm's own devices, which the
+# extracted netlist renumbers, so it runs on the schematic (without wire loads).
 review-corners: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml gm comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
-	  signoff sim review/review.toml gm comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
+	{ echo "# signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
+	  signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
+	  echo "# signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS)"; \
+	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt

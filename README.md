@@ -6,7 +6,8 @@ fourth-order gm-C Butterworth low-pass with a 10 MHz cutoff. At power-up a
 replica integrator measures its own gm/C against the 20 MHz clock, a StrongARM
 comparator judges the replica's ramp against a reference step, and a
 successive-approximation controller writes one 5-bit code into every MIM
-capacitor bank. The replica's step and the comparator's reference come from
+capacitor bank. The comparator stores its preamplifier's offsets while the
+replica's bank is in reset, so its own offset does not set the code. The replica's step and the comparator's reference come from
 one bench current through matched rppd resistors, so the measurement is a ratio
 and the cutoff does not depend on the absolute values of rppd or MIM.
 
@@ -24,7 +25,7 @@ and the cutoff does not depend on the absolute values of rppd or MIM.
              |     |ILP/ILN                                             |
              |     v                                                    |
              | lpf_ladder --VSTEP--> lpf_replica --RAMP--> lpf_strongarm |--> COMP
-             |            --VREF---------------------------^            |
+             |            --VREF---------------------------^  ^ ICMP    |
   RSTI/INTEG/CHOP/STROBE ---- sg13g2_buf_2 ---> replica switches, clock |
              +----------------------------------------------------------+
                  ^ CODE, RSTI, INTEG, CHOP, STROBE          | COMP
@@ -33,55 +34,80 @@ and the cutoff does not depend on the absolute values of rppd or MIM.
 
 | block | kind | function |
 |---|---|---|
-| lpf_gm | xschem leaf | degenerated NMOS pair with PMOS loads, continuous-time CMFB and a degenerated cross pair that cancels most of the output conductance, Gm = 125.7 uS |
+| lpf_gm | xschem leaf, drawn in Magic | degenerated NMOS pair with PMOS loads, continuous-time CMFB and a degenerated cross pair that cancels most of the output conductance, Gm = 125.7 uS; layout/lpf_gm.tcl draws it with a common-centroid input pair |
 | lpf_capbank | xschem leaf | one side of a bank: fixed cap_cmim and five binary bits switched by sg13_lv_nmos |
-| lpf_bias | xschem leaf | cascoded mirrors of the 10 uA bench current, ladder source and sink, VCM = 0.66 VDD |
+| lpf_bias | xschem leaf | cascoded mirrors of the 10 uA bench current, ladder source and sink, the comparator's bias (ICMP), VCM = 0.66 VDD |
 | lpf_ladder | xschem leaf | matched rppd string: V_STEP = 7 units, V_REF = 22 units |
 | lpf_intsw | xschem leaf | replica input selection, chopper, window switch, bank reset, idle load |
-| lpf_strongarm | xschem leaf | StrongARM with two input pairs and an SR latch |
+| lpf_strongarm | xschem leaf | switched-capacitor input that subtracts V_REF, three preamplifier stages whose offsets are stored while RSTI is high, StrongARM and SR latch |
 | lpf_biquad, lpf_replica, lpf_top | SPICE | the levels above the leaves, in spice/ |
 | lpf_cal_ctrl | SystemVerilog | successive-approximation controller, in rtl/ |
 
 ## Results
 
-The first cut works on transistors at all three locked corners. Every figure
-below is from the schematic (no layout is extracted yet) and was printed by
+The filter calibrates on transistors at all three locked corners, with the
+nine transconductors simulated from their extracted layout (capacitance only)
+and every other block from its schematic. Every figure below was printed by
 `signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
 the second column. The specification's limits are in signoff/lpf.limits.toml.
 
 | figure | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| calibrated code | ac | 15 | 13 | 18 | |
-| calibrated -3 dB cutoff (MHz) | ac | 10.12 | 10.14 | 10.07 | 9.5 to 10.5 |
-| cutoff error (%) | ac | +1.18 | +1.43 | +0.69 | +-3 (stretch) |
+| calibrated code | ac | 15 | 13 | 19 | |
+| calibrated -3 dB cutoff (MHz) | ac | 10.12 | 10.16 | 9.86 | 9.5 to 10.5 |
+| cutoff error (%) | ac | +1.24 | +1.61 | -1.35 | +-3 (stretch) |
+| calibrated cutoff over 10 mismatch samples (MHz) | ac | 9.87 to 10.17 | | | 9.5 to 10.5 at tt |
 | reset release to DONE (us) | cal | 3.66 | 3.66 | 3.66 | 4.0 |
-| supply power after calibration (mW) | cal | 1.34 | 1.10 | 1.59 | 4.0 at tt |
+| supply power after calibration (mW) | cal | 1.43 | 1.17 | 1.70 | 4.0 at tt |
 | DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
-| attenuation at 40 MHz (dB) | ac | 48.0 | 47.9 | 48.2 | 40 |
-| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.5 | -54.3 | -56.0 | -40 |
-| output noise, 1 to 20 MHz (uVrms) | noise | 241 | 217 | 260 | 300 (stretch) |
-| 10 MHz against 1 MHz from power-up (dB) | function | -2.87 | -2.84 | -2.94 | -4.0 to -2.2 |
-| CMFB phase margin, worst load (deg) | cmfb | 75.4 | 74.8 | 75.2 | 45 |
-| start-up to settled bias (us) | startup | 0.87 | 1.02 | 0.77 | 2.0 |
-| output offset sigma, 30 samples (mV) | offset | 3.19 | | | 10 at tt |
+| attenuation at 40 MHz (dB) | ac | 48.1 | 47.8 | 49.0 | 40 |
+| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.4 | -54.3 | -55.8 | -40 |
+| output noise, 1 to 20 MHz (uVrms) | noise | 241 | 217 | 257 | 300 (stretch) |
+| 10 MHz against 1 MHz from power-up (dB) | function | -2.87 | -2.81 | -3.32 | -4.0 to -2.2 |
+| CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
+| start-up to settled bias (us) | startup | 0.89 | 1.05 | 0.79 | 2.0 |
+| output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
 
 The noise figure is an estimate from .noise at the held code with the
 calibration clock stopped, because ngspice has no periodic noise analysis. The
-rows still open (the model, the controller's bench and flow, the layout) are
-listed in signoff/pending with their reasons.
+rows still open (the model, the controller's bench and flow, the datasheet)
+are listed in signoff/pending with their reasons.
+
+The drawn transconductor has its own configuration, signoff/gm.toml, which
+holds the layout to the kit's DRC, an LVS match and the CMFB row on its
+extracted netlist. `signoff run signoff/gm.toml` ends SIGNOFF PASS: no DRC
+violation, 25 devices and 8 ports matched, 5655 um^2, 373 fF of wiring and a
+CMFB phase margin of 76.4 deg or more at the three corners (layout note).
 
 The ac and noise benches calibrate from reset in a transient and then run
 .ac or .noise at the code that the controller holds, through
 benches/held_code.py. The cal, function and thd benches run the whole circuit
 from power-up with the controller in d_cosim.
 
+### Calibration over mismatch
+
+Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, extracted
+lpf_gm, doc/runs/cal_mismatch.txt) the search ended on code 15 or 16 in every
+sample and the calibrated cutoff on 9.83 to 10.22 MHz, with a mean of 10.03
+MHz and a sigma of 0.113 MHz (1.13%). The worst samples are -1.67% and
++2.15% from 10 MHz. Most of the sigma is the code's quantisation, because the
+untrimmed spread moves the search by less than one step. CI holds the first
+10 of these samples to the cutoff limits (row cutoff_mismatch). The first
+release's plain StrongARM gave codes 10 to 22 and 8.67 to 11.33 MHz over 8
+samples. The sigma of each error source alone is in the mismatch budget
+(doc/mismatch_budget.md).
+
+### Crossed corners
+
+CROSSINGS_PARAGRAPH
+
 ### Recalibration
 
 The code is found once, at power-up. An RSTN pulse with the supply up repeats
 the whole search (74 clock periods). At a held code the cutoff moves with
 temperature, because the pair's gm falls at constant bias current: with the
-code found at 27 C the cutoff is 11.46 MHz at -40 C and 9.02 MHz at 85 C
-(`make recal-temperature`, schematic, tt models). Recalibrate after a
+code found at 27 C the cutoff is 11.48 MHz at -40 C and 9.02 MHz at 85 C
+(`make recal-temperature`, extracted lpf_gm, tt models). Recalibrate after a
 temperature change of more than about 15 C to stay within the cutoff limit.
 
 ### CPU time
@@ -107,10 +133,12 @@ took 533 s of wall time.
 ## Tools
 
 The project needs the tools of this machine image: ngspice 45 with XSPICE and
-its Icarus co-simulation (d_cosim), xschem, Icarus Verilog, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command.
-`signoff run signoff/lpf.toml` simulates every bench at every corner and holds
-each figure to the specification. Only a last line of `SIGNOFF PASS` is signed
+its Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Magic, netgen,
+KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with pytest, and `signoff`, the sign-off command. `signoff run
+signoff/lpf.toml` simulates every bench at every corner and holds each figure
+to the specification, and `signoff run signoff/gm.toml` signs off the drawn
+transconductor. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each with its reason and best figure.
 
@@ -123,15 +151,27 @@ make calibrate        # calibrate the whole filter at tt: prints the code, the s
 bash .ci/run          # installs what the checks use, then runs `make check`: tests and the whole sign-off
 ```
 
-`make check` builds the netlists and the controller, runs the tests in tests/
-and then `signoff run signoff/lpf.toml`. The review's recorded runs are make
-targets (`make review`), with their results in doc/runs/.
+`make check` builds the netlists, the controller and the layout of lpf_gm,
+runs the tests in tests/ and then `signoff run` on signoff/gm.toml and
+signoff/lpf.toml. The recorded runs are make targets with their results in
+doc/runs/, failures too:
+
+| target | run |
+|---|---|
+| `make review` | block benches at tt (lpf_gm, node capacitance, comparator trip, replica ramp, bank) |
+| `make review-corners` | lpf_gm, comparator and replica at the three locked corners |
+| `make crossings` | block benches, ac and thd at the crossings of the specified ranges |
+| `make cal-mismatch` | the ac bench over 30 mismatch samples at tt, each sample's code and cutoff |
+| `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
+| `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
+| `make recal-temperature` | the tt code held from -40 C to 85 C |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf schematics |
+| layout/ | the Magic script that draws lpf_gm, and the scripts that finish its GDS and plot it |
 | spice/ | the hand-written SPICE levels above the leaves |
 | rtl/ | the calibration controller |
 | benches/ | ngspice benches that signoff runs, and their shared fixtures |
