@@ -67,7 +67,7 @@ calibrate: all
 # Recorded at tt, each to doc/runs/NAME.txt, failures too. lpf_gm is extracted
 # except in the gm run, which probes its devices by name.
 REVIEW_RUNS := gm nodes comparator replica bank
-REVIEW_FLAGS_replica := --samples 10 -j 4
+REVIEW_FLAGS_replica := --samples 0
 REVIEW_FLAGS_gm := --schematic
 .PHONY: review $(REVIEW_RUNS:%=review-%)
 review: $(REVIEW_RUNS:%=review-%)

@@ -5,7 +5,7 @@ The plan was reviewed by reading and hand calculation before any design work,
 and again later from the plan and the specification alone. Each finding below
 was shown with a failing case. The fix is in the design, and no limit of the
 specification was eased. The last column names the test or run that covers the
-finding. Runs marked "corners" come with the corner work and are not run yet.
+finding. Every run named there is a make target recorded in doc/runs.
 
 First review
 ------------
@@ -25,8 +25,9 @@ First review
      - Breaks the cutoff row on silicon
      - The replica is chopped: input and output are swapped together on the
        falling clock edge in mid-window.
-     - ``make cal-mismatch`` (corners): the ac bench over 30 fixed-seed
-       mismatch samples at tt, listing each calibrated cutoff
+     - ``make cal-mismatch``: the ac bench over 30 fixed-seed mismatch
+       samples at tt, listing each calibrated cutoff (9.83 to 10.22 MHz);
+       row cutoff_mismatch in CI
    * - R2
      - Three common-mode loops share each x node, so each sees 0.45 pF at
        code 0 with MIM low, and a loop qualified at 1.5 pF rings.
@@ -48,9 +49,11 @@ First review
      - Risks the cutoff row
      - A0 of at least 200 at every corner, the same cell in the replica and
        the filter, with the remainder trimmed.
-     - ``make review-gm``: lpf_gm characterisation (Gm, A0, offset, noise
-       density), tt in this release, corners later. A0 is 148 at tt, short of
-       200; the remainder is trimmed in the replica
+     - ``make review-gm``, ``make review-corners`` and ``make crossings``:
+       lpf_gm characterisation (Gm, A0, offset, noise density). A0 is 148 at
+       tt and 124 at ff_hot, short of 200 (architecture departures, section
+       Output-conductance cancellation); the remainder is trimmed in the
+       replica
    * - R5
      - The cells' own capacitance adds 7.9% to node x of section A and the
        comparator adds 6.7% to the replica, so fc is 4.3% high at tt.
@@ -65,8 +68,9 @@ First review
      - Breaks the cutoff and function rows
      - VREFP and VREFN each get a cap_cmim equal to the replica's node, and
        the input pairs are long-channel with enough overdrive.
-     - ``make review-comparator``: trip point of the replica input against
-       the ladder's V_REF, tt in this release, corners later
+     - ``make review-comparator``, ``make review-corners`` and ``make
+       crossings``: trip point of the replica input against the ladder's
+       V_REF
    * - R7
      - With V_REF of 200 mV the replica swings 100 mV per side and leaves the
        load 0.267 V at 1.08 V, where A0 is lowest.
@@ -77,7 +81,8 @@ First review
      - The fast and cold crossing needs about 1.30 C, beyond a bank to 1.30 C.
      - Risks the cutoff row at a crossing
      - The bank spans 0.70 C to 1.36 C with an LSB of 0.0213 C.
-     - ``make crossings`` (corners): each bench at the crossings, with the code
+     - ``make crossings``: block benches, ac and thd at the crossings, with
+       the code
    * - R9
      - Three control lines set the window, and the comparator's aperture sat
        inside it. An NMOS switch at VCM does not turn on at 1.08 V.
@@ -85,9 +90,10 @@ First review
      - INTEG alone opens and closes the window; the held ramp is strobed half
        a period later; the replica's switches are transmission gates sized at
        ss_cold.
-     - ``make review-replica``: held ramp over pi V_STEP with the bank at the
-       nominal code, tt in this release, corners later. The run found the
-       ramp 9% low, mostly from charge shared at the chop
+     - ``make review-replica``, ``make review-corners`` and ``make
+       crossings``: held ramp over pi V_STEP with the bank at a held code.
+       The run found the ramp about 8.5% low at tt, mostly from charge shared
+       at the chop
    * - R10
      - The noise estimate weighted every cell by the whole response; weighted
        per section it is 258 uVrms at 85 C, not 170.
@@ -114,10 +120,10 @@ Second review
      - Breaks the cutoff row on silicon
      - lpf_intsw shorts the cell's outputs to each other whenever INTEG is
        low and opens the short as the window opens.
-     - ``make review-replica`` over 10 mismatch samples at tt: the idle
-       cell's outputs stay within 0.73 mV of each other as the window opens
-       (row replica_idle of review/review.toml); ``make cal-mismatch``
-       (corners), held to the cutoff limits
+     - ``make mismatch-sources`` over 30 mismatch samples at tt: the idle
+       cell's outputs stay within 1 mV of each other as the window opens
+       (row replica_idle of review/review.toml); ``make cal-mismatch``,
+       held to the cutoff limits
    * - S2
      - Reset released as the supply ramp ends, bias slow to settle: the MSB
        trial runs on a low Gm, is rejected for good, and the cutoff lands 27%

@@ -73,10 +73,17 @@ tt with an ideal transconductor.
 ## Bank plates leaking at ff_hot
 An off bit's lower plate sits at VSS through the switch's junction. When TOP
 falls, the plate goes below ground and the off switch leaks (44 nA in bit 4 at
--70 mV, at ff_hot). The held ramp droops about 0.25% by the strobe. A longer
-switch leaks more in this kit, so the switch stays at 0.13 um. The fix, a PMOS
-pull-up per bit, needs a VDD port on lpf_capbank and is left for the corner
-work.
+-70 mV, at ff_hot). The replica run prints the held ramp's droop from the
+window's end to the strobe (`make review-corners`, droop_pct): -0.004% at tt,
+0.000% at ss_cold and -0.23% at ff_hot, about a tenth of an LSB, and `make
+crossings` gives the hot crossings. We did not fix it. A PMOS pull-up on each
+plate, the fix first proposed, would keep only the bits that were never set
+away from ground: a bit rejected by the search leaves its plate at VSS, and a
+keeper's leakage cannot lift it within a trial. Precharging the off plates to
+VCM during the bank reset would turn the differential droop into a common-mode
+one, at the cost of a switch and gating on every bit of all nine banks. The
+droop is systematic and lands inside the trim, so it is left as it is and
+recorded at each corner.
 
 ## Operating point of the replica switches
 The operating point of lpf_intsw alone failed at ss_cold, with floating nodes
