@@ -99,7 +99,15 @@ samples. The sigma of each error source alone is in the mismatch budget
 
 ### Crossed corners
 
-CROSSINGS_PARAGRAPH
+`make crossings` (doc/runs/crossings.txt, extracted lpf_gm) ran the block
+benches, the ac bench and the thd bench once at nine crossings of the
+specified ranges: ss at 1.08 V with low passives, cold and hot; ff at 1.08 V
+and 85 C; ff at 1.32 V and -40 C with low and with high passives; sf and fs at
+-40 C and 85 C. Every crossing calibrated to 9.92 to 10.31 MHz (codes 10 to
+31) and met the DC gain, attenuation and THD rows. The stretch row's 3% was
+missed at ss, 1.08 V, -40 C with low passives (+3.13%), and ff at -40 C with
+low passives needed code 31, the top of the bank. The corners note
+(doc/corners.md) has every figure.
 
 ### Recalibration
 

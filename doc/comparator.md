@@ -103,29 +103,22 @@ is that of the first cut.
 
 The trip bench runs 14 calibration trials with the controller's timing, as a
 binary search around the ladder's own V_REF. The table gives its results at
-the locked corners and at the crossings (`make review-comparator`,
-`make review-comparator-corners` and `make review-comparator-crossings`).
+the locked corners (`make review-comparator` at tt and `make review-corners`).
+The crossings are in the corners note (`make crossings`), where the trip error
+stays within 7.1 uV and the decision within 1.21 ns.
 
 | corner | V_REF (mV) | trip error (uV) | trip error (% of V_REF) | decision (ns) | supply (uA) |
 |---|---|---|---|---|---|
 | tt | 148.49 | +1.2 | +0.0008 | 0.49 | 75.4 |
 | ss_cold | 158.11 | +6.6 | +0.0042 | 1.47 | 67.2 |
 | ff_hot | 138.90 | -6.7 | -0.0048 | 0.37 | 82.3 |
-| ss, 1.08 V, 85 C | 160.96 | -0.6 | -0.0004 | 0.93 | 71.3 |
-| ff, 1.08 V, 85 C | 135.54 | -6.7 | -0.0049 | 0.53 | 77.2 |
-| ff, 1.32 V, -40 C | 136.03 | -7.1 | -0.0052 | 0.30 | 79.8 |
-| sf, 1.2 V, -40 C | 147.08 | -6.7 | -0.0046 | 0.50 | 72.2 |
-| sf, 1.2 V, 85 C | 149.69 | -6.7 | -0.0045 | 0.53 | 75.6 |
-| fs, 1.2 V, -40 C | 147.63 | +1.1 | +0.0007 | 0.51 | 75.0 |
-| fs, 1.2 V, 85 C | 150.79 | +1.1 | +0.0007 | 0.47 | 78.2 |
 
-The limit is 0.3% of V_REF, and the search ends within 2 uV. In every run Q
+The aim is 0.3% of V_REF, and the search ends within 2 uV. In every run Q
 was the same at the controller's read as in the strobe. The decision time is
 that of the last trial, the one with the least overdrive, from CLK to the
 latch's buffered outputs. The supply figure is the comparator's own static
 current in the reset plus its ICMP copy, and the three stages take about 64
-uA of it at tt. The slow crossings use the high resistor and capacitor models
-and the fast ones the low. sf and fs run at 1.2 V with typical passives.
+uA of it at tt.
 
 Over 30 fixed-seed mismatch samples at tt (`make review-comparator-mismatch`)
 the input-referred offset, which is the trip error in mV, has a sigma of 0.105
@@ -140,13 +133,15 @@ point, as above.
 
 ## Effect on the calibration
 
-The replica's fixed part still allows for the first cut's comparator, about 70
-fF per side of gates on the bank. With the new comparator and the replica's
-trim unchanged, a hand run of the ac bench at tt calibrates to code 16 and
-9.89 MHz, against 15 and 10.12 MHz with the first cut. Over the 10 mismatch
-samples of the row cutoff_mismatch the code was 16 or 17 and the cutoff 9.81
-to 9.98 MHz, 0.51% sigma, where the plain StrongARM gave 9.1% sigma. The replica's fixed part and trim are to be
-found again for the new load.
+The first cut's comparator put about 70 fF per side of gates on the bank, and
+the new one 1.2 fF in the window. With the replica's fixed part and trim
+unchanged, a hand run of the ac bench at tt (schematic lpf_gm) calibrated to
+code 16 and 9.89 MHz, against 15 and 10.12 MHz with the first cut. The fixed
+part was then found again from the node run and the trim from the trim run
+(architecture departures, section Replica trim), on the extracted core. Over
+30 mismatch samples (`make cal-mismatch`) the calibrated cutoff now has a
+sigma of 1.13%, mostly the code's quantisation, where the plain StrongARM
+gave 9.1% over 8 samples (mismatch budget note).
 
 ## Departures from the architecture
 
