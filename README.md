@@ -121,22 +121,28 @@ temperature change of more than about 15 C to stay within the cutoff limit.
 ### CPU time
 
 One ngspice thread per run, runs side by side. Seconds of ngspice elapsed
-time for each run of one `bash .ci/run` on a clean clone, on 8 cores shared
-with other work. The ac and noise benches include their calibration transient.
+time for each run of one `bash .ci/run` on a clean clone, on 8 cores. The ac
+and noise benches include their calibration transient, and every bench
+simulates the nine extracted transconductors.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal | 200 | 215 | 193 |
-| function | 256 | 243 | 209 |
-| thd | 257 | 265 | 268 |
-| ac | 156 | 182 | 169 |
-| noise | 195 | 219 | 184 |
+| cal | 385 | 416 | 388 |
+| function | 387 | 418 | 389 |
+| thd | 428 | 437 | 438 |
+| ac | 508 | 530 | 512 |
+| noise | 320 | 327 | 301 |
+| ac, each of 10 mismatch samples at tt | 344 to 529 | | |
 
-ngspice prints no total for an analysis started from .control, so the startup,
-cmfb and offset benches were timed by `signoff sim` alone at tt: startup 67 s,
-cmfb 2 s, offset about 5 s a sample (30 samples). The whole of `bash .ci/run`
-took 9 minutes of wall time and 47 minutes of CPU time, of which the spec check
-took 533 s of wall time.
+ngspice prints no total for an analysis started from .control, so the
+startup, cmfb and offset runs are timed from their files: startup 145 to 160
+s, cmfb about 1 s and offset about 9 s a sample (30 samples). The first
+release's runs were about 2.3 times shorter. The extracted core and the
+comparator's preamplifier came in since, and we did not measure which of the
+two costs more. The whole of `bash .ci/run` took 28 minutes of wall time and 168 minutes of CPU
+time, of which the filter's spec check took 1636 s of wall time and the drawn
+transconductor's configuration under a minute. During the first 11 minutes of
+that run the crossings run shared the machine.
 
 ## Tools
 
