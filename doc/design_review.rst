@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed by reading and hand calculation before any design work,
 and again later from the plan and the specification alone. Each finding below
-was shown with a failing case. The fix is in the design, and no limit of the
-specification was eased. The last column names the test or run that covers the
-finding. Every run named there is a make target recorded in doc/runs.
+was shown with a failing case. The fix is in the design where the table gives
+one, and no limit of the specification was eased. The last column names the
+test or run that covers the finding. A run named by its make target is
+recorded in doc/runs, and a bench or row without one runs in CI.
 
 First review
 ------------
