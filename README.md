@@ -49,7 +49,8 @@ The filter calibrates on transistors at all three locked corners, with the
 nine transconductors simulated from their extracted layout (capacitance only)
 and every other block from its schematic. Every figure below was printed by
 `signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
-the second column. The specification's limits are in signoff/lpf.limits.toml.
+the second column, except the row that names `make cal-mismatch`, a recorded
+run outside CI. The specification's limits are in signoff/lpf.limits.toml.
 
 | figure | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -57,6 +58,7 @@ the second column. The specification's limits are in signoff/lpf.limits.toml.
 | calibrated -3 dB cutoff (MHz) | ac | 10.12 | 10.16 | 9.86 | 9.5 to 10.5 |
 | cutoff error (%) | ac | +1.24 | +1.61 | -1.35 | +-3 (stretch) |
 | calibrated cutoff over 10 mismatch samples (MHz) | ac | 9.87 to 10.17 | | | 9.5 to 10.5 at tt |
+| calibrated cutoff over 30 mismatch samples: mean, sigma, worst | `make cal-mismatch` | 10.03 MHz, 1.13%, +2.15% | | | |
 | reset release to DONE (us) | cal | 3.66 | 3.66 | 3.66 | 4.0 |
 | supply power after calibration (mW) | cal | 1.43 | 1.17 | 1.70 | 4.0 at tt |
 | DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
@@ -67,6 +69,10 @@ the second column. The specification's limits are in signoff/lpf.limits.toml.
 | CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
 | start-up to settled bias (us) | startup | 0.89 | 1.05 | 0.79 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
+
+At the nine crossings of the specified ranges (`make crossings`, outside CI)
+the filter calibrated to 9.92 to 10.31 MHz, as the section on crossed corners
+below gives.
 
 The noise figure is an estimate from .noise at the held code with the
 calibration clock stopped, because ngspice has no periodic noise analysis. The
