@@ -176,3 +176,12 @@ failed with cmfb_stability still met. The patch now makes the same slip in the
 schematic and in layout/lpf_gm.tcl, its build remakes both, and a hand run of
 the cmfb bench at tt with the patch applied lost its unity-gain crossing
 altogether.
+
+## Characterisation bench on the extracted cell
+The first run of the lpf_gm characterisation at the three corners stopped
+with "no such device" errors, because the bench reads each device's current
+and gm by its schematic name and the extracted netlist renumbers the devices.
+The characterisation runs (`make review-gm`, `make review-corners`, the gm
+part of `make crossings`) now take `--schematic`, which the recorded runs
+state. Reading the currents through ammeters at the cell's ports would let it
+run on the extracted cell too, and is not done yet.
