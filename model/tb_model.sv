@@ -24,6 +24,7 @@ module tb_model #(
     parameter real SIGMA_TRIP = 0.0,
     parameter real DT = 0.5,
     parameter real VSUPPLY = 1.2,
+    parameter bit  UNTRIMMED = 1'b1,          // run the uncalibrated copy beside it
     parameter int  UNTRIMMED_CODE = 14,
     parameter real STEP_NS = 3000.0           // length of the recorded step response
 );
@@ -60,17 +61,24 @@ module tb_model #(
     );
 
     // SAME DRAW AT THE NOMINAL CODE, NEVER CALIBRATED
-    lpf_top #(
-        .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
-        .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-        .RAMP_GAIN(RAMP_GAIN), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
-        .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
-        .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
-    ) untrimmed (
-        .VDD(vdd), .VSS(vss), .INP(inp), .INN(inn), .OUTP(outp_untrimmed), .OUTN(outn_untrimmed),
-        .VCM(vcm_untrimmed), .IREF(iref), .CODE(5'(UNTRIMMED_CODE)), .RSTI(1'b1), .INTEG(1'b0),
-        .CHOP(1'b0), .STROBE(1'b0), .COMP(comp_untrimmed)
-    );
+    generate
+        if (UNTRIMMED) begin : copy
+            lpf_top #(
+                .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
+                .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
+                .RAMP_GAIN(RAMP_GAIN), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
+                .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
+                .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
+            ) untrimmed (
+                .VDD(vdd), .VSS(vss), .INP(inp), .INN(inn), .OUTP(outp_untrimmed), .OUTN(outn_untrimmed),
+                .VCM(vcm_untrimmed), .IREF(iref), .CODE(5'(UNTRIMMED_CODE)), .RSTI(1'b1), .INTEG(1'b0),
+                .CHOP(1'b0), .STROBE(1'b0), .COMP(comp_untrimmed)
+            );
+        end else begin : no_copy
+            assign outp_untrimmed = 0.0;
+            assign outn_untrimmed = 0.0;
+        end
+    endgenerate
 
     // CLOCK, FIRST RISING EDGE AT 10 NS
     initial begin

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Characterise the blocks at the corner, calibrate the real-number model with what they give, and compare its cutoff with the transistors'.
+
+Run by signoff as a command bench: `model_bench.py`. With --speed it also
+times the two calibrations side by side.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import held_code as transistors
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+
+BLOCKS = {
+    "gm": BENCHES / "model" / "gm.sp",
+    "replica": BENCHES / "model" / "replica.sp",
+    "nodes": ROOT / "review" / "node_cap.sp",
+    "bank": ROOT / "review" / "bank_cap.sp",
+    "comparator": ROOT / "review" / "comparator_trip.sp",
+}
+MODEL_SOURCES = [ROOT / "model" / "lpf_top.sv", ROOT / "model" / "tb_model.sv", ROOT / "rtl" / "lpf_cal_ctrl.sv"]
+
+T_CLK = 50e-9
+F_NODE = 10e6           # frequency of the node and excess-phase runs
+SHARE_REPLICA = 4.0e-12
+REPLICA_CODE = 14       # code of the replica block run
+INPUT_STEP = 10e-3      # the model testbench's differential input step
+
+
+# DECKS
+
+def block_deck(path, header, netlist, params=""):
+    """A block deck with its own models, cells and supply value replaced by the corner's."""
+    lines = path.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.(lib|include)\b", line, re.I):
+            continue
+        if re.match(r"\s*\.param\b", line, re.I):
+            line = re.sub(r"\s+vdd\s*=\s*\S+", "", line, flags=re.I)
+            if re.fullmatch(r"\s*\.param\s*", line, re.I):
+                continue
+        body.append(line)
+    return "\n".join([lines[0], transistors.common(header, netlist), params, *body, ""])
+
+
+def lpf_top_trim(path=ROOT / "spice" / "lpf_top.spice"):
+    """The replica trim that lpf_top sets, in quarter-LSB steps."""
+    text = path.read_text()
+    found = re.findall(r"lpf_replica\s*\n\+.*\btrim=(-?\d+)", text)
+    if len(found) != 1:
+        raise RuntimeError("lpf_top.spice has no single trim on its replica")
+    return int(found[0])
+
+
+def require(found, names, block):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"the {block} run printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# PARAMETERS
+
+def parameters(figures, trim):
+    """Model parameters from the block runs' figures (SI units, delays in ns)."""
+    gm, excess_delay, gm_imag, a0, v_step, v_ref = require(
+        figures["gm"], ("gm", "excess_delay", "gm_imag", "a0", "v_step", "v_ref"), "gm")
+    ax, ay, bx, by, replica = require(
+        figures["nodes"], ("ax_pf", "ay_pf", "bx_pf", "by_pf", "replica_pf"), "nodes")
+    c0, c31 = require(figures["bank"], ("c0_pf", "c31_pf"), "bank")
+    ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
+    vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
+
+    # The node run drives each x node with its damping cell in place, and reads
+    # that cell's lagging transconductance as a negative capacitance. The model
+    # gives the cell its lag, so the capacitance is taken without it.
+    damping_pf = 2 * abs(gm_imag) / (2 * math.pi * F_NODE) * 1e12
+
+    lsb = (c31 - c0) / 31 / (SHARE_REPLICA * 1e12)
+    c_replica = replica * 1e-12
+    c_trial = c_replica + (0.25 * trim + REPLICA_CODE - 14) * lsb * SHARE_REPLICA
+    ideal_ramp = gm * T_CLK * ramp_step / (c_trial / 2)
+    return {
+        "GM": gm,
+        "A0": a0,
+        "T_EXCESS": excess_delay * 1e9,
+        "C_AX": (ax + damping_pf) * 1e-12,
+        "C_AY": ay * 1e-12,
+        "C_BX": (bx + damping_pf) * 1e-12,
+        "C_BY": by * 1e-12,
+        "C_REPLICA": c_replica,
+        "LSB": lsb,
+        "TRIM": trim,
+        "V_STEP": v_step,
+        "V_REF": v_ref,
+        "RAMP_GAIN": ramp / ideal_ramp,
+        "TRIP": vos_mv * 1e-3,
+        "T_DECIDE": delay_ns,
+    }
+
+
+# MODEL
+
+def compile_model(folder, params, name="model.vvp", extra=()):
+    settings = [f"-Ptb_model.{key}={value:.10g}" if isinstance(value, float) else f"-Ptb_model.{key}={value}"
+                for key, value in params.items()]
+    done = subprocess.run(["iverilog", "-g2012", *settings, *extra, "-o", name, *map(str, MODEL_SOURCES)],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / name).exists():
+        raise RuntimeError("iverilog failed on the model; see iverilog.log")
+    return name
+
+
+def run_model(folder, compiled, *plusargs):
+    done = subprocess.run(["vvp", "-n", compiled, *plusargs], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(folder / "vvp.log", "a") as file:
+        file.write(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b", log):
+        raise RuntimeError("the model's simulation failed; see vvp.log")
+    return transistors.values(log)
+
+
+def read_step(path):
+    """Times (s) and the two differential outputs from the model's step file."""
+    try:
+        data = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"cannot read the step response {path}: {error}")
+    if data.shape[0] < 100 or data.shape[1] != 3:
+        raise RuntimeError(f"the step response {path} has {data.shape} values, not three columns of samples")
+    return data[:, 0] * 1e-9, data[:, 1], data[:, 2]
+
+
+def gain(times, response, frequency):
+    """|H| at a frequency from a step response: the transform of its increments."""
+    return abs(np.sum(np.diff(response) * np.exp(-2j * np.pi * frequency * times[1:])))
+
+
+def cutoff_from_step(times, response, step):
+    """The -3 dB frequency (Hz) relative to DC of a low-pass, from its response to an input step."""
+    final = response[-1]
+    tail = response[int(0.9 * len(response)):]
+    if not np.all(np.isfinite(response)) or abs(final) < 1e-3 * abs(step):
+        raise RuntimeError("the step response is not finite or never moved")
+    if np.ptp(tail) > 1e-4 * abs(final):
+        raise RuntimeError("the step response has not settled by its end")
+    target = abs(final) / math.sqrt(2)
+
+    # first grid point below -3 dB, then bisection in log frequency
+    grid = np.geomspace(1e4, 0.25 / np.median(np.diff(times)), 400)
+    below = [f for f in grid if gain(times, response, f) < target]
+    if not below or below[0] == grid[0]:
+        raise RuntimeError("the step response has no -3 dB point within its band")
+    high = below[0]
+    low = grid[list(grid).index(high) - 1]
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if gain(times, response, middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# BENCH
+
+def simulate_blocks(folder, header, netlist):
+    figures = {}
+    for block, path in BLOCKS.items():
+        params = {
+            "replica": f".param code={REPLICA_CODE}",
+            # the bank's off plates float, and without a shunt the operating
+            # point falls back to a transient one that takes a minute
+            "nodes": ".options rshunt=1e12",
+        }.get(block, "")
+        deck = (f"block_{block}.sp", block_deck(path, header, netlist, params))
+        figures[block] = transistors.values(transistors.simulate(deck, folder))
+    return figures
+
+
+def calibrate_transistors(folder, header, netlist, vdd):
+    controller = folder / "ctrl.vvp"
+    controller.unlink(missing_ok=True)
+    controller.symlink_to(ROOT / "build" / "rtl" / "lpf_cal_ctrl.vvp")
+    started = time.perf_counter()
+    calibrated = transistors.values(transistors.simulate(
+        transistors.calibration_deck(header, netlist, "./ctrl.vvp"), folder))
+    seconds = time.perf_counter() - started
+    if "tdone" not in calibrated:
+        raise RuntimeError("the transistors' calibration did not finish")
+    code = transistors.code_of(calibrated, vdd)
+    measured = transistors.values(transistors.simulate(transistors.held_deck(header, netlist, code, "ac"), folder))
+    (fc_mhz,) = require(measured, ("fc_mhz",), "ac")
+    return code, fc_mhz, seconds
+
+
+def main(args):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+    # blocks at this corner, then the model with their parameters
+    figures = simulate_blocks(folder, header, netlist)
+    params = parameters(figures, lpf_top_trim())
+    params["VSUPPLY"] = vdd
+    compiled = compile_model(folder, params)
+    result = run_model(folder, compiled, "+step_file=step.txt")
+    code, settled = require(result, ("code", "settled_us"), "model")
+    times, calibrated, untrimmed = read_step(folder / "step.txt")
+    fc = cutoff_from_step(times, calibrated, INPUT_STEP) / 1e6
+    fc_untrimmed = cutoff_from_step(times, untrimmed, INPUT_STEP) / 1e6
+
+    # transistors, whole filter from reset
+    tr_code, tr_fc, tr_seconds = calibrate_transistors(folder, header, netlist, vdd)
+
+    printed = {
+        "gm_us": params["GM"] * 1e6,
+        "a0": params["A0"],
+        "t_excess_ns": params["T_EXCESS"],
+        "c_ax_pf": params["C_AX"] * 1e12,
+        "c_ay_pf": params["C_AY"] * 1e12,
+        "c_bx_pf": params["C_BX"] * 1e12,
+        "c_by_pf": params["C_BY"] * 1e12,
+        "c_replica_pf": params["C_REPLICA"] * 1e12,
+        "lsb_pct": params["LSB"] * 100,
+        "v_step_mv": params["V_STEP"] * 1e3,
+        "v_ref_mv": params["V_REF"] * 1e3,
+        "ramp_gain": params["RAMP_GAIN"],
+        "trip_mv": params["TRIP"] * 1e3,
+        "code": code,
+        "settled_us": settled,
+        "fc_mhz": fc,
+        "fc_untrimmed_mhz": fc_untrimmed,
+        "tr_code": tr_code,
+        "tr_fc_mhz": tr_fc,
+        "fc_diff_pct": (fc / tr_fc - 1) * 100,
+    }
+
+    # the model's calibration alone, one copy, timed as the transistors' was
+    if "--speed" in args:
+        alone = compile_model(folder, {**params, "UNTRIMMED": 0}, name="model_alone.vvp")
+        started = time.perf_counter()
+        run_model(folder, alone, "+calibrate_only")
+        model_seconds = time.perf_counter() - started
+        printed.update(model_cal_s=model_seconds, transistor_cal_s=tr_seconds,
+                       speed_ratio=tr_seconds / model_seconds)
+
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (RuntimeError, KeyError) as error:
+        sys.exit(f"model_bench.py: {error}")

@@ -1,0 +1,141 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+STEP = 10e-3
+
+
+def first_order(fc, length=3e-6, dt=0.5e-9):
+    times = np.arange(0, length, dt)
+    return times, STEP * (1 - np.exp(-2 * np.pi * fc * times))
+
+
+def double_pole(pole, length=3e-6, dt=0.5e-9):
+    """1/(1 + s/w)^2, whose -3 dB point is w sqrt(sqrt(2) - 1)."""
+    times = np.arange(0, length, dt)
+    wt = 2 * np.pi * pole * times
+    return times, STEP * (1 - np.exp(-wt) * (1 + wt))
+
+
+# CUTOFF FROM A STEP RESPONSE
+
+@pytest.mark.parametrize("fc", [5e6, 10e6, 20e6])
+def test_first_order_cutoff(fc):
+    times, response = first_order(fc)
+    assert model_bench.cutoff_from_step(times, response, STEP) == pytest.approx(fc, rel=2e-3)
+
+
+def test_double_pole_cutoff():
+    times, response = double_pole(15e6)
+    want = 15e6 * math.sqrt(math.sqrt(2) - 1)
+    assert model_bench.cutoff_from_step(times, response, STEP) == pytest.approx(want, rel=2e-3)
+
+
+def test_inverted_output_gives_the_same_cutoff():
+    times, response = first_order(10e6)
+    assert model_bench.cutoff_from_step(times, -response, STEP) == pytest.approx(10e6, rel=2e-3)
+
+
+def test_unsettled_response_fails():
+    times, response = first_order(10e6, length=40e-9)
+    with pytest.raises(RuntimeError, match="settled"):
+        model_bench.cutoff_from_step(times, response, STEP)
+
+
+def test_flat_response_fails():
+    times = np.arange(0, 3e-6, 0.5e-9)
+    with pytest.raises(RuntimeError, match="never moved"):
+        model_bench.cutoff_from_step(times, np.zeros_like(times), STEP)
+
+
+# STEP FILE
+
+def test_read_step_file(tmp_path):
+    path = tmp_path / "step.txt"
+    rows = [f"{k * 0.5:.4f} {9.85e-3 * (1 - math.exp(-k / 20)):.9e} {9.86e-3 * (1 - math.exp(-k / 20)):.9e}"
+            for k in range(1, 600)]
+    path.write_text("# time_ns v_calibrated v_untrimmed\n0 0 0\n" + "\n".join(rows) + "\n")
+    times, calibrated, untrimmed = model_bench.read_step(path)
+    assert times[1] == pytest.approx(0.5e-9)
+    assert calibrated[-1] == pytest.approx(9.85e-3, rel=1e-6)
+    assert untrimmed[-1] == pytest.approx(9.86e-3, rel=1e-6)
+
+
+def test_garbled_step_file_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("# time_ns v_calibrated v_untrimmed\n0 0 0\n0.5 1.2e-3 x\n")
+    with pytest.raises(RuntimeError, match="cannot read"):
+        model_bench.read_step(path)
+
+
+def test_missing_step_file_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot read"):
+        model_bench.read_step(tmp_path / "step.txt")
+
+
+# BLOCK DECKS
+
+def test_block_deck_takes_the_corner_models_and_cells():
+    deck = model_bench.block_deck(ROOT / "review" / "bank_cap.sp", "/run/header.spice", "/run/cells.spice")
+    lines = deck.splitlines()
+    assert lines[0].startswith("lpf_capbank capacitance")
+    assert '.include "/run/header.spice"' in lines
+    assert not any(line.startswith(".lib") for line in lines)
+    assert not any("build/cells" in line for line in lines)
+    assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
+    assert any(line.startswith("XCODE31") for line in lines)
+    assert ".param cnode=4p cfix=2.8p freq=1e6 iac=1u" in lines
+
+
+# PARAMETERS FROM THE BLOCK FIGURES
+
+def block_figures():
+    return {
+        "gm": {"gm": 128e-6, "excess_delay": 0.4e-9, "gm_imag": -3.2e-6, "a0": 140.0,
+               "v_step": 47e-3, "v_ref": 148e-3},
+        "nodes": {"ax_pf": 2.16, "ay_pf": 7.38, "bx_pf": 5.22, "by_pf": 3.06, "replica_pf": 3.95},
+        "bank": {"c0_pf": 2.8, "c31_pf": 2.8 + 31 * 0.0852},
+        "replica": {"ramp": 0.156, "v_step": 47e-3},
+        "comparator": {"vos_mv": 0.002, "delay_ns": 0.5},
+    }
+
+
+def test_parameters_known_values():
+    params = model_bench.parameters(block_figures(), trim=-22)
+    damping = 2 * 3.2e-6 / (2 * math.pi * 10e6)
+    assert params["C_AX"] == pytest.approx(2.16e-12 + damping)
+    assert params["C_AY"] == pytest.approx(7.38e-12)
+    assert params["LSB"] == pytest.approx(0.0213)
+    assert params["T_EXCESS"] == pytest.approx(0.4)
+    c_trial = 3.95e-12 - 5.5 * 0.0213 * 4e-12
+    assert params["RAMP_GAIN"] == pytest.approx(0.156 / (128e-6 * 50e-9 * 47e-3 / (c_trial / 2)))
+    assert params["TRIP"] == pytest.approx(2e-6)
+
+
+def test_parameters_missing_figure_fails():
+    figures = block_figures()
+    del figures["bank"]["c31_pf"]
+    with pytest.raises(RuntimeError, match="bank run printed no c31_pf"):
+        model_bench.parameters(figures, trim=-22)
+
+
+def test_trim_is_read_from_the_replica_line():
+    assert model_bench.lpf_top_trim(CASES / "lpf_top_trim.spice") == -7
+
+
+def test_netlist_without_a_trim_fails(tmp_path):
+    path = tmp_path / "lpf_top.spice"
+    path.write_text("xreplica VDD VSS VCM IB[0] lpf_replica\n+ c0=4p par=0.156p\n")
+    with pytest.raises(RuntimeError, match="trim"):
+        model_bench.lpf_top_trim(path)
