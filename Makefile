@@ -59,6 +59,11 @@ signoff: all
 	signoff run signoff/lpf.toml
 	@cat signoff/pending
 
+# The controller's bench around the model and its reset test, in Icarus (build/logic)
+.PHONY: logic
+logic:
+	python3 benches/logic.py
+
 # Calibrate the whole filter at tt and print its code, settling time and cutoff
 calibrate: all
 	signoff sim signoff/lpf.toml ac --corner tt

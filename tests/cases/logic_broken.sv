@@ -1,0 +1,6 @@
+`timescale 1ns / 1ps
+
+module broken;
+    logic [4:0] code
+    initial $display("failures = 0");
+endmodule
