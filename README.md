@@ -185,6 +185,7 @@ doc/runs/, failures too:
 | `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
 | `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
 | `make recal-temperature` | the tt code held from -40 C to 85 C |
+| `make logic` | the controller's self-checking bench around the model and its reset test, in Icarus, with its run files in build/logic (not recorded) |
 
 ## Layout of the repository
 

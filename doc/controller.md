@@ -1,0 +1,147 @@
+# Calibration controller
+
+lpf_cal_ctrl (rtl/lpf_cal_ctrl.sv) sets the 5-bit bank code once after reset
+by a successive-approximation search on the replica's comparator. It waits 44
+clock periods for the bias and common-mode loops, then tries each bit from
+the MSB in a trial of six periods. A bit is kept when COMP is high, because a
+ramp past V_REF means the bank is too small. After the fifth trial the
+controller raises DONE and holds the code until the next reset.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | 20 MHz calibration clock |
+| RSTN | in | asynchronous reset, active low |
+| COMP | in | high when the held ramp passed V_REF |
+| CODE[4:0] | out | bank code, trial bits during the search |
+| RSTI | out | replica bank shorted to VCM, comparator offsets stored |
+| INTEG | out | integration window |
+| CHOP | out | replica chopper, high in the second half of the window |
+| STROBE | out | comparator strobe |
+| DONE | out | search finished, code held |
+
+RSTN sets every output to a known level: CODE 0, RSTI high, and INTEG, CHOP,
+STROBE and DONE low.
+
+## Sequence
+
+Edges are rising edges of CLK counted from reset release. The search starts
+on edge 44, and trial j (j = 0 for the MSB) starts on edge s = 44 + 6j.
+CHOP and STROBE are registered on falling edges, half a period after the
+rising edge in the same row.
+
+| edge | CODE | RSTI | INTEG | CHOP | STROBE | step |
+|---|---|---|---|---|---|---|
+| 1 to 43 | 0 | 1 | 0 | 0 | 0 | settling |
+| s | trial bit set | 1 | 0 | 0 | 0 | bank reset |
+| s + 1, s + 2 | | 1 | 0 | 0 | 0 | bank reset |
+| s + 3 | | 0 | 1 | 1 | 0 | integration window |
+| s + 4 | | 0 | 0 | 0 | 1 | hold, strobe |
+| s + 5 | | 1 | 0 | 0 | 0 | bank reset |
+| s + 6 | bit kept or cleared, next trial bit set | | | | | decision |
+
+The decision edge of the last trial is edge 74. It writes the final code and
+raises DONE, and RSTI then stays high and INTEG low. With the benches' clock
+(first rising edge 10 ns after the release at 200 ns) DONE rises 3.66 us after
+release. The comparator has 75 ns from its strobe to the decision edge.
+
+## Self-checking bench
+
+benches/logic/tb_cal_search.sv runs 94 copies of the controller, each on its
+own copy of the real-number model (model/lpf_top.sv), from one clock and one
+reset. A copy's target code is set by its V_REF alone: the bench computes the
+model's held ramp at any code, fractional codes included, from the model's
+parameters. The model's filter inputs are tied, so its nodes stay at zero and
+its solver step is stretched to 1 us, because the filter is the only part of
+the model that runs on a fixed step.
+
+| group | copies | V_REF | codes accepted |
+|---|---|---|---|
+| targets | 32, target t = 0 to 31 | ramp at code t + 0.5 | t |
+| zero overdrive | 31, crossing c = 1 to 31 | ramp at code c, with IREF at zero through the trial of code c | c - 1 or c |
+| late decision | 31, crossing c = 1 to 31 | ramp at code c, +-1 nV, with a latch time constant of 10 ns | c - 1 or c |
+
+Each copy is run twice. The first run starts at power-up with the release at
+200 ns. The second starts from a reset of three periods after the first run's
+DONE, and in it each target copy is reset again, for three periods, after edge
+42 + t. Those resets come half a period after edges 42 to 73, so every step
+of every trial is interrupted in one copy or another.
+
+Every copy checks:
+
+- DONE rises on edge 74 after the last release, and only once.
+- The held code is one of the accepted codes when DONE rises.
+- The code does not change and DONE does not fall until the next reset (at
+  least 26 periods are watched in each run).
+- DONE is low during every reset.
+- In the second run, the mid-search reset was applied.
+
+The two stalled groups model a comparator that has not decided by the
+sampling edge. With V_REF on the ramp of code c, only the trial of code c has
+a small overdrive, and the search must end on c or c - 1 whatever COMP held
+from the trial before. In the zero-overdrive group IREF is held at zero from
+before that trial's window until after its strobe, so the held ramp and V_REF
+are both exactly zero and the model's comparator leaves COMP as it was. In
+the late-decision group the 1 nV overdrive regenerates for 0.5 + 10 ln(1e6) =
+139 ns, past the decision edge. Each stalled copy also checks at the strobe
+that the stalled trial tries code c and that the model's overdrive is zero or
+its decision delay is over 75 ns, so the case cannot pass without being
+exercised. Both groups end on c - 1 for some codes and on c for others. Code
+16 ends on 15 in the first run and on 16 in the second, because COMP holds 0
+from power-up in the first and 1 from the first run's last trial in the
+second.
+
+Each failed check prints a line with the copy, the run, what was expected and
+what was seen, and the bench ends on `failures = N`. It stops with an error
+and no figure if it has not finished after 400 periods.
+
+## Reset test
+
+benches/logic/tb_cal_reset.sv drives the controller alone. All inputs start
+unknown, RSTN is asserted at 5 ns, and while it is held:
+
+- CLK steps through X and Z with COMP at X,
+- CLK steps through 0, X, 1 and Z in turn with COMP at Z,
+- CLK runs 0/1 for three periods each with COMP at X, Z, 0 and 1.
+
+RSTN is then released in the middle of a low clock phase, and the clock runs for ten more
+periods with COMP toggling. Every output bit is read 1 ns after every change
+of CLK, X and Z included, and once after the reset and the release edges.
+`unknown_outputs` is the number of output bits found X or Z, summed over
+every check. The test stops with an error and no figure if the number of
+checks differs from the number of clock changes.
+
+## Planted fault
+
+tests/faults/settle_count_one.patch clears the settling counter to one instead
+of zero at reset. The controller then settles for 43 periods and DONE rises on
+edge 73. Every target copy still finds its code, so only the timing check
+sees it there. The stalled copies also fail, because their stall is placed
+on the trial timing of the unpatched controller.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| failures | 0 | `make logic` |
+| unknown_outputs | 0 | `make logic` |
+| failures with the planted fault | 373 | `python3 benches/logic.py` in a patched copy |
+
+`signoff sim signoff/lpf.toml logic --corner tt` printed the same two
+figures, and both limit rows were met. The search figures come from the
+controller on the real-number model, the reset figure from the controller
+alone. With the fault, 65 of the 373 failures are the target copies' DONE
+timing (32 in the first run, 33 in the second, where target 31's DONE
+comes before its mid-search reset).
+
+## Not checked
+
+- The gate-level netlist from the flow. Both testbenches use the RTL.
+- CHOP's timing. The model's replica does not use it, and the reset test
+  checks only that it is known.
+- COMP at X or Z during the search. The model's COMP is never unknown.
+- Reset released on or near a rising clock edge, and a stopped or glitching
+  clock during the search.
+- Parameters other than the defaults (SETTLE_CYCLES, BITS), and the model's
+  mismatch draws (SEED is 0 in every copy).
