@@ -144,3 +144,34 @@ review-corners: all
 	  signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
 	  echo "# signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS)"; \
 	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
+
+# MODEL RECORDS
+# The model bench's blocks at the three locked corners and the nine crossings,
+# with the model calibrated at each (no transistor calibration); then, from
+# the parameters found at the locked corners, 1000 mismatch draws at each and
+# the response over a wide band at tt. The speed run times the model's
+# calibration and the transistors' side by side at tt.
+MODEL_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/signoff/model_corners/spec/model_only/$(corner)/params.json)
+.PHONY: model-corners model-mismatch model-spectrum model-speed
+
+model-corners: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/crossings.toml model_only --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml model_only --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_corners 2>&1; } | tee doc/runs/model_corners.txt
+
+model-mismatch:
+	@for params in $(MODEL_PARAMS); do test -s $$params || { echo "no $$params: run make model-corners first"; exit 1; }; done
+	python3 benches/model_records.py mismatch $(MODEL_PARAMS) --draws 1000 --jobs $(JOBS) > build/model_mismatch.txt
+	mv build/model_mismatch.txt doc/runs/model_mismatch.txt
+	tail -3 doc/runs/model_mismatch.txt
+
+model-spectrum:
+	@test -s $(word 1,$(MODEL_PARAMS)) || { echo "no $(word 1,$(MODEL_PARAMS)): run make model-corners first"; exit 1; }
+	python3 benches/model_records.py spectrum $(word 1,$(MODEL_PARAMS)) > build/model_response.txt
+	mv build/model_response.txt doc/runs/model_response.txt
+
+model-speed: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml model_speed --corner tt --samples 0"; \
+	  signoff sim review/review.toml model_speed --corner tt --samples 0 --out build/signoff/model_speed 2>&1; } | tee doc/runs/model_speed.txt

@@ -2,9 +2,11 @@
 """Characterise the blocks at the corner, calibrate the real-number model with what they give, and compare its cutoff with the transistors'.
 
 Run by signoff as a command bench: `model_bench.py`. With --speed it also
-times the two calibrations side by side.
+times the two calibrations side by side, and with --model-only it leaves the
+transistors out. Either way it writes the model's parameters to params.json.
 """
 
+import json
 import math
 import os
 import re
@@ -214,15 +216,13 @@ def main(args):
     figures = simulate_blocks(folder, header, netlist)
     params = parameters(figures, lpf_top_trim())
     params["VSUPPLY"] = vdd
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     compiled = compile_model(folder, params)
     result = run_model(folder, compiled, "+step_file=step.txt")
     code, settled = require(result, ("code", "settled_us"), "model")
     times, calibrated, untrimmed = read_step(folder / "step.txt")
     fc = cutoff_from_step(times, calibrated, INPUT_STEP) / 1e6
     fc_untrimmed = cutoff_from_step(times, untrimmed, INPUT_STEP) / 1e6
-
-    # transistors, whole filter from reset
-    tr_code, tr_fc, tr_seconds = calibrate_transistors(folder, header, netlist, vdd)
 
     printed = {
         "gm_us": params["GM"] * 1e6,
@@ -242,19 +242,21 @@ def main(args):
         "settled_us": settled,
         "fc_mhz": fc,
         "fc_untrimmed_mhz": fc_untrimmed,
-        "tr_code": tr_code,
-        "tr_fc_mhz": tr_fc,
-        "fc_diff_pct": (fc / tr_fc - 1) * 100,
     }
 
-    # the model's calibration alone, one copy, timed as the transistors' was
-    if "--speed" in args:
-        alone = compile_model(folder, {**params, "UNTRIMMED": 0}, name="model_alone.vvp")
-        started = time.perf_counter()
-        run_model(folder, alone, "+calibrate_only")
-        model_seconds = time.perf_counter() - started
-        printed.update(model_cal_s=model_seconds, transistor_cal_s=tr_seconds,
-                       speed_ratio=tr_seconds / model_seconds)
+    # transistors, whole filter from reset
+    if "--model-only" not in args:
+        tr_code, tr_fc, tr_seconds = calibrate_transistors(folder, header, netlist, vdd)
+        printed.update(tr_code=tr_code, tr_fc_mhz=tr_fc, fc_diff_pct=(fc / tr_fc - 1) * 100)
+
+        # the model's calibration alone, one copy, timed as the transistors' was
+        if "--speed" in args:
+            alone = compile_model(folder, {**params, "UNTRIMMED": 0}, name="model_alone.vvp")
+            started = time.perf_counter()
+            run_model(folder, alone, "+calibrate_only")
+            model_seconds = time.perf_counter() - started
+            printed.update(model_cal_s=model_seconds, transistor_cal_s=tr_seconds,
+                           speed_ratio=tr_seconds / model_seconds)
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
