@@ -63,6 +63,13 @@ signoff: all
 calibrate: all
 	signoff sim signoff/lpf.toml ac --corner tt
 
+# The controller through OpenROAD-flow-scripts to a routed layout in
+# build/flow, timed at the slow and fast corners, recorded in doc/runs/flow.txt
+.PHONY: flow
+flow:
+	@mkdir -p doc/runs
+	bash -o pipefail -c '{ echo "# bash flow/run.sh"; bash flow/run.sh 2>&1; } | tee doc/runs/flow.txt'
+
 # REVIEW RUNS
 # Recorded at tt, each to doc/runs/NAME.txt, failures too. lpf_gm is extracted
 # except in the gm run, which probes its devices by name.
