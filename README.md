@@ -76,7 +76,7 @@ below gives.
 
 The noise figure is an estimate from .noise at the held code with the
 calibration clock stopped, because ngspice has no periodic noise analysis. The
-rows still open (the model, the controller's bench and flow, the datasheet)
+rows still open (the model, the controller's bench, the datasheet)
 are listed in signoff/pending with their reasons.
 
 The drawn transconductor has its own configuration, signoff/gm.toml, which
@@ -185,6 +185,7 @@ doc/runs/, failures too:
 | `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
 | `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
 | `make recal-temperature` | the tt code held from -40 C to 85 C |
+| `make flow` | the controller through OpenROAD-flow-scripts to a routed layout, its slack at the slow and fast corners and its routing and antenna violations |
 
 ## Layout of the repository
 
