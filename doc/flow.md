@@ -52,8 +52,8 @@ routed layout with extracted parasitics.
 
 `make flow` took 136 s of wall time on 2 cores, 134 s of it in ORFS. The
 stages' own logs add up to 80 s, of which detailed routing took 43 s, and the
-rest is spent by make between the stages. The signoff run above took 175 s of
-wall time.
+rest is spent by make between the stages. The signoff run above took 142 to
+175 s of wall time over three runs on the shared machine.
 
 ## Constraints
 
