@@ -25,6 +25,7 @@ ROOT = BENCHES.parent
 BLOCKS = {
     "gm": BENCHES / "model" / "gm.sp",
     "replica": BENCHES / "model" / "replica.sp",
+    "replica_high": BENCHES / "model" / "replica.sp",
     "nodes": ROOT / "review" / "node_cap.sp",
     "bank": ROOT / "review" / "bank_cap.sp",
     "comparator": ROOT / "review" / "comparator_trip.sp",
@@ -34,7 +35,7 @@ MODEL_SOURCES = [ROOT / "model" / "lpf_top.sv", ROOT / "model" / "tb_model.sv", 
 T_CLK = 50e-9
 F_NODE = 10e6           # frequency of the node and excess-phase runs
 SHARE_REPLICA = 4.0e-12
-REPLICA_CODE = 14       # code of the replica block run
+REPLICA_CODES = (14, 22)  # codes of the two replica block runs
 INPUT_STEP = 10e-3      # the model testbench's differential input step
 
 
@@ -81,6 +82,7 @@ def parameters(figures, trim):
         figures["nodes"], ("ax_pf", "ay_pf", "bx_pf", "by_pf", "replica_pf"), "nodes")
     c0, c31 = require(figures["bank"], ("c0_pf", "c31_pf"), "bank")
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
+    (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
     vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
 
     # The node run drives each x node with its damping cell in place, and reads
@@ -88,10 +90,16 @@ def parameters(figures, trim):
     # gives the cell its lag, so the capacitance is taken without it.
     damping_pf = 2 * abs(gm_imag) / (2 * math.pi * F_NODE) * 1e12
 
+    # The held ramp at two codes gives the charge that goes beside the bank
+    # (C_LOSS) and the gain left after it.
     lsb = (c31 - c0) / 31 / (SHARE_REPLICA * 1e12)
     c_replica = replica * 1e-12
-    c_trial = c_replica + (0.25 * trim + REPLICA_CODE - 14) * lsb * SHARE_REPLICA
-    ideal_ramp = gm * T_CLK * ramp_step / (c_trial / 2)
+    c_low, c_high = (c_replica + (0.25 * trim + code - 14) * lsb * SHARE_REPLICA for code in REPLICA_CODES)
+    ratio = ramp / ramp_high
+    if not ratio > 1:
+        raise RuntimeError(f"the held ramp does not fall from code {REPLICA_CODES[0]} to {REPLICA_CODES[1]}")
+    c_loss = (c_high - ratio * c_low) / (ratio - 1)
+    ramp_gain = ramp * ((c_low + c_loss) / 2) / (gm * T_CLK * ramp_step)
     return {
         "GM": gm,
         "A0": a0,
@@ -105,7 +113,8 @@ def parameters(figures, trim):
         "TRIM": trim,
         "V_STEP": v_step,
         "V_REF": v_ref,
-        "RAMP_GAIN": ramp / ideal_ramp,
+        "RAMP_GAIN": ramp_gain,
+        "C_LOSS": c_loss,
         "TRIP": vos_mv * 1e-3,
         "T_DECIDE": delay_ns,
     }
@@ -182,7 +191,8 @@ def simulate_blocks(folder, header, netlist):
     figures = {}
     for block, path in BLOCKS.items():
         params = {
-            "replica": f".param code={REPLICA_CODE}",
+            "replica": f".param code={REPLICA_CODES[0]}",
+            "replica_high": f".param code={REPLICA_CODES[1]}",
             # the bank's off plates float, and without a shunt the operating
             # point falls back to a transient one that takes a minute
             "nodes": ".options rshunt=1e12",
@@ -237,6 +247,7 @@ def main(args):
         "v_step_mv": params["V_STEP"] * 1e3,
         "v_ref_mv": params["V_REF"] * 1e3,
         "ramp_gain": params["RAMP_GAIN"],
+        "c_loss_pf": params["C_LOSS"] * 1e12,
         "trip_mv": params["TRIP"] * 1e3,
         "code": code,
         "settled_us": settled,

@@ -22,6 +22,7 @@ module lpf_top #(
 
     // REPLICA AND COMPARATOR
     parameter real RAMP_GAIN = 0.913,         // held ramp over the ideal integrator's
+    parameter real C_LOSS = 0.25e-12,         // F per side, takes charge beside the bank
     parameter real TRIP = 0.0,                // V, input-referred offset at the strobe
     parameter real T_DECIDE = 0.5,            // ns, decision delay at 1 mV overdrive
     parameter real TAU_LATCH = 0.05,          // ns, regeneration time constant
@@ -146,7 +147,8 @@ module lpf_top #(
     // REPLICA
     // The bank is shorted while RSTI is high, integrates Gm V_STEP over
     // (C/2) through the window, and holds its ramp until the next reset. The
-    // chopper cancels the cell's own offset, so it does not appear here.
+    // cell's outputs and the switches share the charge as C_LOSS beside the
+    // bank. The chopper cancels the cell's own offset, so it does not appear here.
     real ramp = 0.0;
     realtime window_open;
 
@@ -154,7 +156,8 @@ module lpf_top #(
 
     always @(negedge INTEG)
         if (!RSTI)
-            ramp = ramp + RAMP_GAIN * ramp_scale * GM * v_step * ($realtime - window_open) * 1.0e-9 / (c_replica / 2);
+            ramp = ramp + RAMP_GAIN * ramp_scale * GM * v_step * ($realtime - window_open) * 1.0e-9
+                / ((c_replica + C_LOSS) / 2);
 
     always @(posedge RSTI) ramp = 0.0;
 

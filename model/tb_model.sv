@@ -15,6 +15,7 @@ module tb_model #(
     parameter real V_STEP = 47.246e-3,
     parameter real V_REF = 148.49e-3,
     parameter real RAMP_GAIN = 0.913,
+    parameter real C_LOSS = 0.0,
     parameter real TRIP = 0.0,
     parameter real T_DECIDE = 0.5,
     parameter int  SEED = 0,
@@ -46,7 +47,7 @@ module tb_model #(
     lpf_top #(
         .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
         .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-        .RAMP_GAIN(RAMP_GAIN), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
+        .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
         .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
         .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
     ) dut (
@@ -66,7 +67,7 @@ module tb_model #(
             lpf_top #(
                 .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
                 .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-                .RAMP_GAIN(RAMP_GAIN), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
+                .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
                 .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
                 .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
             ) untrimmed (

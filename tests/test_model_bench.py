@@ -107,6 +107,7 @@ def block_figures():
         "nodes": {"ax_pf": 2.16, "ay_pf": 7.38, "bx_pf": 5.22, "by_pf": 3.06, "replica_pf": 3.95},
         "bank": {"c0_pf": 2.8, "c31_pf": 2.8 + 31 * 0.0852},
         "replica": {"ramp": 0.156, "v_step": 47e-3},
+        "replica_high": {"ramp": 0.132},
         "comparator": {"vos_mv": 0.002, "delay_ns": 0.5},
     }
 
@@ -118,9 +119,21 @@ def test_parameters_known_values():
     assert params["C_AY"] == pytest.approx(7.38e-12)
     assert params["LSB"] == pytest.approx(0.0213)
     assert params["T_EXCESS"] == pytest.approx(0.4)
-    c_trial = 3.95e-12 - 5.5 * 0.0213 * 4e-12
-    assert params["RAMP_GAIN"] == pytest.approx(0.156 / (128e-6 * 50e-9 * 47e-3 / (c_trial / 2)))
+    # the ramp follows 1/(C + C_LOSS) through both codes
+    c14 = 3.95e-12 - 5.5 * 0.0213 * 4e-12
+    c22 = c14 + 8 * 0.0213 * 4e-12
+    c_loss = params["C_LOSS"]
+    assert (c22 + c_loss) / (c14 + c_loss) == pytest.approx(0.156 / 0.132)
+    assert c_loss == pytest.approx((c22 - 0.156 / 0.132 * c14) / (0.156 / 0.132 - 1))
+    assert params["RAMP_GAIN"] == pytest.approx(0.156 * (c14 + c_loss) / 2 / (128e-6 * 50e-9 * 47e-3))
     assert params["TRIP"] == pytest.approx(2e-6)
+
+
+def test_ramp_that_does_not_fall_with_the_code_fails():
+    figures = block_figures()
+    figures["replica_high"]["ramp"] = 0.157
+    with pytest.raises(RuntimeError, match="does not fall"):
+        model_bench.parameters(figures, trim=-22)
 
 
 def test_parameters_missing_figure_fails():

@@ -9,6 +9,7 @@ package cal_search;
     localparam int  TRIM = -22;
     localparam real V_STEP = 47.246e-3;
     localparam real RAMP_GAIN = 0.913;
+    localparam real C_LOSS = 0.25e-12;
 
     // The model's replica share and nominal code are local to it and are
     // repeated here. If the model changes them, the targets move and the bench fails.
@@ -21,7 +22,7 @@ package cal_search;
     function automatic real ramp_at(real code);
         real c_replica;
         c_replica = C_REPLICA + 0.25 * TRIM * LSB * SHARE_REPLICA + (code - NOMINAL_CODE) * LSB * SHARE_REPLICA;
-        return RAMP_GAIN * GM * V_STEP * T_CLK * 1.0e-9 / (c_replica / 2);
+        return RAMP_GAIN * GM * V_STEP * T_CLK * 1.0e-9 / ((c_replica + C_LOSS) / 2);
     endfunction
 
     // Trial in which the search tries a code: its lowest set bit
@@ -70,7 +71,7 @@ module cal_unit
     // comparator are event-driven and do not use it.
     lpf_top #(
         .GM(GM), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-        .RAMP_GAIN(RAMP_GAIN), .TRIP(0.0), .T_DECIDE(0.5), .TAU_LATCH(TAU_LATCH),
+        .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(0.0), .T_DECIDE(0.5), .TAU_LATCH(TAU_LATCH),
         .DT(1000.0)
     ) dut (
         .VDD(vdd), .VSS(vss), .INP(inp), .INN(inn), .OUTP(outp), .OUTN(outn), .VCM(vcm),
