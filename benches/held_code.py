@@ -21,6 +21,7 @@ ANALYSES = {
 .control
 ac dec 100 1k 100meg
 let gain_db = db(v(outp) - v(outn))
+wrdata gain_db.txt gain_db
 meas ac dc_gain_db find gain_db at=1k
 let target = dc_gain_db - 3
 meas ac fc when gain_db=$&target fall=1
@@ -34,6 +35,7 @@ print fc_mhz fc_err_pct dc_gain_db att40_db
     "noise": """
 .control
 noise v(outp,outn) vinp dec 50 1meg 20meg
+wrdata onoise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
