@@ -139,3 +139,28 @@ review-corners: all
 	  signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
 	  echo "# signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS)"; \
 	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
+
+# DATASHEET
+# Each run's console goes to build/signoff/datasheet_NAME.log, with its exit
+# status on the last line, and doc/datasheet_runs.py writes doc/runs/datasheet_NAME.txt
+# from it and from the curves in the run folder. A failed run is recorded and
+# fails the target once every run has been made. The noise and calibration runs
+# take one core each, side by side.
+DATASHEET_CODES := $(shell seq -s, 0 31)
+DATASHEET_response := signoff sim signoff/lpf.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/datasheet_response
+DATASHEET_cutoff_code := signoff sim review/review.toml held_ac --corner tt --samples 0 --at code=$(DATASHEET_CODES) -j 2 --out build/signoff/datasheet_cutoff_code
+DATASHEET_noise := signoff sim signoff/lpf.toml noise --corner tt --samples 0 -j 1 --out build/signoff/datasheet_noise
+DATASHEET_calibration := signoff sim review/review.toml cal_wave --corner tt --samples 0 -j 1 --out build/signoff/datasheet_calibration
+datasheet_run = { echo "\# $(DATASHEET_$(1))"; $(DATASHEET_$(1)) 2>&1; echo "\# exit status $$?"; } > build/signoff/datasheet_$(1).log
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: all
+	@mkdir -p build/signoff doc/runs
+	$(call datasheet_run,response); cat build/signoff/datasheet_response.log
+	$(call datasheet_run,cutoff_code); cat build/signoff/datasheet_cutoff_code.log
+	$(call datasheet_run,noise) & $(call datasheet_run,calibration); wait; \
+	  cat build/signoff/datasheet_noise.log build/signoff/datasheet_calibration.log
+	python3 doc/datasheet_runs.py
+
+datasheet-plots:
+	python3 doc/plot_datasheet.py
