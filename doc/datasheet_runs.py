@@ -124,6 +124,8 @@ def write(name, command, what, lines, status, body):
     head += [f"# signoff: {line}" for line in lines]
     head.append(f"# exit status {status}" if status is not None else "# no exit status: the run was cut off")
     try:
+        if status is None:
+            raise RunFailed("signoff sim left no exit status")
         if status != 0:
             raise RunFailed(f"signoff sim exited {status}")
         text = body()
