@@ -185,6 +185,8 @@ doc/runs/, failures too:
 | `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
 | `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
 | `make recal-temperature` | the tt code held from -40 C to 85 C |
+| `make datasheet-runs` | the datasheet's curves: the calibrated response at the three locked corners, the cutoff at every code, the output noise density and the calibration waveform at tt |
+| `make datasheet-plots` | doc/datasheet_*.png, drawn by doc/plot_datasheet.py from doc/runs/ alone |
 
 ## Layout of the repository
 
