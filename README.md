@@ -187,6 +187,8 @@ doc/runs/, failures too:
 | `make recal-temperature` | the tt code held from -40 C to 85 C |
 | `make logic` | the controller's self-checking bench around the model and its reset test, in Icarus, with its run files in build/logic (not recorded) |
 | `make flow` | the controller through OpenROAD-flow-scripts to a routed layout, its slack at the slow and fast corners and its routing and antenna violations |
+| `make datasheet-runs` | the datasheet's curves: the calibrated response at the three locked corners, the cutoff at every code, the output noise density and the calibration waveform at tt |
+| `make datasheet-plots` | doc/datasheet_*.png, drawn by doc/plot_datasheet.py from doc/runs/ alone |
 
 ## Layout of the repository
 
