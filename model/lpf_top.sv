@@ -1,41 +1,43 @@
 // Real-number model of the calibrated channel-select filter, with the ports of the transistor-level lpf_top.
 `timescale 1ns / 1ps
 
+// The defaults are the tt figures of the model bench (signoff sim
+// signoff/lpf.toml model --corner tt, lpf_gm extracted, other blocks schematic).
 module lpf_top #(
     // TRANSCONDUCTOR
-    parameter real GM = 125.7e-6,             // S, short-circuit output current over differential input
-    parameter real A0 = 148.0,                // Gm over the output conductance
-    parameter real T_EXCESS = 0.37,           // ns, excess phase at 10 MHz taken as a lag
+    parameter real GM = 128.1e-6,         // S, short-circuit output current over differential input
+    parameter real A0 = 138.5,            // Gm over the output conductance
+    parameter real T_EXCESS = 0.354,      // ns, excess phase at 10 MHz taken as a lag
 
     // NODE CAPACITANCE PER SIDE AT THE NOMINAL CODE (F)
-    parameter real C_AX = 2.1607e-12,
-    parameter real C_AY = 7.377e-12,
-    parameter real C_BX = 5.2158e-12,
-    parameter real C_BY = 3.0557e-12,         // with the 0.5 pF load of each output
-    parameter real C_REPLICA = 3.95e-12,      // untrimmed
-    parameter real LSB = 0.0213,              // bank step over the node's share
-    parameter int  TRIM = -22,                // replica fixed part, quarter LSB steps
+    parameter real C_AX = 2.252e-12,
+    parameter real C_AY = 7.380e-12,
+    parameter real C_BX = 5.308e-12,
+    parameter real C_BY = 3.057e-12,      // with the 0.5 pF load of each output
+    parameter real C_REPLICA = 3.952e-12, // untrimmed
+    parameter real LSB = 0.02130,         // bank step over the node's share
+    parameter int  TRIM = -22,            // replica fixed part, quarter LSB steps
 
     // LADDER AT IREF = 10 uA (V, differential)
-    parameter real V_STEP = 47.246e-3,
+    parameter real V_STEP = 47.25e-3,
     parameter real V_REF = 148.49e-3,
 
     // REPLICA AND COMPARATOR
-    parameter real RAMP_GAIN = 0.913,         // held ramp over the ideal integrator's
-    parameter real C_LOSS = 0.25e-12,         // F per side, takes charge beside the bank
-    parameter real TRIP = 0.0,                // V, input-referred offset at the strobe
-    parameter real T_DECIDE = 0.5,            // ns, decision delay at 1 mV overdrive
-    parameter real TAU_LATCH = 0.05,          // ns, regeneration time constant
+    parameter real RAMP_GAIN = 0.958,     // held ramp over the ideal integrator's
+    parameter real C_LOSS = 0.246e-12,    // F per side, takes charge beside the bank
+    parameter real TRIP = 1.2e-6,         // V, input-referred offset at the strobe
+    parameter real T_DECIDE = 0.487,      // ns, decision delay from the trip bench
+    parameter real TAU_LATCH = 0.05,      // ns, regeneration time constant
 
     // MISMATCH, RELATIVE SIGMAS EXCEPT TRIP (SEED 0 DRAWS NOTHING)
     parameter int  SEED = 0,
-    parameter real SIGMA_FILTER = 0.0,        // gm/C of the filter at a held code
-    parameter real SIGMA_RAMP = 0.0,          // replica's held ramp
-    parameter real SIGMA_LADDER = 0.0,        // V_REF over V_STEP
-    parameter real SIGMA_TRIP = 0.0,          // V
+    parameter real SIGMA_FILTER = 0.0,    // gm/C of the filter at a held code
+    parameter real SIGMA_RAMP = 0.0,      // replica's held ramp
+    parameter real SIGMA_LADDER = 0.0,    // V_REF over V_STEP
+    parameter real SIGMA_TRIP = 0.0,      // V
 
     // SOLVER
-    parameter real DT = 0.5                   // ns, fixed step of the filter's integrators
+    parameter real DT = 0.5               // ns, fixed step of the filter's integrators
 ) (
     input  real        VDD,
     input  real        VSS,
@@ -162,9 +164,10 @@ module lpf_top #(
     always @(posedge RSTI) ramp = 0.0;
 
     // COMPARATOR
-    // The latch regenerates from the overdrive at the strobe. A decision
-    // later than the controller's sampling edge leaves the previous one on
-    // COMP, as the SR latch does.
+    // The latch regenerates from the overdrive at the strobe, TAU_LATCH
+    // longer for every e-fold below 1 mV. A decision later than the
+    // controller's sampling edge leaves the previous one on COMP, as the SR
+    // latch does.
     real overdrive, decision_ns;
 
     initial COMP = 1'b0;
