@@ -41,12 +41,14 @@ INPUT_STEP = 10e-3      # the model testbench's differential input step
 
 # DECKS
 
-def block_deck(path, header, netlist, params=""):
-    """A block deck with its own models, cells and supply value replaced by the corner's."""
+def block_deck(path, header, netlist, params="", drop=()):
+    """A block deck with its own models, cells and supply value replaced by the corner's, less the instances in drop."""
     lines = path.read_text().splitlines()
     body = []
     for line in lines[1:]:
         if re.match(r"\s*\.(lib|include)\b", line, re.I):
+            continue
+        if line.split()[:1] and line.split()[0].lower() in drop:
             continue
         if re.match(r"\s*\.param\b", line, re.I):
             line = re.sub(r"\s+vdd\s*=\s*\S+", "", line, flags=re.I)
@@ -83,7 +85,7 @@ def parameters(figures, trim):
     c0, c31 = require(figures["bank"], ("c0_pf", "c31_pf"), "bank")
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
     (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
-    vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
+    vos_mv, delay_ns, cin_window_ff = require(figures["comparator"], ("vos_mv", "delay_ns", "cin_window_ff"), "comparator")
 
     # The node run drives each x node with its damping cell in place, and reads
     # that cell's lagging transconductance as a negative capacitance. The model
@@ -93,7 +95,7 @@ def parameters(figures, trim):
     # The held ramp at two codes gives the charge that goes beside the bank
     # (C_LOSS) and the gain left after it.
     lsb = (c31 - c0) / 31 / (SHARE_REPLICA * 1e12)
-    c_replica = replica * 1e-12
+    c_replica = replica * 1e-12 + cin_window_ff * 1e-15
     c_low, c_high = (c_replica + (0.25 * trim + code - 14) * lsb * SHARE_REPLICA for code in REPLICA_CODES)
     ratio = ramp / ramp_high
     if not ratio > 1:
@@ -197,7 +199,12 @@ def simulate_blocks(folder, header, netlist):
             # point falls back to a transient one that takes a minute
             "nodes": ".options rshunt=1e12",
         }.get(block, "")
-        deck = (f"block_{block}.sp", block_deck(path, header, netlist, params))
+
+        # The comparator's operating point in the node run did not converge
+        # at sf_cold in 7 minutes, so the run leaves it out and the replica
+        # node takes its input capacitance in the window from the trip run.
+        drop = ("xcmp", "iicmp") if block == "nodes" else ()
+        deck = (f"block_{block}.sp", block_deck(path, header, netlist, params, drop))
         figures[block] = transistors.values(transistors.simulate(deck, folder))
     return figures
 

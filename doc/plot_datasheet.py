@@ -247,14 +247,22 @@ def plot_model_response():
     if not path.exists():
         print(f"note: {shown(path)} is not there yet, so its plot is skipped")
         return
-    frequency, gain = np.loadtxt(path, comments="#", usecols=(0, 1), ndmin=2).T
+    frequency, calibrated, untrimmed = np.loadtxt(path, comments="#", usecols=(0, 1, 2), ndmin=2).T
+    transistors = Record("datasheet_response")
     fig, axes = figure()
     axes.semilogx(frequency / 1e6, butterworth_db(frequency), "k--", lw=1, label="ideal 4th-order Butterworth, 10 MHz")
-    axes.semilogx(frequency / 1e6, gain, lw=1.2, label="model")
+    axes.semilogx(frequency / 1e6, untrimmed, lw=1.2, label="model at code 14, untrimmed")
+    code = re.search(r"calibrated code (\d+)", path.read_text())
+    if not code:
+        raise Garbled(f"{path} does not say which code its calibration found")
+    axes.semilogx(frequency / 1e6, calibrated, lw=1.2, label=f"model, calibrated to code {code[1]}")
+    axes.semilogx(transistors.column("frequency_hz") / 1e6, transistors.column("gain_db_tt"), ":", lw=1.5,
+                  label=f"transistors at tt, code {transistors.figures['tt']['code']:.0f}")
     megahertz(axes)
+    axes.set_ylim(-100, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_title(f"Response of the model\n{run_line(path)}", fontsize=9)
+    axes.set_title(f"Response of the model at tt\n{run_line(path)}", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=8, loc="lower left")
     save(fig, "datasheet_model_response")
@@ -265,14 +273,21 @@ def plot_model_mismatch():
     if not path.exists():
         print(f"note: {shown(path)} is not there yet, so its plot is skipped")
         return
-    calibrated, untrimmed = np.loadtxt(path, comments="#", usecols=(0, 1), ndmin=2).T
+    corner = np.loadtxt(path, comments="#", usecols=(0,), dtype=str, ndmin=1)
+    calibrated, untrimmed = np.loadtxt(path, comments="#", usecols=(3, 4), ndmin=2).T
     fig, axes = figure()
-    bins = np.linspace(min(calibrated.min(), untrimmed.min()), max(calibrated.max(), untrimmed.max()), 41)
-    axes.hist(untrimmed, bins=bins, alpha=0.6, label=f"untrimmed, {len(untrimmed)} draws")
-    axes.hist(calibrated, bins=bins, alpha=0.8, label=f"calibrated, {len(calibrated)} draws")
+    bins = np.linspace(min(calibrated.min(), untrimmed.min()), max(calibrated.max(), untrimmed.max()), 81)
+    for name in CORNERS:
+        if name not in corner:
+            raise Garbled(f"{path} has no draws at {name}")
+        axes.hist(untrimmed[corner == name], bins=bins, alpha=0.45, label=f"{name}, untrimmed (code 14)")
+    axes.hist(calibrated, bins=bins, histtype="step", color="k", lw=1.5,
+              label=f"calibrated, {len(calibrated)} draws at the three corners")
+    for edge in CUTOFF_WINDOW_MHZ:
+        axes.axvline(edge, color="0.4", ls=":", lw=1)
     axes.set_xlabel("-3 dB cutoff (MHz)")
     axes.set_ylabel("draws")
-    axes.set_title(f"Cutoff of the model over mismatch\n{run_line(path)}", fontsize=9)
+    axes.set_title(f"Cutoff of the model over corners and mismatch\n{run_line(path)}", fontsize=9)
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=8)
     save(fig, "datasheet_model_mismatch")

@@ -98,6 +98,14 @@ def test_block_deck_takes_the_corner_models_and_cells():
     assert ".param cnode=4p cfix=2.8p freq=1e6 iac=1u" in lines
 
 
+def test_block_deck_drops_the_named_instances():
+    deck = model_bench.block_deck(ROOT / "review" / "bank_cap.sp", "/run/header.spice", "/run/cells.spice",
+                                  drop=("xcode14", "i14"))
+    names = [line.split()[0].lower() for line in deck.splitlines() if line.strip()]
+    assert "xcode14" not in names and "i14" not in names
+    assert "xcode0" in names and "xcode31" in names and "rb14" in names
+
+
 # PARAMETERS FROM THE BLOCK FIGURES
 
 def block_figures():
@@ -108,7 +116,7 @@ def block_figures():
         "bank": {"c0_pf": 2.8, "c31_pf": 2.8 + 31 * 0.0852},
         "replica": {"ramp": 0.156, "v_step": 47e-3},
         "replica_high": {"ramp": 0.132},
-        "comparator": {"vos_mv": 0.002, "delay_ns": 0.5},
+        "comparator": {"vos_mv": 0.002, "delay_ns": 0.5, "cin_window_ff": 1.2},
     }
 
 
@@ -120,7 +128,8 @@ def test_parameters_known_values():
     assert params["LSB"] == pytest.approx(0.0213)
     assert params["T_EXCESS"] == pytest.approx(0.4)
     # the ramp follows 1/(C + C_LOSS) through both codes
-    c14 = 3.95e-12 - 5.5 * 0.0213 * 4e-12
+    assert params["C_REPLICA"] == pytest.approx(3.95e-12 + 1.2e-15)
+    c14 = 3.9512e-12 - 5.5 * 0.0213 * 4e-12
     c22 = c14 + 8 * 0.0213 * 4e-12
     c_loss = params["C_LOSS"]
     assert (c22 + c_loss) / (c14 + c_loss) == pytest.approx(0.156 / 0.132)
