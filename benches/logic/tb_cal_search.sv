@@ -2,7 +2,7 @@
 
 package cal_search;
 
-    // MODEL DEFAULTS, PASSED TO EVERY COPY
+    // MODEL PARAMETERS, PASSED TO EVERY COPY
     localparam real GM = 125.7e-6;
     localparam real C_REPLICA = 3.95e-12;
     localparam real LSB = 0.0213;

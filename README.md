@@ -49,8 +49,10 @@ The filter calibrates on transistors at all three locked corners, with the
 nine transconductors simulated from their extracted layout (capacitance only)
 and every other block from its schematic. Every figure below was printed by
 `signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
-the second column, except the row that names `make cal-mismatch`, a recorded
-run outside CI. The specification's limits are in signoff/lpf.limits.toml.
+the second column, except the rows that name a make target, recorded runs
+outside CI. The specification's limits are in signoff/lpf.limits.toml. The
+datasheet (doc/datasheet.md) gives the same results with the pins, operating
+conditions, power-up sequence and curves.
 
 | figure | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -69,15 +71,21 @@ run outside CI. The specification's limits are in signoff/lpf.limits.toml.
 | CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
 | start-up to settled bias (us) | startup | 0.89 | 1.05 | 0.79 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
+| model: calibrated code | model | @MC_TT@ | @MC_SS@ | @MC_FF@ | |
+| model's calibrated cutoff against the transistors' (%) | model | @MD_TT@ | @MD_SS@ | @MD_FF@ | +-3 |
+| untrimmed cutoff at code 14, model (MHz) | model | @MU_TT@ | @MU_SS@ | @MU_FF@ | |
+| controller bench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
+| controller setup and hold slack, slow and fast corners (ns) | flow | 12.92, 0.12 | | | at least 0 |
+| controller routing and antenna violations | flow | 0 | | | 0 |
 
 At the nine crossings of the specified ranges (`make crossings`, outside CI)
 the filter calibrated to 9.92 to 10.31 MHz, as the section on crossed corners
 below gives.
 
 The noise figure is an estimate from .noise at the held code with the
-calibration clock stopped, because ngspice has no periodic noise analysis. The
-rows still open (the model, the controller's bench, the datasheet)
-are listed in signoff/pending with their reasons.
+calibration clock stopped, because ngspice has no periodic noise analysis.
+`signoff run signoff/lpf.toml` ends @VERDICT@, and signoff/pending is empty
+of rows.
 
 The drawn transconductor has its own configuration, signoff/gm.toml, which
 holds the layout to the kit's DRC, an LVS match and the CMFB row on its
@@ -124,6 +132,45 @@ code found at 27 C the cutoff is 11.48 MHz at -40 C and 9.02 MHz at 85 C
 (`make recal-temperature`, extracted lpf_gm, tt models). Recalibrate after a
 temperature change of more than about 15 C to stay within the cutoff limit.
 
+### Model
+
+model/lpf_top.sv is a real-number SystemVerilog model of lpf_top with the
+same ports, for the chip's own simulations. Each integrating node follows
+(C(code)/2) dv/dt = sum of Gm v_in less v Gm/A0, each cell with its excess
+phase as a delay, the replica integrates V_STEP over the window with the
+loss found in its block runs, and the comparator trips at V_REF plus its
+offset. The controller is rtl/lpf_cal_ctrl.sv itself. Icarus Verilog runs it,
+because the controller already runs in Icarus under d_cosim, Icarus takes
+real ports, and the bench sets each corner's parameters at a compile that
+takes a fraction of a second. Verilator would need a C++ build for each set.
+The model note (doc/model.md) has its equations and parameters.
+
+The model bench characterises the blocks at each corner through the
+corner's models and netlists (lpf_gm's Gm, excess phase and A0 on its own
+bias line, V_STEP and V_REF, every node's capacitance, the bank's LSB, the
+replica's held ramp at codes 14 and 22, the comparator's trip), calibrates
+the model with those figures, and calibrates the transistors from reset in
+the same run. At the nine crossings the model chose the transistors' code at
+every one, with cutoffs 0.4 to 2.0% above theirs (`make model-corners`
+against `make crossings`). Over 1000 mismatch draws at tt the model's
+calibrated cutoff had a mean of @MM_TT_MEAN@ MHz and a sigma of @MM_TT_SIGMA@%, against
+10.03 MHz and 1.13% for the transistors over 30 samples (`make model-mismatch`,
+`make cal-mismatch`). Untrimmed, at code 14, the model's cutoff spans
+9.21 to 14.07 MHz over the twelve corners, calibrated 9.96 to 10.40 MHz.
+
+@SPEED@
+
+### Controller
+
+The controller's self-checking bench (benches/logic/tb_cal_search.sv) runs
+94 copies of the controller, each around its own copy of the model, through
+every target code, a reset in every step of a search, and comparators that
+decide too late or never. Its reset test in Icarus drives X and Z into every
+input with RSTN low and checks every output on every clock change. The flow
+script (flow/run.sh) takes the unchanged RTL through the kit's stock
+OpenROAD flow at 20 MHz and times the routed block at the slow and fast
+corners with a 5% derate (doc/controller.md, doc/flow.md).
+
 ### CPU time
 
 One ngspice thread per run, runs side by side. Seconds of ngspice elapsed
@@ -153,9 +200,12 @@ that run the crossings run shared the machine.
 ## Tools
 
 The project needs the tools of this machine image: ngspice 45 with XSPICE and
-its Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Magic, netgen,
-KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with pytest, and `signoff`, the sign-off command. `signoff run
+its Icarus co-simulation (d_cosim), xschem, Icarus Verilog 13 (the controller
+in d_cosim, the model and the controller's benches), Magic, netgen, KLayout
+with its Python module, OpenROAD, Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME` (the controller's flow), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with pytest, NumPy and matplotlib (the datasheet's plots), and
+`signoff`, the sign-off command. `signoff run
 signoff/lpf.toml` simulates every bench at every corner and holds each figure
 to the specification, and `signoff run signoff/gm.toml` signs off the drawn
 transconductor. Only a last line of `SIGNOFF PASS` is signed
@@ -189,6 +239,10 @@ doc/runs/, failures too:
 | `make flow` | the controller through OpenROAD-flow-scripts to a routed layout, its slack at the slow and fast corners and its routing and antenna violations |
 | `make datasheet-runs` | the datasheet's curves: the calibrated response at the three locked corners, the cutoff at every code, the output noise density and the calibration waveform at tt |
 | `make datasheet-plots` | doc/datasheet_*.png, drawn by doc/plot_datasheet.py from doc/runs/ alone |
+| `make model-corners` | the model bench without the transistors at the three locked corners and the nine crossings |
+| `make model-mismatch` | the model's calibrated and untrimmed cutoff over 1000 mismatch draws at each locked corner (after model-corners) |
+| `make model-spectrum` | the model's response at tt from 10 kHz to 250 MHz (after model-corners) |
+| `make model-speed` | the model's calibration and the transistors' timed side by side at tt |
 
 ## Layout of the repository
 
@@ -198,8 +252,10 @@ doc/runs/, failures too:
 | layout/ | the Magic script that draws lpf_gm, and the scripts that finish its GDS and plot it |
 | spice/ | the hand-written SPICE levels above the leaves |
 | rtl/ | the calibration controller |
-| benches/ | ngspice benches that signoff runs, and their shared fixtures |
+| model/ | the real-number model of lpf_top and its calibration testbench |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice benches that signoff runs, the model bench and its block decks, the controller's testbenches, and their shared fixtures |
 | review/ | recorded review runs |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurement code, cases and planted faults |
-| doc/ | design review, design notes and recorded runs |
+| doc/ | datasheet, design review, design notes, recorded runs and the script that draws the datasheet's plots |

@@ -185,3 +185,42 @@ The characterisation runs (`make review-gm`, `make review-corners`, the gm
 part of `make crossings`) now take `--schematic`, which the recorded runs
 state. Reading the currents through ammeters at the cell's ports would let it
 run on the extracted cell too, and is not done yet.
+
+## Model cutoff 5% low at a held code
+The first model took Gm from a cell on an ideal 10 uA and had no excess
+phase. At code 15 (tt) it gave 9.60 MHz against 10.22 MHz for the schematic
+filter, and its response fell 0.3 to 1.3 dB short of the transistors' above
+10 MHz. The cell on its own line of lpf_bias has 1.9% more Gm, and its phase
+lag of 1.3 degrees at 10 MHz raises the Q of both sections. The model bench
+now biases the cell from lpf_bias and measures its phase, and the model
+delays each cell's input by T_EXCESS. The model then gave 10.21 MHz.
+
+## Model code one step low at ff_hot
+With the replica's loss taken as one gain from its ramp at code 14, the
+model's ramp crossed V_REF at code 18.6 at ff_hot, and it chose code 18
+where the transistors chose 19. Its cutoff came out 3.1% above theirs,
+beyond the 3% of model_agreement. A hand run of the calibration deck that
+recorded the held ramp at each trial put the transistors' crossing at 19.2.
+Charge that goes beside the bank is a larger share of a small bank, so the
+loss falls as the code rises. The bench now runs the replica at codes 14
+and 22 and the model takes a gain and that charge (C_LOSS), which put its
+crossing at 19.05.
+
+## Operating point of the node run at cold corners
+In `make model-corners` the node run's operating point failed gmin and
+source stepping, and its transient operating point had not finished after 7
+minutes at sf_cold and at ff with high passives at -40 C. Without the
+comparator on the replica node it finished in 35 s. The model bench now
+leaves the comparator out of that run and adds its input capacitance in the
+window (1.2 fF, from the trip run) to the replica node. The run also sets
+rshunt = 1e12, which took the tt run from 75 s to 20 s.
+
+## First trial decided against the held ramp (open)
+In the calibration at tt the held ramp of the first trial (code 16) was
+0.38 mV above V_REF at the strobe, and the comparator decided low, so the
+search ended on code 15 where the ramp alone gives 16 (cal_wave review
+bench and a hand run of the ac bench's calibration deck, extracted). The
+trip bench gives an offset of 1.2 uV. Both codes meet the cutoff limits
+(10.12 and 9.90 MHz). We have not found the cause. V_REF moves by about
+1 mV within each trial, so the comparator's stored reference and the value
+at the strobe may differ.
