@@ -239,7 +239,9 @@ def shown(path):
 
 def run_line(path):
     first = path.read_text().splitlines()[:1]
-    return first[0].lstrip("# ") if first and first[0].startswith("#") else str(shown(path))
+    if not first or not first[0].startswith("# make "):
+        raise Garbled(f"{shown(path)} does not begin with the make target that wrote it")
+    return first[0].lstrip("# ").split(":")[0] + " (model)"
 
 
 def plot_model_response():
@@ -273,8 +275,11 @@ def plot_model_mismatch():
     if not path.exists():
         print(f"note: {shown(path)} is not there yet, so its plot is skipped")
         return
-    corner = np.loadtxt(path, comments="#", usecols=(0,), dtype=str, ndmin=1)
-    calibrated, untrimmed = np.loadtxt(path, comments="#", usecols=(3, 4), ndmin=2).T
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or any(len(row) != 5 for row in rows):
+        raise Garbled(f"{path} does not hold five columns on every line")
+    corner = np.array([row[0] for row in rows])
+    calibrated, untrimmed = np.array([[float(row[3]), float(row[4])] for row in rows]).T
     fig, axes = figure()
     bins = np.linspace(min(calibrated.min(), untrimmed.min()), max(calibrated.max(), untrimmed.max()), 81)
     for name in CORNERS:

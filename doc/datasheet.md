@@ -138,7 +138,30 @@ spans 9.21 to 14.07 MHz, -7.9% to +40.7%, and the calibrated one 9.92 to
 search uses code 31, the top of the bank, so a faster or colder part would
 be left with a high cutoff.
 
-MISMATCH_SECTION
+Over 1000 fixed-seed mismatch draws at each locked corner, with the sigmas
+of the recorded 30-sample block runs (`make model-mismatch`, model):
+
+| corner | untrimmed mean, sigma (MHz) | calibrated mean, sigma (MHz) | calibrated range (MHz) | codes | draws outside 9.5 to 10.5 MHz |
+|---|---|---|---|---|---|
+| tt | 10.43, 0.056 | 10.07, 0.120 | 9.80 to 10.37 | 15, 16 | 0 |
+| ss_cold | 10.00, 0.054 | 10.29, 0.120 | 10.04 to 10.63 | 12, 13 | 76 |
+| ff_hot | 11.06, 0.060 | 10.05, 0.113 | 9.78 to 10.33 | 18, 19 | 0 |
+
+At a single corner the calibration widens the spread: a draw's code falls
+on one side or the other of a step of 2.2%, and the replica and the
+comparator add their own mismatch to the filter's. What it removes is the
+spread between corners, 9.21 to 14.07 MHz untrimmed. The transistors agree
+at tt: over 30 mismatch samples their calibrated cutoff had a mean of
+10.03 MHz and a sigma of 1.13% (`make cal-mismatch`, extracted), against
+10.07 MHz and 1.19% for the model.
+
+At ss_cold 7.6% of the model's draws lie above 10.5 MHz, those that took
+code 12. The nominal calibrated cutoff there is already +1.6% on
+transistors (+2.3% in the model), so the rounding of one code step and the
+filter's own mismatch reach past 5%. The specification holds the cutoff over
+mismatch at tt alone, where no draw left the window, and ss_cold's nominal
+cutoff meets its row. We record the ss_cold tail as a yield risk of this
+release (design failures note).
 
 ## Curves
 

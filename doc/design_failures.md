@@ -224,3 +224,13 @@ trip bench gives an offset of 1.2 uV. Both codes meet the cutoff limits
 (10.12 and 9.90 MHz). We have not found the cause. V_REF moves by about
 1 mV within each trial, so the comparator's stored reference and the value
 at the strobe may differ.
+
+## Calibrated cutoff over mismatch at ss_cold (open)
+`make model-mismatch` put 76 of 1000 draws at ss_cold above 10.5 MHz, every
+one of them a draw whose search ended on code 12 instead of 13. The
+transistors' nominal calibrated cutoff at ss_cold is +1.6% (the model's
++2.3%), so one code step of rounding (up to +1.1%) and the filter's own
+mismatch (0.55% sigma) reach past 5%. The specification holds the cutoff
+over mismatch at tt only, where no draw left the window. Centring the
+replica's trim between the corners, or a finer bank step, would take the
+tail in; neither is done in this release.
