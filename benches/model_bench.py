@@ -124,10 +124,10 @@ def parameters(figures, trim):
 
 # MODEL
 
-def compile_model(folder, params, name="model.vvp", extra=()):
+def compile_model(folder, params, name="model.vvp"):
     settings = [f"-Ptb_model.{key}={value:.10g}" if isinstance(value, float) else f"-Ptb_model.{key}={value}"
                 for key, value in params.items()]
-    done = subprocess.run(["iverilog", "-g2012", *settings, *extra, "-o", name, *map(str, MODEL_SOURCES)],
+    done = subprocess.run(["iverilog", "-g2012", *settings, "-o", name, *map(str, MODEL_SOURCES)],
                           cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (folder / name).exists():
@@ -195,8 +195,8 @@ def simulate_blocks(folder, header, netlist):
         params = {
             "replica": f".param code={REPLICA_CODES[0]}",
             "replica_high": f".param code={REPLICA_CODES[1]}",
-            # the bank's off plates float, and without a shunt the operating
-            # point falls back to a transient one that takes a minute
+            # Without a shunt the operating point fell back to a transient
+            # one, and the tt run took 75 s instead of 20 s.
             "nodes": ".options rshunt=1e12",
         }.get(block, "")
 

@@ -158,7 +158,10 @@ calibrated cutoff had a mean of @MM_TT_MEAN@ MHz and a sigma of @MM_TT_SIGMA@%, 
 `make cal-mismatch`). Untrimmed, at code 14, the model's cutoff spans
 9.21 to 14.07 MHz over the twelve corners, calibrated 9.96 to 10.40 MHz.
 
-@SPEED@
+`make model-speed` timed both calibrations from reset at tt in one run: the
+model's, one copy with the controller in Icarus, took 0.14 s and the
+transistors', in ngspice with the controller in d_cosim, 365 s, 2600 times
+longer (doc/runs/model_speed.txt, with a CI run sharing the machine).
 
 ### Controller
 
