@@ -147,8 +147,8 @@ Second review
      - An RSTN pulse with the supply up recalibrates; the datasheet states the
        temperature change that needs it.
      - ``make recal-temperature``: the code found at 27 C held from -40 C to
-       85 C (tt, this release); the datasheet's statement comes with the
-       datasheet
+       85 C (tt); the datasheet's section on power-up and recalibration
+       states a change of 15 C
 
 Review of the first release
 ---------------------------
@@ -178,14 +178,14 @@ the calibration waveform at tt.
        cal-mismatch`` over 30 samples; ``make review-comparator-mismatch``
        and ``make mismatch-sources`` for each source alone
    * - L2
-     - With the code found at 27 C the cutoff is 11.46 MHz at -40 C and 9.02
+     - With the code found at 27 C the cutoff is 11.48 MHz at -40 C and 9.02
        MHz at 85 C, so a part calibrated cold and warmed by 25 C leaves the
        5% window.
      - A limit of use
      - An RSTN pulse recalibrates in 3.7 us. The datasheet states the
        temperature change that needs it.
-     - ``make recal-temperature``; the datasheet's statement comes with the
-       datasheet
+     - ``make recal-temperature``; the datasheet's section on power-up and
+       recalibration
 
 Review of the comparator change
 -------------------------------
