@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open")
 
-CAL_END = 4.3e-6  # reset release at 0.2 us plus 74 periods, with margin
+CAL_END = 4.0e-6  # DONE 3.86 us in: reset release at 0.2 us, first edge 10 ns later, 74 periods
 
 ANALYSES = {
     "ac": """

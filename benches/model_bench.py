@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -229,17 +230,26 @@ def main(args):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
 
-    # blocks at this corner, then the model with their parameters
-    figures = simulate_blocks(folder, header, netlist)
-    params = parameters(figures, lpf_top_trim())
-    params["VSUPPLY"] = vdd
-    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    compiled = compile_model(folder, params)
-    result = run_model(folder, compiled, "+step_file=step.txt")
-    code, settled = require(result, ("code", "settled_us"), "model")
-    times, calibrated, untrimmed = read_step(folder / "step.txt")
-    fc = cutoff_from_step(times, calibrated, INPUT_STEP) / 1e6
-    fc_untrimmed = cutoff_from_step(times, untrimmed, INPUT_STEP) / 1e6
+    # The transistors' calibration runs beside the block runs, one ngspice
+    # process each, so that the bench takes as long as the calibration alone.
+    with ThreadPoolExecutor(2) as pool:
+        blocks = pool.submit(simulate_blocks, folder, header, netlist)
+        if "--model-only" not in args:
+            calibration = pool.submit(calibrate_transistors, folder, header, netlist, vdd)
+        figures = blocks.result()
+
+        # the model with the blocks' parameters
+        params = parameters(figures, lpf_top_trim())
+        params["VSUPPLY"] = vdd
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        compiled = compile_model(folder, params)
+        result = run_model(folder, compiled, "+step_file=step.txt")
+        code, settled = require(result, ("code", "settled_us"), "model")
+        times, calibrated, untrimmed = read_step(folder / "step.txt")
+        fc = cutoff_from_step(times, calibrated, INPUT_STEP) / 1e6
+        fc_untrimmed = cutoff_from_step(times, untrimmed, INPUT_STEP) / 1e6
+        if "--model-only" not in args:
+            tr_code, tr_fc, tr_seconds = calibration.result()
 
     printed = {
         "gm_us": params["GM"] * 1e6,
@@ -264,7 +274,6 @@ def main(args):
 
     # transistors, whole filter from reset
     if "--model-only" not in args:
-        tr_code, tr_fc, tr_seconds = calibrate_transistors(folder, header, netlist, vdd)
         printed.update(tr_code=tr_code, tr_fc_mhz=tr_fc, fc_diff_pct=(fc / tr_fc - 1) * 100)
 
         # the model's calibration alone, one copy, timed as the transistors' was

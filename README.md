@@ -71,9 +71,9 @@ conditions, power-up sequence and curves.
 | CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
 | start-up to settled bias (us) | startup | 0.89 | 1.05 | 0.79 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
-| model: calibrated code | model | @MC_TT@ | @MC_SS@ | @MC_FF@ | |
-| model's calibrated cutoff against the transistors' (%) | model | @MD_TT@ | @MD_SS@ | @MD_FF@ | +-3 |
-| untrimmed cutoff at code 14, model (MHz) | model | @MU_TT@ | @MU_SS@ | @MU_FF@ | |
+| model: calibrated code | model | 16 | 13 | 19 | |
+| model's calibrated cutoff against the transistors' (%) | model | -1.37 | +0.69 | +1.04 | +-3 |
+| untrimmed cutoff at code 14, model (MHz) | model | 10.43 | 10.00 | 11.06 | |
 | controller bench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
 | controller setup and hold slack, slow and fast corners (ns) | flow | 12.92, 0.12 | | | at least 0 |
 | controller routing and antenna violations | flow | 0 | | | 0 |
@@ -84,7 +84,7 @@ below gives.
 
 The noise figure is an estimate from .noise at the held code with the
 calibration clock stopped, because ngspice has no periodic noise analysis.
-`signoff run signoff/lpf.toml` ends @VERDICT@, and signoff/pending is empty
+`signoff run signoff/lpf.toml` ends SIGNOFF PASS, and signoff/pending is empty
 of rows.
 
 The drawn transconductor has its own configuration, signoff/gm.toml, which
@@ -153,7 +153,7 @@ the model with those figures, and calibrates the transistors from reset in
 the same run. At the nine crossings the model chose the transistors' code at
 every one, with cutoffs 0.4 to 2.0% above theirs (`make model-corners`
 against `make crossings`). Over 1000 mismatch draws at tt the model's
-calibrated cutoff had a mean of @MM_TT_MEAN@ MHz and a sigma of @MM_TT_SIGMA@%, against
+calibrated cutoff had a mean of 10.07 MHz and a sigma of 1.19%, against
 10.03 MHz and 1.13% for the transistors over 30 samples (`make model-mismatch`,
 `make cal-mismatch`). Untrimmed, at code 14, the model's cutoff spans
 9.21 to 14.07 MHz over the twelve corners, calibrated 9.96 to 10.40 MHz.

@@ -96,7 +96,7 @@ From `signoff run signoff/lpf.toml` (the CI run), on the bench named.
 | start-up to settled bias (us) | startup | extracted | 0.89 | 1.05 | 0.79 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | extracted | 3.10 | | | 10 at tt |
 | calibrated cutoff, 10 mismatch samples (MHz) | ac | extracted | 9.87 to 10.17 | | | 9.5 to 10.5 |
-| model's calibrated cutoff against the transistors' (%) | model | model and extracted | MODEL_TT | MODEL_SS | MODEL_FF | +-3 |
+| model's calibrated cutoff against the transistors' (%) | model | model and extracted | -1.37 | +0.69 | +1.04 | +-3 |
 
 The noise is an estimate from .noise at the held code with the calibration
 clock stopped, because ngspice has no periodic noise analysis.

@@ -93,7 +93,11 @@ the step's increments), and calibrates the transistors from reset with the
 controller in d_cosim and runs .ac at the code they hold, as the ac bench
 does. It prints model.fc_diff_pct, the model's calibrated cutoff over the
 transistors', and the row model_agreement holds it within 3% at each corner.
-The figures of the last CI run are in the README.
+In the CI run it gave -1.37% at tt (model code 16, transistors 15), +0.69%
+at ss_cold (both 13) and +1.04% at ff_hot (both 19). At the nine crossings,
+without the row, the model chose the transistors' code every time and its
+cutoff was 0.4 to 2.0% above theirs (`make model-corners` against
+`make crossings`).
 
 A code step moves the cutoff by about 2.2%, so the agreement depends on both
 calibrations choosing the same code. At tt the model chooses 16 and the
@@ -114,6 +118,10 @@ These run outside CI and are recorded in doc/runs/.
 | `make model-spectrum` | the response at tt from 10 kHz to 250 MHz, calibrated and at code 14, with a 0.1 ns step |
 | `make model-speed` | the model bench at tt with both calibrations timed side by side |
 
+`make model-speed` gave 0.14 s for the model's calibration from reset (one
+copy with the controller, Icarus) and 365 s for the transistors' (ngspice
+with the controller in d_cosim), a ratio of 2600, with a CI run sharing the
+machine.
 The mismatch draws scale four quantities by unit normals: the filter's
 gm/C (0.553%, the cutoff at a held code), the replica's held ramp (0.494%),
 V_REF over V_STEP (0.085%) and the comparator's trip (0.105 mV). Each sigma is
