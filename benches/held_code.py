@@ -16,6 +16,9 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(
 
 CAL_END = 4.0e-6  # DONE 3.86 us in: reset release at 0.2 us, first edge 10 ns later, 74 periods
 
+# The step is left to the error control up to 10 ns: at tt the code and DONE
+# came out the same as with 1 ns, and the transient took 21% less time.
+
 ANALYSES = {
     "ac": """
 .control
@@ -97,7 +100,7 @@ def calibration_deck(header, netlist, controller):
 {fixture}
 .options method=gear reltol=1e-4
 .save v(done) {" ".join(f"v(code{bit})" for bit in range(5))}
-.tran 0.2n {CAL_END:g} 0 1n
+.tran 0.2n {CAL_END:g} 0 10n
 .meas tran tdone when v(done)={{vdd/2}} rise=1
 {measures}
 .end

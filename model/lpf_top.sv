@@ -14,7 +14,7 @@ module lpf_top #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,      // with the 0.5 pF load of each output
-    parameter real C_REPLICA = 3.952e-12, // untrimmed
+    parameter real C_REPLICA = 3.951e-12, // untrimmed
     parameter real LSB = 0.02130,         // bank step over the node's share
     parameter int  TRIM = -22,            // replica fixed part, quarter LSB steps
 

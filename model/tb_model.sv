@@ -9,7 +9,7 @@ module tb_model #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,
-    parameter real C_REPLICA = 3.952e-12,
+    parameter real C_REPLICA = 3.951e-12,
     parameter real LSB = 0.02130,
     parameter int  TRIM = -22,
     parameter real V_STEP = 47.25e-3,

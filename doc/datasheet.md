@@ -49,7 +49,7 @@ is held. Its ports and sequence are in the controller note.
 | calibration clock | 20 MHz, 100 ps edges |
 | source | 500 Ohm per input side |
 | load | 0.5 pF per output side |
-| locked corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs) |
+| sign-off corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs) |
 
 ## Power-up and recalibration
 
@@ -73,10 +73,10 @@ falls at constant bias current. With the code found at 27 C (tt) the cutoff
 is 11.48 MHz at -40 C, 10.66 MHz at 0 C, 10.12 MHz at 27 C, 9.58 MHz at
 55 C and 9.02 MHz at 85 C (`make recal-temperature`, extracted), about
 -0.2% per degree. The cutoff leaves the 9.5 to 10.5 MHz window about 19 C
-below and 28 C above the calibration temperature, so the receiver should
+below and 32 C above the calibration temperature, so the receiver should
 recalibrate after a temperature change of more than 15 C.
 
-## Results at the locked corners
+## Results at the sign-off corners
 
 From `signoff run signoff/lpf.toml` (the CI run), on the bench named.
 
@@ -112,7 +112,7 @@ slow and fast corners, with no routing or antenna violation.
 The calibration takes out the process and passive spread of gm/C. The
 untrimmed cutoff is the filter's at the nominal code 14.
 
-Over the three locked corners and the nine crossings of the specified ranges
+Over the three sign-off corners and the nine crossings of the specified ranges
 the model, calibrated with the figures of each corner's own block runs,
 gives (`make model-corners`, model):
 
@@ -131,14 +131,14 @@ gives (`make model-corners`, model):
 | fs, 1.2 V, -40 C | 11.90 | 22 | 10.10 | 22, 10.02 |
 | fs, 1.2 V, 85 C | 9.42 | 11 | 10.09 | 11, 9.95 |
 
-The transistors' figures are the ac bench's: the CI run at the locked
+The transistors' figures are the ac bench's: the CI run at the sign-off
 corners and `make crossings` at the others (extracted). The untrimmed cutoff
-spans 9.21 to 14.07 MHz, -7.9% to +40.7%, and the calibrated one 9.92 to
+spans 9.21 to 14.07 MHz, -7.9% to +40.7%, and the calibrated one 9.86 to
 10.31 MHz on transistors. At the fast cold corner with low passives the
 search uses code 31, the top of the bank, so a faster or colder part would
 be left with a high cutoff.
 
-Over 1000 fixed-seed mismatch draws at each locked corner, with the sigmas
+Over 1000 fixed-seed mismatch draws at each sign-off corner, with the sigmas
 of the recorded 30-sample block runs (`make model-mismatch`, model):
 
 | corner | untrimmed mean, sigma (MHz) | calibrated mean, sigma (MHz) | calibrated range (MHz) | codes | draws outside 9.5 to 10.5 MHz |
@@ -205,7 +205,7 @@ transistors' calibrated response (`make model-spectrum`, model).
 
 ![Cutoff of the model over corners and mismatch](datasheet_model_mismatch.png)
 
-The model's cutoff over 1000 mismatch draws at each locked corner,
+The model's cutoff over 1000 mismatch draws at each sign-off corner,
 calibrated and untrimmed (`make model-mismatch`, model).
 
 ![Layout of lpf_gm](lpf_gm_layout.png)
@@ -215,8 +215,7 @@ pair (layout/lpf_gm.tcl, `make layout-png`).
 
 ## Not characterised
 
-- Noise of the clocked calibration, and noise at corners other than the
-  locked three beyond the stretch row.
+- Noise of the clocked calibration, and noise at the crossings.
 - The filter with a code other than its calibrated one, except the cutoff
   against code at tt and the held code over temperature.
 - Supply rejection, common-mode rejection and linearity beyond the 1 MHz

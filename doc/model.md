@@ -47,8 +47,8 @@ The replica and comparator run on events:
     COMP = ramp > V_REF + TRIP, T_DECIDE after the rising edge of STROBE
 
 C_replica(code) is the replica's capacitance with lpf_top's trim
-(TRIM quarter-LSB steps), and C_LOSS is charge that goes beside the bank
-(the cell's outputs and the switches). The comparator takes TAU_LATCH longer
+(TRIM quarter-LSB steps), and C_LOSS is the capacitance beside the bank
+(the cell's outputs and the switches) that takes part of the charge. The comparator takes TAU_LATCH longer
 for each e-fold of overdrive below 1 mV, and an overdrive of zero leaves
 COMP as it was. V_STEP and V_REF scale with IREF over 10 uA.
 
@@ -65,8 +65,8 @@ parameters from them. The defaults in model/lpf_top.sv are its tt figures.
 | T_EXCESS | 0.354 ns | the same cell's phase lag at 10 MHz |
 | A0 | 138.5 | open-loop cell on 2 pF per side, 10 Hz |
 | V_STEP, V_REF | 47.25, 148.49 mV | lpf_bias and lpf_ladder at their operating point, in the same run |
-| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x |
-| C_REPLICA | 3.952 pF | the replica node in the same run, untrimmed |
+| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
+| C_REPLICA | 3.951 pF | the replica node in the same run, untrimmed, without the comparator, plus the comparator's 1.2 fF in the window from the trip run |
 | LSB | 2.130% of the share | review/bank_cap.sp, codes 0 and 31 |
 | RAMP_GAIN, C_LOSS | 0.958, 0.246 pF | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
 | TRIP, T_DECIDE | 1.2 uV, 0.487 ns | review/comparator_trip.sp, 14 trials |
@@ -113,8 +113,8 @@ These run outside CI and are recorded in doc/runs/.
 
 | target | record |
 |---|---|
-| `make model-corners` | the model bench without the transistors at the three locked corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at code 14 |
-| `make model-mismatch` | 1000 fixed-seed mismatch draws at each locked corner, from that corner's parameters, calibrated and untrimmed cutoff of each |
+| `make model-corners` | the model bench without the transistors at the three sign-off corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at code 14 |
+| `make model-mismatch` | 1000 fixed-seed mismatch draws at each sign-off corner, from that corner's parameters, calibrated and untrimmed cutoff of each |
 | `make model-spectrum` | the response at tt from 10 kHz to 250 MHz, calibrated and at code 14, with a 0.1 ns step |
 | `make model-speed` | the model bench at tt with both calibrations timed side by side |
 
@@ -122,6 +122,7 @@ These run outside CI and are recorded in doc/runs/.
 copy with the controller, Icarus) and 365 s for the transistors' (ngspice
 with the controller in d_cosim), a ratio of 2600, with a CI run sharing the
 machine.
+
 The mismatch draws scale four quantities by unit normals: the filter's
 gm/C (0.553%, the cutoff at a held code), the replica's held ramp (0.494%),
 V_REF over V_STEP (0.085%) and the comparator's trip (0.105 mV). Each sigma is
