@@ -176,29 +176,33 @@ corners with a 5% derate (doc/controller.md, doc/flow.md).
 
 ### CPU time
 
-One ngspice thread per run, runs side by side. Seconds of ngspice elapsed
-time for each run of one `bash .ci/run` on a clean clone, on 8 cores. The ac
-and noise benches include their calibration transient, and every bench
-simulates the nine extracted transconductors.
+One ngspice thread per run, runs side by side. Wall seconds of each run of
+one `bash .ci/run` on a clean clone, on 8 cores (from the run folders' file
+times). The ac, noise and model benches include their calibration transient,
+and every bench simulates the nine extracted transconductors.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal | 385 | 416 | 388 |
-| function | 387 | 418 | 389 |
-| thd | 428 | 437 | 438 |
-| ac | 508 | 530 | 512 |
-| noise | 320 | 327 | 301 |
-| ac, each of 10 mismatch samples at tt | 344 to 529 | | |
+| cal | 433 | 421 | 411 |
+| function | 530 | 535 | 496 |
+| thd | 610 | 630 | 585 |
+| ac | 299 | 321 | 283 |
+| noise | 403 | 427 | 375 |
+| model (its block runs beside the transistors' calibration) | 406 | 438 | 334 |
+| startup | 180 | 191 | 177 |
+| ac, each of 10 mismatch samples at tt | 260 to 339 | | |
 
-ngspice prints no total for an analysis started from .control, so the
-startup, cmfb and offset runs are timed from their files: startup 145 to 160
-s, cmfb about 1 s and offset about 9 s a sample (30 samples). The first
-release's runs were about 2.3 times shorter. The extracted core and the
-comparator's preamplifier came in since, and we did not measure which of the
-two costs more. The whole of `bash .ci/run` took 28 minutes of wall time and 168 minutes of CPU
-time, of which the filter's spec check took 1636 s of wall time and the drawn
-transconductor's configuration under a minute. During the first 11 minutes of
-that run the crossings run shared the machine.
+The offset runs took 7 to 10 s a sample (30 samples), cmfb 3 s, logic 2 s
+and flow 177 s (on two cores). The runs add up to 11,900 s. The whole of
+`bash .ci/run` took 36 minutes of wall time: 33 s of build, tests and the
+drawn transconductor's configuration, 1640 s for the filter's spec check and
+about 490 s for its planted faults, almost all of it the one function run
+that the ladder fault needs. That is over the 30 minutes that CI aims at.
+The calibration transients of the ac, noise and model benches now step up
+to 10 ns, which took the ac runs from about 430 s to about 300 s, and the
+model bench runs its block runs beside the transistors' calibration. The
+same machine ran the previous release's CI in 28 minutes, and run times
+moved by up to 37% for the same bench from one CI run to the next on it.
 
 ## Tools
 

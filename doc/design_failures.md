@@ -234,3 +234,19 @@ mismatch (0.55% sigma) reach past 5%. The specification holds the cutoff
 over mismatch at tt only, where no draw left the window. Centring the
 replica's trim between the corners, or a finer bank step, would take the
 tail in; neither is done in this release.
+
+## CI over its 30-minute aim (open)
+With the model bench, the controller's flow and the ladder fault, the first
+clean-clone CI run took 38 minutes, against 28 before. The spec check took
+1771 s and the planted faults 488 s, almost all of it one function run that
+the ladder fault needs while the other cores stood idle. Aiming the fault at
+the cutoff row instead made it 625 s, because signoff runs a fault's
+corners two at a time, so it went back to function_tt. The calibration
+transients of the ac, noise and model benches now step up to 10 ns (the
+code and DONE at tt were unchanged in a hand run, and the CI figures came
+out the same), they end at 4.0 us instead of 4.3 us, and the model bench
+runs its block runs beside the transistors' calibration. The third run took
+36 minutes, with the ac runs 30% shorter but other benches up to 37% longer
+than in the run before on the same machine. A circuit fault that a short
+bench catches, or fewer calibration transients, would be needed to reach 30
+minutes here.
