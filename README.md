@@ -50,7 +50,11 @@ nine transconductors simulated from their extracted layout (capacitance only)
 and every other block from its schematic. Every figure below was printed by
 `signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
 the second column, except the rows that name a make target, recorded runs
-outside CI. The specification's limits are in signoff/lpf.limits.toml. The
+outside CI. Every filter figure is from the extracted core. The rows that
+name the model come from the real-number model, calibrated with figures of
+block runs on the extracted core at the same corner; the controller's rows
+come from its bench around the model (logic) and from its routed layout
+(flow). The specification's limits are in signoff/lpf.limits.toml. The
 datasheet (doc/datasheet.md) gives the same results with the pins, operating
 conditions, power-up sequence and curves.
 
