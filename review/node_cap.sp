@@ -59,10 +59,10 @@ xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
 .ends ylast
 
 
-xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx=0.616p
-xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary=0.492p
-xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx=0.613p
-xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary=0.804p
+xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx={ax_par}
+xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary={ay_par}
+xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx={bx_par}
+xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary={by_par}
 * The output load of 0.5 pF per side, part of the share of node y of section B
 cloadp byp 0 0.5p
 cloadn byn 0 0.5p
@@ -71,7 +71,7 @@ cloadn byn 0 0.5p
 * Window open with the step sources at VCM, as the cell and the comparator
 * load the bank while it integrates.
 iir vdd ir 10u
-xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0=4p par=0.156p trim=0
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} par={replica_par} trim=0
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 

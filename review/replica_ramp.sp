@@ -44,9 +44,8 @@ cloadn outn 0 0.5p
 
 * HELD RAMP
 * The ideal ratio is that of C0 to the replica bank at the code, with the
-* fixed part half an LSB below 0.70 C0 and moved by the trim that lpf_top
-* sets on its replica (in quarter-LSB steps).
-.param trim=-22
+* fixed part half an LSB below 0.70 C0 and moved by lpf_top's replica_trim
+* (in quarter-LSB steps).
 .meas tran vstepp find v(xdut.vstepp) at={topen-10n}
 .meas tran vstepn find v(xdut.vstepn) at={topen-10n}
 .meas tran vrefp find v(xdut.vrefp) at={topen-10n}
@@ -64,7 +63,7 @@ cloadn outn 0 0.5p
 .meas tran vref_mv param='vref*1e3'
 .meas tran ratio param='ramp/(3.14159265*vstep)'
 .meas tran ladder_ratio param='vref/vstep'
-.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code+0.25*0.0213*trim)'
+.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code+0.25*0.0213*replica_trim)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
 

@@ -1,5 +1,12 @@
 * Channel-select filter: two biquads, replica, ladder, comparator, bias and control drivers
 
+* NODE SETTINGS
+* The non-MIM capacitance per side of each node at the nominal code, which its
+* fixed part leaves room for, and the replica's own. Benches that build a node
+* or the replica alone take these names and keep no numbers of their own.
+.param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
+.param replica_c0=4p replica_par=0.156p replica_trim=-22
+
 .subckt lpf_top VDD VSS INP INN OUTP OUTN VCM IREF CODE[4] CODE[3] CODE[2] CODE[1] CODE[0]
 + RSTI INTEG CHOP STROBE COMP
 
@@ -11,13 +18,13 @@ xladder VSS ILP ILN VCM VSTEPP VSTEPN VREFP VREFN lpf_ladder
 * Section A has the low Q and comes first. Section B's output node carries the
 * 0.5 pF per side of the ADC driver, which is part of its 3.062 pF share.
 xsecta VDD VSS INP INN MIDP MIDN VCM IB[8] IB[7] IB[6] IB[5] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=2.165p cy=7.391p parx=0.616p pary=0.492p
++ cx=2.165p cy=7.391p parx={ax_par} pary={ay_par}
 xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=5.226p cy=3.062p parx=0.613p pary=0.804p
++ cx=5.226p cy=3.062p parx={bx_par} pary={by_par}
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
-+ c0=4p par=0.156p trim=-22
++ c0={replica_c0} par={replica_par} trim={replica_trim}
 xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B INTEG_B ICMP lpf_strongarm
 
 * CONTROL DRIVERS

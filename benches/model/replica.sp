@@ -51,7 +51,7 @@ xdrvs strobe_b strobe vdd vss sg13g2_buf_2
 
 * REPLICA AND ITS COMPARATOR, AS IN LPF_TOP
 xreplica vdd vss vcm ib0 vstepp vstepn rampp rampn b4 b3 b2 b1 b0 rsti_b integ_b chop_b lpf_replica
-+ c0=4p par=0.156p trim=-22
++ c0={replica_c0} par={replica_par} trim={replica_trim}
 xcomp vdd vss rampp rampn vrefp vrefn strobe_b comp_l vcm rsti_b integ_b icmp lpf_strongarm
 
 .options method=gear reltol=1e-4
