@@ -1,4 +1,4 @@
-* lpf_gm common-mode loop as built: phase margin at node x and y of section A and on the idle cell
+* lpf_gm common-mode loop as built: loop gain at node x and y of section A and on the idle cell
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -46,47 +46,30 @@ xidle vdd 0 cmi cmi zp zn vcm iza lpf_gm
 xczp zp 0 cap_cmim w=17.27u l=17.27u m=1
 xczn zn 0 cap_cmim w=17.27u l=17.27u m=1
 
+* LOOP GAINS
+* benches/loop_margin.py reads the three loop gains from loop_gain.txt and
+* prints each one's DC gain with its sign, crossing and phase margin. The sweep
+* starts at 1 Hz, where the cells' capacitance no longer hides the DC gain.
 .control
-ac dec 100 1k 1g
+ac dec 100 1 1g
 
 let hx = (v(xp)+v(xn))/2/v(vcm)
 let tx = hx/(1-hx)
-let tx_mag = mag(tx)
-let tx_deg = 180/pi*cph(tx)
-meas ac t0_x_a find tx_mag at=1k
-meas ac fu_x_a when tx_mag=1 fall=1
-meas ac ph_x_a find tx_deg when tx_mag=1 fall=1
+let x_a_re = real(tx)
+let x_a_im = imag(tx)
 
 let hy = (v(yp)+v(yn))/2/v(vcm)
 let ty = hy/(1-hy)
-let ty_mag = mag(ty)
-let ty_deg = 180/pi*cph(ty)
-meas ac t0_y_a find ty_mag at=1k
-meas ac fu_y_a when ty_mag=1 fall=1
-meas ac ph_y_a find ty_deg when ty_mag=1 fall=1
+let y_a_re = real(ty)
+let y_a_im = imag(ty)
 
 let hz = (v(zp)+v(zn))/2/v(vcm)
 let tz = hz/(1-hz)
-let tz_mag = mag(tz)
-let tz_deg = 180/pi*cph(tz)
-meas ac t0_idle find tz_mag at=1k
-meas ac fu_idle when tz_mag=1 fall=1
-meas ac ph_idle find tz_deg when tz_mag=1 fall=1
+let idle_re = real(tz)
+let idle_im = imag(tz)
 
-let pm_x_a_deg = 180+ph_x_a
-let pm_y_a_deg = 180+ph_y_a
-let pm_idle_deg = 180+ph_idle
-let pm_xy = (pm_x_a_deg+pm_y_a_deg-abs(pm_x_a_deg-pm_y_a_deg))/2
-let pm_deg = (pm_xy+pm_idle_deg-abs(pm_xy-pm_idle_deg))/2
-let fu_x_a_mhz = fu_x_a/1e6
-let fu_y_a_mhz = fu_y_a/1e6
-let fu_idle_mhz = fu_idle/1e6
-echo "fu_x_a_mhz = $&fu_x_a_mhz"
-echo "fu_y_a_mhz = $&fu_y_a_mhz"
-echo "fu_idle_mhz = $&fu_idle_mhz"
-echo "pm_x_a_deg = $&pm_x_a_deg"
-echo "pm_y_a_deg = $&pm_y_a_deg"
-echo "pm_idle_deg = $&pm_idle_deg"
-echo "pm_deg = $&pm_deg"
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt x_a_re x_a_im y_a_re y_a_im idle_re idle_im
 .endc
 .end
