@@ -34,6 +34,7 @@ RB31 TOP31 CM 1g
 .meas ac c0_pf param='iac/(omega*v0)*1e12'
 .meas ac c14_pf param='iac/(omega*v14)*1e12'
 .meas ac c31_pf param='iac/(omega*v31)*1e12'
+.meas ac cnode_pf param='cnode*1e12'
 .meas ac c0_want_pf param='cfix*1e12'
 .meas ac c14_want_pf param='(cfix+14*0.0213*cnode)*1e12'
 .meas ac c31_want_pf param='(cfix+31*0.0213*cnode)*1e12'

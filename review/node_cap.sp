@@ -75,6 +75,16 @@ xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={rep
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
+* DC PATHS
+* Left open, the y nodes failed every DC method, and the operating point fell
+* back to a transient one that took a minute and read up to 0.02% low. A choke
+* across each pair holds the differential DC at zero, where the symmetric
+* cells sit anyway, and takes 0.5 aF per side from the reading at 10 MHz.
+lax axp axn 1k
+lay ayp ayn 1k
+lbx bxp bxn 1k
+lby byp byn 1k
+
 * DIFFERENTIAL TEST CURRENTS
 iax axn axp dc 0 ac 1
 iay ayn ayp dc 0 ac 1

@@ -54,9 +54,11 @@ xreplica vdd vss vcm ib0 vstepp vstepn rampp rampn b4 b3 b2 b1 b0 rsti_b integ_b
 + c0={replica_c0} par={replica_par} trim={replica_trim}
 xcomp vdd vss rampp rampn vrefp vrefn strobe_b comp_l vcm rsti_b integ_b icmp lpf_strongarm
 
+* A print step of 0.1 ns also capped every time step and tripled the run
+* time; with 1 ns the held ramp moved by 0.003%.
 .options method=gear reltol=1e-4
 .save v(vstepp) v(vstepn) v(rampp) v(rampn)
-.tran 0.1n {topen+2*tclk}
+.tran 1n {topen+2*tclk}
 
 * HELD RAMP, JUST BEFORE THE STROBE
 .meas tran vstepp find v(vstepp) at={topen-10n}
