@@ -3,7 +3,8 @@
 
 Run by signoff as a command bench: `model_bench.py`. With --speed it also
 times the two calibrations side by side, and with --model-only it leaves the
-transistors out. Either way it writes the model's parameters to params.json.
+transistors out (bench model_cal). Either way it writes the model's parameters
+to params.json and each block run's wall and CPU seconds to block_times.txt.
 """
 
 import json
@@ -13,6 +14,7 @@ import re
 import subprocess
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,21 +25,32 @@ import held_code as transistors
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 
+LPF_TOP = ROOT / "spice" / "lpf_top.spice"
+MODEL_SOURCES = [ROOT / "model" / "lpf_top.sv", ROOT / "model" / "tb_model.sv", ROOT / "rtl" / "lpf_cal_ctrl.sv"]
+
+# Longest first, so that the trip run starts at once and the short runs fill
+# the other slots.
 BLOCKS = {
-    "gm": BENCHES / "model" / "gm.sp",
+    "comparator": ROOT / "review" / "comparator_trip.sp",
     "replica": BENCHES / "model" / "replica.sp",
     "replica_high": BENCHES / "model" / "replica.sp",
+    "gm": BENCHES / "model" / "gm.sp",
     "nodes": ROOT / "review" / "node_cap.sp",
     "bank": ROOT / "review" / "bank_cap.sp",
-    "comparator": ROOT / "review" / "comparator_trip.sp",
 }
-MODEL_SOURCES = [ROOT / "model" / "lpf_top.sv", ROOT / "model" / "tb_model.sv", ROOT / "rtl" / "lpf_cal_ctrl.sv"]
+JOBS = 3                # ngspice runs at once
 
 T_CLK = 50e-9
 F_NODE = 10e6           # frequency of the node and excess-phase runs
-SHARE_REPLICA = 4.0e-12
 REPLICA_CODES = (14, 22)  # codes of the two replica block runs
+NOMINAL_CODE = 14
 INPUT_STEP = 10e-3      # the model testbench's differential input step
+
+# lpf_replica's construction: the fixed part is 0.70 C0 less the non-MIM
+# capacitance (par) and half a design LSB, moved by trim quarter-LSB steps
+FIXED_SHARE = 0.70
+DESIGN_LSB = 0.0213
+REPLICA_SETTINGS = ("replica_c0", "replica_par", "replica_trim")
 
 
 # DECKS
@@ -59,13 +72,62 @@ def block_deck(path, header, netlist, params="", drop=()):
     return "\n".join([lines[0], transistors.common(header, netlist), params, *body, ""])
 
 
-def lpf_top_trim(path=ROOT / "spice" / "lpf_top.spice"):
-    """The replica trim that lpf_top sets, in quarter-LSB steps."""
-    text = path.read_text()
-    found = re.findall(r"lpf_replica\s*\n\+.*\btrim=(-?\d+)", text)
-    if len(found) != 1:
-        raise RuntimeError("lpf_top.spice has no single trim on its replica")
-    return int(found[0])
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (4p, 0.156p, 10meg, -22); letters after the suffix are ignored, as SPICE does."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text, re.I)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def top_params(text):
+    """Every name = value of the .param lines outside any .subckt, in order, values as written."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r";|\s\$", line)[0].rstrip()
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, depth = [], 0
+    for line in lines:
+        words = line.split(None, 1) or [""]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth = max(depth - 1, 0)
+        elif keyword == ".param" and depth == 0 and len(words) > 1:
+            found += re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)", words[1])
+    return found
+
+
+def lpf_top_settings(path=LPF_TOP, names=REPLICA_SETTINGS):
+    """The named settings that lpf_top's .param lines give, as numbers; each must be set exactly once."""
+    try:
+        assigned = top_params(Path(path).read_text())
+    except OSError as error:
+        raise RuntimeError(f"cannot read {path}: {error}")
+    counts = Counter(name.lower() for name, _ in assigned)
+    values = {name.lower(): value for name, value in assigned}
+    settings = {}
+    for name in names:
+        if counts[name] == 0:
+            raise RuntimeError(f"{Path(path).name} sets no {name} on a .param line")
+        if counts[name] > 1:
+            raise RuntimeError(f"{Path(path).name} sets {name} {counts[name]} times")
+        try:
+            settings[name] = spice_number(values[name])
+        except ValueError:
+            raise RuntimeError(f"{Path(path).name} sets {name}={values[name]}, which is not a number")
+    return settings
 
 
 def require(found, names, block):
@@ -77,31 +139,39 @@ def require(found, names, block):
 
 # PARAMETERS
 
-def parameters(figures, trim):
-    """Model parameters from the block runs' figures (SI units, delays in ns)."""
+def parameters(figures, settings):
+    """Model parameters from the block runs' figures and lpf_top's replica settings (SI units, delays in ns)."""
     gm, excess_delay, gm_imag, a0, v_step, v_ref = require(
         figures["gm"], ("gm", "excess_delay", "gm_imag", "a0", "v_step", "v_ref"), "gm")
-    ax, ay, bx, by, replica = require(
-        figures["nodes"], ("ax_pf", "ay_pf", "bx_pf", "by_pf", "replica_pf"), "nodes")
-    c0, c31 = require(figures["bank"], ("c0_pf", "c31_pf"), "bank")
+    ax, ay, bx, by = require(figures["nodes"], ("ax_pf", "ay_pf", "bx_pf", "by_pf"), "nodes")
+    c0, c31, c0_want, cnode = require(figures["bank"], ("c0_pf", "c31_pf", "c0_want_pf", "cnode_pf"), "bank")
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
     (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
-    vos_mv, delay_ns, cin_window_ff = require(figures["comparator"], ("vos_mv", "delay_ns", "cin_window_ff"), "comparator")
+    vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
+    replica_c0, par, trim = (settings[name] for name in REPLICA_SETTINGS)
 
     # The node run drives each x node with its damping cell in place, and reads
     # that cell's lagging transconductance as a negative capacitance. The model
     # gives the cell its lag, so the capacitance is taken without it.
     damping_pf = 2 * abs(gm_imag) / (2 * math.pi * F_NODE) * 1e12
 
-    # The held ramp at two codes gives the charge that goes beside the bank
-    # (C_LOSS) and the gain left after it.
-    lsb = (c31 - c0) / 31 / (SHARE_REPLICA * 1e12)
-    c_replica = replica * 1e-12 + cin_window_ff * 1e-15
-    c_low, c_high = (c_replica + (0.25 * trim + code - 14) * lsb * SHARE_REPLICA for code in REPLICA_CODES)
+    # REPLICA BANK
+    # MIM alone, untrimmed, at the nominal code. The fixed part is scaled as
+    # the bank run's own fixed part came out at the corner.
+    lsb = (c31 - c0) / 31 / cnode
+    fixed = (FIXED_SHARE * replica_c0 - par - 0.5 * DESIGN_LSB * replica_c0) * c0 / c0_want
+    c_replica = fixed + NOMINAL_CODE * lsb * replica_c0
+
+    # The held ramp at two codes gives what stands beside the MIM (C_LOSS)
+    # and the gain left after it (RAMP_GAIN).
+    c_low, c_high = (c_replica + (0.25 * trim + code - NOMINAL_CODE) * lsb * replica_c0 for code in REPLICA_CODES)
     ratio = ramp / ramp_high
     if not ratio > 1:
         raise RuntimeError(f"the held ramp does not fall from code {REPLICA_CODES[0]} to {REPLICA_CODES[1]}")
     c_loss = (c_high - ratio * c_low) / (ratio - 1)
+    if not c_loss > 0:
+        raise RuntimeError(f"the fitted capacitance beside the replica's bank is {c_loss * 1e12:.4g} pF; "
+                           "the held ramps do not fit the bank that lpf_top's settings build")
     ramp_gain = ramp * ((c_low + c_loss) / 2) / (gm * T_CLK * ramp_step)
     return {
         "GM": gm,
@@ -111,6 +181,7 @@ def parameters(figures, trim):
         "C_AY": ay * 1e-12,
         "C_BX": (bx + damping_pf) * 1e-12,
         "C_BY": by * 1e-12,
+        "REPLICA_C0": replica_c0,
         "C_REPLICA": c_replica,
         "LSB": lsb,
         "TRIM": trim,
@@ -128,7 +199,7 @@ def parameters(figures, trim):
 def compile_model(folder, params, name="model.vvp"):
     settings = [f"-Ptb_model.{key}={value:.10g}" if isinstance(value, float) else f"-Ptb_model.{key}={value}"
                 for key, value in params.items()]
-    done = subprocess.run(["iverilog", "-g2012", *settings, "-o", name, *map(str, MODEL_SOURCES)],
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_model", *settings, "-o", name, *map(str, MODEL_SOURCES)],
                           cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (folder / name).exists():
@@ -190,24 +261,51 @@ def cutoff_from_step(times, response, step):
 
 # BENCH
 
-def simulate_blocks(folder, header, netlist):
-    figures = {}
-    for block, path in BLOCKS.items():
-        params = {
-            "replica": f".param code={REPLICA_CODES[0]}",
-            "replica_high": f".param code={REPLICA_CODES[1]}",
-            # Without a shunt the operating point fell back to a transient
-            # one, and the tt run took 75 s instead of 20 s.
-            "nodes": ".options rshunt=1e12",
-        }.get(block, "")
+def simulate(deck, folder):
+    """Run one deck in folder; its output and its wall and CPU seconds."""
+    path = folder / deck[0]
+    path.write_text(deck[1])
+    log = folder / (path.stem + ".log")
+    started = time.perf_counter()
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.perf_counter() - started
+    text = log.read_text()
+    if process.returncode != 0 or transistors.ERRORS.search(text):
+        raise RuntimeError(f"ngspice failed on {path.name}; see {log.name}")
+    return text, wall, usage.ru_utime + usage.ru_stime
 
-        # The comparator's operating point in the node run did not converge
-        # at sf_cold in 7 minutes, so the run leaves it out and the replica
-        # node takes its input capacitance in the window from the trip run.
-        drop = ("xcmp", "iicmp") if block == "nodes" else ()
-        deck = (f"block_{block}.sp", block_deck(path, header, netlist, params, drop))
-        figures[block] = transistors.values(transistors.simulate(deck, folder))
-    return figures
+
+def block_run(block, folder, header, netlist):
+    """The figures of one block run, with its wall and CPU seconds."""
+    params = {
+        "replica": f".param code={REPLICA_CODES[0]}",
+        "replica_high": f".param code={REPLICA_CODES[1]}",
+        "nodes": ".options rshunt=1e12",
+    }.get(block, "")
+
+    # The comparator's operating point in the node run did not converge at
+    # sf_cold in 7 minutes, so the run leaves it out. The replica's held
+    # ramps see it, and the fit takes its input capacitance into C_LOSS.
+    drop = ("xcmp", "iicmp") if block == "nodes" else ()
+    text, wall, cpu = simulate((f"block_{block}.sp", block_deck(BLOCKS[block], header, netlist, params, drop)), folder)
+    return transistors.values(text), wall, cpu
+
+
+def simulate_blocks(pool, folder, header, netlist):
+    """Every block run, side by side in the pool; their figures, and their times in block_times.txt."""
+    runs = {block: pool.submit(block_run, block, folder, header, netlist) for block in BLOCKS}
+    try:
+        results = {block: run.result() for block, run in runs.items()}
+    except BaseException:
+        for run in runs.values():
+            run.cancel()
+        raise
+    lines = [f"{block} {wall:.1f} {cpu:.1f}" for block, (_, wall, cpu) in results.items()]
+    (folder / "block_times.txt").write_text("# block wall_s cpu_s\n" + "\n".join(lines) + "\n")
+    return {block: figures for block, (figures, _, _) in results.items()}
 
 
 def calibrate_transistors(folder, header, netlist, vdd):
@@ -229,17 +327,19 @@ def calibrate_transistors(folder, header, netlist, vdd):
 def main(args):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    settings = lpf_top_settings()
+    transistors_too = "--model-only" not in args
 
-    # The transistors' calibration runs beside the block runs, one ngspice
-    # process each, so that the bench takes as long as the calibration alone.
-    with ThreadPoolExecutor(2) as pool:
-        blocks = pool.submit(simulate_blocks, folder, header, netlist)
-        if "--model-only" not in args:
+    # One ngspice process per slot. With the transistors, their calibration
+    # takes one slot from the start and the block runs share the others.
+    jobs = int(os.environ.get("MODEL_BENCH_JOBS", JOBS))
+    with ThreadPoolExecutor(jobs) as pool:
+        if transistors_too:
             calibration = pool.submit(calibrate_transistors, folder, header, netlist, vdd)
-        figures = blocks.result()
+        figures = simulate_blocks(pool, folder, header, netlist)
 
         # the model with the blocks' parameters
-        params = parameters(figures, lpf_top_trim())
+        params = parameters(figures, settings)
         params["VSUPPLY"] = vdd
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         compiled = compile_model(folder, params)
@@ -248,7 +348,7 @@ def main(args):
         times, calibrated, untrimmed = read_step(folder / "step.txt")
         fc = cutoff_from_step(times, calibrated, INPUT_STEP) / 1e6
         fc_untrimmed = cutoff_from_step(times, untrimmed, INPUT_STEP) / 1e6
-        if "--model-only" not in args:
+        if transistors_too:
             tr_code, tr_fc, tr_seconds = calibration.result()
 
     printed = {
@@ -260,6 +360,7 @@ def main(args):
         "c_bx_pf": params["C_BX"] * 1e12,
         "c_by_pf": params["C_BY"] * 1e12,
         "c_replica_pf": params["C_REPLICA"] * 1e12,
+        "replica_trim": params["TRIM"],
         "lsb_pct": params["LSB"] * 100,
         "v_step_mv": params["V_STEP"] * 1e3,
         "v_ref_mv": params["V_REF"] * 1e3,
@@ -273,7 +374,7 @@ def main(args):
     }
 
     # transistors, whole filter from reset
-    if "--model-only" not in args:
+    if transistors_too:
         printed.update(tr_code=tr_code, tr_fc_mhz=tr_fc, fc_diff_pct=(fc / tr_fc - 1) * 100)
 
         # the model's calibration alone, one copy, timed as the transistors' was

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records made with the real-number model from the parameters that the model bench found at a corner.
+"""Records made with the real-number model from the parameters that the model_cal bench found at a corner.
 
     model_records.py mismatch PARAMS.json... [--draws N] [--jobs J]
     model_records.py spectrum PARAMS.json
@@ -61,7 +61,8 @@ def sigmas(runs=RUNS):
 
 def load_params(path):
     params = json.loads(Path(path).read_text())
-    missing = {"GM", "A0", "T_EXCESS", "C_AX", "V_STEP", "V_REF", "RAMP_GAIN", "VSUPPLY"} - set(params)
+    missing = {"GM", "A0", "T_EXCESS", "C_AX", "V_STEP", "V_REF", "RAMP_GAIN", "C_LOSS", "VSUPPLY",
+               "REPLICA_C0", "C_REPLICA", "TRIM"} - set(params)
     if missing:
         raise RuntimeError(f"{path} has no {', '.join(sorted(missing))}")
     return params

@@ -2,7 +2,9 @@
 `timescale 1ns / 1ps
 
 // The defaults are the tt figures of the model bench (signoff sim
-// signoff/lpf.toml model --corner tt, lpf_gm extracted, other blocks schematic).
+// signoff/lpf.toml model_cal --corner tt, lpf_gm extracted, other blocks
+// schematic). The replica's bank has no defaults: its settings are lpf_top's
+// own, and the model bench passes them.
 module lpf_top #(
     // TRANSCONDUCTOR
     parameter real GM = 128.1e-6,         // S, short-circuit output current over differential input
@@ -14,9 +16,12 @@ module lpf_top #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,      // with the 0.5 pF load of each output
-    parameter real C_REPLICA = 3.951e-12, // untrimmed
     parameter real LSB = 0.02130,         // bank step over the node's share
-    parameter int  TRIM = -22,            // replica fixed part, quarter LSB steps
+
+    // REPLICA BANK, MIM ONLY (F PER SIDE)
+    parameter real REPLICA_C0,            // share, lpf_top's replica_c0
+    parameter real C_REPLICA,             // at the nominal code, untrimmed
+    parameter real TRIM,                  // fixed part, quarter LSB steps
 
     // LADDER AT IREF = 10 uA (V, differential)
     parameter real V_STEP = 47.25e-3,
@@ -24,7 +29,7 @@ module lpf_top #(
 
     // REPLICA AND COMPARATOR
     parameter real RAMP_GAIN = 0.958,     // held ramp over the ideal integrator's
-    parameter real C_LOSS = 0.246e-12,    // F per side, takes charge beside the bank
+    parameter real C_LOSS = 0.403e-12,    // F per side, takes charge beside the MIM
     parameter real TRIP = 1.2e-6,         // V, input-referred offset at the strobe
     parameter real T_DECIDE = 0.487,      // ns, decision delay from the trip bench
     parameter real TAU_LATCH = 0.05,      // ns, regeneration time constant
@@ -60,7 +65,6 @@ module lpf_top #(
     localparam real SHARE_AY = 7.391e-12;
     localparam real SHARE_BX = 5.226e-12;
     localparam real SHARE_BY = 3.062e-12;
-    localparam real SHARE_REPLICA = 4.0e-12;
     localparam int  NOMINAL_CODE = 14;
     localparam real IREF_NOMINAL = 10e-6;
 
@@ -93,7 +97,7 @@ module lpf_top #(
     assign c_ay = node_cap(C_AY, SHARE_AY, CODE);
     assign c_bx = node_cap(C_BX, SHARE_BX, CODE);
     assign c_by = node_cap(C_BY, SHARE_BY, CODE);
-    assign c_replica = node_cap(C_REPLICA + 0.25 * TRIM * LSB * SHARE_REPLICA, SHARE_REPLICA, CODE);
+    assign c_replica = node_cap(C_REPLICA + 0.25 * TRIM * LSB * REPLICA_C0, REPLICA_C0, CODE);
 
     // FILTER
     // Differential node voltages. Each node obeys (C/2) dv/dt = sum of Gm
@@ -149,8 +153,9 @@ module lpf_top #(
     // REPLICA
     // The bank is shorted while RSTI is high, integrates Gm V_STEP over
     // (C/2) through the window, and holds its ramp until the next reset. The
-    // cell's outputs and the switches share the charge as C_LOSS beside the
-    // bank. The chopper cancels the cell's own offset, so it does not appear here.
+    // cell's outputs, the switches and the comparator share the charge as
+    // C_LOSS beside the MIM. The chopper cancels the cell's own offset, so it
+    // does not appear here.
     real ramp = 0.0;
     realtime window_open;
 

@@ -9,13 +9,14 @@ module tb_model #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,
-    parameter real C_REPLICA = 3.951e-12,
     parameter real LSB = 0.02130,
-    parameter int  TRIM = -22,
+    parameter real REPLICA_C0,
+    parameter real C_REPLICA,
+    parameter real TRIM,
     parameter real V_STEP = 47.25e-3,
     parameter real V_REF = 148.49e-3,
     parameter real RAMP_GAIN = 0.958,
-    parameter real C_LOSS = 0.246e-12,
+    parameter real C_LOSS = 0.403e-12,
     parameter real TRIP = 1.2e-6,
     parameter real T_DECIDE = 0.487,
     parameter int  SEED = 0,
@@ -46,8 +47,8 @@ module tb_model #(
     // FILTER UNDER CALIBRATION
     lpf_top #(
         .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
-        .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-        .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
+        .REPLICA_C0(REPLICA_C0), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP),
+        .V_REF(V_REF), .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
         .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
         .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
     ) dut (
@@ -66,8 +67,8 @@ module tb_model #(
         if (UNTRIMMED) begin : copy
             lpf_top #(
                 .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
-                .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
-                .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
+                .REPLICA_C0(REPLICA_C0), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP),
+                .V_REF(V_REF), .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
                 .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
                 .SIGMA_TRIP(SIGMA_TRIP), .DT(DT)
             ) untrimmed (

@@ -108,12 +108,15 @@ def test_block_deck_drops_the_named_instances():
 
 # PARAMETERS FROM THE BLOCK FIGURES
 
+SETTINGS = {"replica_c0": 4e-12, "replica_par": 0.156e-12, "replica_trim": -22.0}
+
+
 def block_figures():
     return {
         "gm": {"gm": 128e-6, "excess_delay": 0.4e-9, "gm_imag": -3.2e-6, "a0": 140.0,
                "v_step": 47e-3, "v_ref": 148e-3},
         "nodes": {"ax_pf": 2.16, "ay_pf": 7.38, "bx_pf": 5.22, "by_pf": 3.06, "replica_pf": 3.95},
-        "bank": {"c0_pf": 2.8, "c31_pf": 2.8 + 31 * 0.0852},
+        "bank": {"c0_pf": 2.8, "c31_pf": 2.8 + 31 * 0.0852, "c0_want_pf": 2.8, "cnode_pf": 4.0},
         "replica": {"ramp": 0.156, "v_step": 47e-3},
         "replica_high": {"ramp": 0.132},
         "comparator": {"vos_mv": 0.002, "delay_ns": 0.5, "cin_window_ff": 1.2},
@@ -121,43 +124,130 @@ def block_figures():
 
 
 def test_parameters_known_values():
-    params = model_bench.parameters(block_figures(), trim=-22)
+    params = model_bench.parameters(block_figures(), SETTINGS)
     damping = 2 * 3.2e-6 / (2 * math.pi * 10e6)
     assert params["C_AX"] == pytest.approx(2.16e-12 + damping)
     assert params["C_AY"] == pytest.approx(7.38e-12)
     assert params["LSB"] == pytest.approx(0.0213)
     assert params["T_EXCESS"] == pytest.approx(0.4)
+    assert params["TRIM"] == -22
+    assert params["REPLICA_C0"] == pytest.approx(4e-12)
+
+    # MIM alone at code 14, untrimmed: 0.70 C0 less par and half an LSB, then 14 LSBs
+    assert params["C_REPLICA"] == pytest.approx(2.8e-12 - 0.156e-12 + 13.5 * 0.0852e-12)
+
     # the ramp follows 1/(C + C_LOSS) through both codes
-    assert params["C_REPLICA"] == pytest.approx(3.95e-12 + 1.2e-15)
-    c14 = 3.9512e-12 - 5.5 * 0.0213 * 4e-12
-    c22 = c14 + 8 * 0.0213 * 4e-12
+    c14 = params["C_REPLICA"] - 5.5 * 0.0852e-12
+    c22 = c14 + 8 * 0.0852e-12
     c_loss = params["C_LOSS"]
     assert (c22 + c_loss) / (c14 + c_loss) == pytest.approx(0.156 / 0.132)
-    assert c_loss == pytest.approx((c22 - 0.156 / 0.132 * c14) / (0.156 / 0.132 - 1))
+    assert c_loss == pytest.approx(0.4052e-12, rel=1e-3)
     assert params["RAMP_GAIN"] == pytest.approx(0.156 * (c14 + c_loss) / 2 / (128e-6 * 50e-9 * 47e-3))
     assert params["TRIP"] == pytest.approx(2e-6)
+
+
+def test_the_bank_run_scales_the_fixed_part_and_sets_the_step():
+    figures = block_figures()
+    figures["bank"] = {"c0_pf": 1.1 * 2.1, "c31_pf": 1.1 * (2.1 + 31 * 0.0639), "c0_want_pf": 2.1, "cnode_pf": 3.0}
+    params = model_bench.parameters(figures, SETTINGS)
+    assert params["LSB"] == pytest.approx(1.1 * 0.0213)
+    assert params["C_REPLICA"] == pytest.approx(1.1 * (2.8e-12 - 0.156e-12 - 0.5 * 0.0852e-12)
+                                                + 14 * 1.1 * 0.0213 * 4e-12)
+
+
+def test_the_trim_moves_the_bank_and_not_the_fit():
+    figures = block_figures()
+    other = model_bench.parameters(figures, {**SETTINGS, "replica_trim": -18.0})
+    params = model_bench.parameters(figures, SETTINGS)
+    assert params["C_REPLICA"] == pytest.approx(other["C_REPLICA"])
+    assert other["C_LOSS"] == pytest.approx(params["C_LOSS"] - 0.0852e-12)
+
+
+def test_more_capacitance_beside_the_mim_than_the_fit_allows_fails():
+    figures = block_figures()
+    with pytest.raises(RuntimeError, match="beside the replica's bank is -"):
+        model_bench.parameters(figures, {**SETTINGS, "replica_par": -0.3e-12})
+
+
+def test_zero_capacitance_beside_the_mim_fails():
+    params = model_bench.parameters(block_figures(), SETTINGS)
+    with pytest.raises(RuntimeError, match="beside the replica's bank"):
+        model_bench.parameters(block_figures(), {**SETTINGS, "replica_par": 0.156e-12 - params["C_LOSS"]})
 
 
 def test_ramp_that_does_not_fall_with_the_code_fails():
     figures = block_figures()
     figures["replica_high"]["ramp"] = 0.157
     with pytest.raises(RuntimeError, match="does not fall"):
-        model_bench.parameters(figures, trim=-22)
+        model_bench.parameters(figures, SETTINGS)
 
 
 def test_parameters_missing_figure_fails():
     figures = block_figures()
-    del figures["bank"]["c31_pf"]
-    with pytest.raises(RuntimeError, match="bank run printed no c31_pf"):
-        model_bench.parameters(figures, trim=-22)
+    del figures["bank"]["cnode_pf"]
+    with pytest.raises(RuntimeError, match="bank run printed no cnode_pf"):
+        model_bench.parameters(figures, SETTINGS)
 
 
-def test_trim_is_read_from_the_replica_line():
-    assert model_bench.lpf_top_trim(CASES / "lpf_top_trim.spice") == -7
+# LPF_TOP'S SETTINGS
+
+@pytest.mark.parametrize("text, value", [
+    ("4p", 4e-12), ("0.156p", 0.156e-12), ("-22", -22.0), ("+3", 3.0), ("1.5e-12", 1.5e-12),
+    ("10meg", 10e6), ("10MEG", 10e6), ("2m", 2e-3), ("4pF", 4e-12), (".5u", 0.5e-6), ("7k", 7e3), ("3f", 3e-15),
+])
+def test_spice_numbers(text, value):
+    assert model_bench.spice_number(text) == pytest.approx(value)
 
 
-def test_netlist_without_a_trim_fails(tmp_path):
+@pytest.mark.parametrize("text", ["{4p}", "p4", "", "four", "4.2.1p", "--3"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(ValueError):
+        model_bench.spice_number(text)
+
+
+def test_settings_are_read_by_name():
+    settings = model_bench.lpf_top_settings(CASES / "lpf_top_trim.spice")
+    assert settings == pytest.approx({"replica_c0": 3.5e-12, "replica_par": 0.2e-12, "replica_trim": -7.0})
+
+
+def test_settings_in_either_order(tmp_path):
+    first = tmp_path / "first.spice"
+    second = tmp_path / "second.spice"
+    first.write_text(".param replica_c0=4p replica_par=0.156p replica_trim=-22\n")
+    second.write_text(".param replica_trim = -22\n.param replica_par=0.156p\n+ replica_c0=4p\n")
+    assert model_bench.lpf_top_settings(first) == model_bench.lpf_top_settings(second)
+    assert model_bench.lpf_top_settings(second)["replica_trim"] == -22
+
+
+def test_the_project_lpf_top_gives_every_setting():
+    settings = model_bench.lpf_top_settings()
+    assert set(settings) == {"replica_c0", "replica_par", "replica_trim"}
+    assert 1e-12 < settings["replica_c0"] < 10e-12
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param replica_c0=4p replica_par=0.156p\n", "sets no replica_trim"),
+    ("* .param replica_trim=-22\n.param replica_c0=4p replica_par=0.156p\n", "sets no replica_trim"),
+    (".subckt x a\n.param replica_trim=-22\n.ends\n.param replica_c0=4p replica_par=0.156p\n", "sets no replica_trim"),
+    (".param replica_c0=4p replica_par=0.156p replica_trim=-22\n.param replica_trim=-18\n", "replica_trim 2 times"),
+    (".param replica_c0=4p replica_par={0.1p+x} replica_trim=-22\n", "replica_par=\\{0.1p\\+x\\}, which is not a number"),
+    (".param replica_c0=p4 replica_par=0.156p replica_trim=-22\n", "replica_c0=p4, which is not a number"),
+])
+def test_missing_doubled_or_garbled_settings_fail(tmp_path, text, message):
     path = tmp_path / "lpf_top.spice"
-    path.write_text("xreplica VDD VSS VCM IB[0] lpf_replica\n+ c0=4p par=0.156p\n")
-    with pytest.raises(RuntimeError, match="trim"):
-        model_bench.lpf_top_trim(path)
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match=message):
+        model_bench.lpf_top_settings(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot read"):
+        model_bench.lpf_top_settings(tmp_path / "lpf_top.spice")
+
+
+# THE MODEL'S OWN PARAMETERS
+
+def test_model_refuses_to_compile_without_the_replica_settings(tmp_path):
+    with pytest.raises(RuntimeError, match="iverilog failed"):
+        model_bench.compile_model(tmp_path, {"TRIM": -22, "C_REPLICA": 3.79e-12})
+    assert "REPLICA_C0" in (tmp_path / "iverilog.log").read_text()

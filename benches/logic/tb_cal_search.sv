@@ -4,6 +4,7 @@ package cal_search;
 
     // MODEL PARAMETERS, PASSED TO EVERY COPY
     localparam real GM = 125.7e-6;
+    localparam real REPLICA_C0 = 4.0e-12;
     localparam real C_REPLICA = 3.95e-12;
     localparam real LSB = 0.0213;
     localparam int  TRIM = -22;
@@ -11,9 +12,8 @@ package cal_search;
     localparam real RAMP_GAIN = 0.913;
     localparam real C_LOSS = 0.25e-12;
 
-    // The model's replica share and nominal code are local to it and are
-    // repeated here. If the model changes them, the targets move and the bench fails.
-    localparam real SHARE_REPLICA = 4.0e-12;
+    // The model's nominal code is local to it and is repeated here. If the
+    // model changes it, the targets move and the bench fails.
     localparam int  NOMINAL_CODE = 14;
 
     localparam real T_CLK = 50.0;
@@ -21,7 +21,7 @@ package cal_search;
     // Held ramp after a one-period window at a code, fractional codes included
     function automatic real ramp_at(real code);
         real c_replica;
-        c_replica = C_REPLICA + 0.25 * TRIM * LSB * SHARE_REPLICA + (code - NOMINAL_CODE) * LSB * SHARE_REPLICA;
+        c_replica = C_REPLICA + 0.25 * TRIM * LSB * REPLICA_C0 + (code - NOMINAL_CODE) * LSB * REPLICA_C0;
         return RAMP_GAIN * GM * V_STEP * T_CLK * 1.0e-9 / ((c_replica + C_LOSS) / 2);
     endfunction
 
@@ -70,7 +70,8 @@ module cal_unit
     // step is stretched to 1 us to keep 94 copies fast. The replica and the
     // comparator are event-driven and do not use it.
     lpf_top #(
-        .GM(GM), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP), .V_REF(V_REF),
+        .GM(GM), .REPLICA_C0(REPLICA_C0), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM),
+        .V_STEP(V_STEP), .V_REF(V_REF),
         .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(0.0), .T_DECIDE(0.5), .TAU_LATCH(TAU_LATCH),
         .DT(1000.0)
     ) dut (

@@ -1,5 +1,13 @@
-* two biquads and a replica whose trim is on its continuation line
-xsecta VDD VSS INP INN MIDP MIDN VCM IB[8] IB[7] IB[6] IB[5] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=2.165p cy=7.391p parx=0.616p pary=0.492p
-xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
-+ c0=4p par=0.156p trim=-7
+* replica settings by name, out of order, one on a continuation line, and a
+* local trim inside a subcircuit that must not be read
+.param ax_par=0.616p ay_par=0.492p
+.param replica_trim=-7 replica_par=0.2p ; comment
++ replica_c0=3.5p
+
+.subckt lpf_replica VDD VSS OUTP OUTN
++ c0=4p par=0.15p trim=0
+.param replica_trim=5
+.ends lpf_replica
+
+xreplica VDD VSS RAMPP RAMPN lpf_replica
++ c0={replica_c0} par={replica_par} trim={replica_trim}
