@@ -153,29 +153,44 @@ review-corners: all
 	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
 
 # MODEL RECORDS
-# The model bench's blocks at the three locked corners and the nine crossings,
-# with the model calibrated at each (no transistor calibration); then, from
-# the parameters found at the locked corners, 1000 mismatch draws at each and
-# the response over a wide band at tt. The speed run times the model's
+# The model_cal bench (the model bench's blocks and the model's calibration,
+# no transistor calibration) at the three locked corners and the nine
+# crossings; then 1000 mismatch draws at each locked corner and the response
+# over a wide band at tt, from parameters that the model_cal bench rebuilds at
+# each locked corner whenever a netlist, the layout of lpf_gm, the model, the
+# controller or the model bench has changed. The speed run times the model's
 # calibration and the transistors' side by side at tt.
 MODEL_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
-MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/signoff/model_corners/spec/model_only/$(corner)/params.json)
+MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/model_params/$(corner)/params.json)
+MODEL_INPUTS := $(NETLISTS) build/layout/lpf_gm.gds $(wildcard spice/*.spice) \
+	$(wildcard model/*.sv) rtl/lpf_cal_ctrl.sv \
+	benches/model_bench.py benches/held_code.py $(wildcard benches/model/*.sp) \
+	review/node_cap.sp review/bank_cap.sp review/comparator_trip.sp \
+	signoff/lpf.toml signoff/lpf.limits.toml
 .PHONY: model-corners model-mismatch model-spectrum model-speed
 
 model-corners: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim review/crossings.toml model_only --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml model_only --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_corners 2>&1; } | tee doc/runs/model_corners.txt
+	{ echo "# signoff sim review/crossings.toml model_cal --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml model_cal --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_corners 2>&1; } | tee doc/runs/model_corners.txt
 
-model-mismatch:
-	@for params in $(MODEL_PARAMS); do test -s $$params || { echo "no $$params: run make model-corners first"; exit 1; }; done
+# The bench prints its figures only once every run has finished, so a log
+# without fc_mhz is a failed run, and no parameters are kept from it.
+build/model_params/%/params.json: $(MODEL_INPUTS)
+	@mkdir -p $(@D)
+	rm -f $@
+	signoff sim signoff/lpf.toml model_cal --corner $* --samples 0 --out $(@D)/run > $(@D)/run.log 2>&1; \
+	  status=$$?; cat $(@D)/run.log; \
+	  grep -q '^fc_mhz = ' $(@D)/run/spec/model_cal/$*/command.log || { echo "model_cal gave no parameters at $* (status $$status)"; exit 1; }
+	cp $(@D)/run/spec/model_cal/$*/params.json $@
+
+model-mismatch: $(MODEL_PARAMS)
 	python3 benches/model_records.py mismatch $(MODEL_PARAMS) --draws 1000 --jobs $(JOBS) > build/model_mismatch.txt
 	mv build/model_mismatch.txt doc/runs/model_mismatch.txt
 	tail -3 doc/runs/model_mismatch.txt
 
-model-spectrum:
-	@test -s $(word 1,$(MODEL_PARAMS)) || { echo "no $(word 1,$(MODEL_PARAMS)): run make model-corners first"; exit 1; }
-	python3 benches/model_records.py spectrum $(word 1,$(MODEL_PARAMS)) > build/model_response.txt
+model-spectrum: $(word 1,$(MODEL_PARAMS))
+	python3 benches/model_records.py spectrum $< > build/model_response.txt
 	mv build/model_response.txt doc/runs/model_response.txt
 
 model-speed: all
