@@ -46,8 +46,9 @@ REPLICA_CODES = (14, 22)  # codes of the two replica block runs
 NOMINAL_CODE = 14
 INPUT_STEP = 10e-3      # the model testbench's differential input step
 
-# lpf_replica's construction: the fixed part is 0.70 C0 less the non-MIM
-# capacitance (par) and half a design LSB, moved by trim quarter-LSB steps
+# lpf_replica makes its fixed part 0.70 C0 less the non-MIM capacitance (par)
+# and half a design LSB, moved by trim quarter-LSB steps. The bench builds the
+# replica's MIM the same way, so these must follow lpf_replica.
 FIXED_SHARE = 0.70
 DESIGN_LSB = 0.0213
 REPLICA_SETTINGS = ("replica_c0", "replica_par", "replica_trim")

@@ -78,9 +78,14 @@ conditions, power-up sequence and curves.
 | model: calibrated code | model | 16 | 13 | 19 | |
 | model's calibrated cutoff against the transistors' (%) | model | -1.37 | +0.69 | +1.04 | +-3 |
 | untrimmed cutoff at code 14, model (MHz) | model | 10.43 | 10.00 | 11.06 | |
+| model's calibrated cutoff alone (MHz) | model_cal | 9.98 | 10.23 | 9.97 | 9.5 to 10.5 |
 | controller bench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
 | controller setup and hold slack, slow and fast corners (ns) | flow | 12.92, 0.12 | | | at least 0 |
 | controller routing and antenna violations | flow | 0 | | | 0 |
+
+The model_cal row comes from hand runs of `signoff sim signoff/lpf.toml
+model_cal` at each corner on this release's block decks, not yet from a CI
+run.
 
 At the nine crossings of the specified ranges (`make crossings`, outside CI)
 the filter calibrated to 9.92 to 10.31 MHz, as the section on crossed corners
@@ -152,9 +157,14 @@ The model note (doc/model.md) has its equations and parameters.
 The model bench characterises the blocks at each corner through the
 corner's models and netlists (lpf_gm's Gm, excess phase and A0 on its own
 bias line, V_STEP and V_REF, every node's capacitance, the bank's LSB, the
-replica's held ramp at codes 14 and 22, the comparator's trip), calibrates
-the model with those figures, and calibrates the transistors from reset in
-the same run. At the nine crossings the model chose the transistors' code at
+replica's held ramp at codes 14 and 22, the comparator's trip), takes the
+replica's settings by name from lpf_top's .param lines, and calibrates the
+model with those figures. Bench model_cal stops there and row model_cutoff
+holds the model's calibrated cutoff to 9.5 to 10.5 MHz, so that the planted
+ladder fault moves a figure of the model (7.69 MHz at tt under the fault,
+hand run on a patched copy). Bench model also calibrates the transistors from
+reset in the same run. The block runs go side by side, and model_cal took
+43 to 54 s a corner by hand, two block runs at a time. At the nine crossings the model chose the transistors' code at
 every one, with cutoffs 0.4 to 2.0% above theirs (`make model-corners`
 against `make crossings`). Over 1000 mismatch draws at tt the model's
 calibrated cutoff had a mean of 10.07 MHz and a sigma of 1.19%, against
@@ -193,6 +203,7 @@ and every bench simulates the nine extracted transconductors.
 | ac | 299 | 321 | 283 |
 | noise | 403 | 427 | 375 |
 | model (its block runs beside the transistors' calibration) | 406 | 438 | 334 |
+| model_cal (hand runs, two block runs at a time, not CI) | 43 | 51 | 54 |
 | startup | 180 | 191 | 177 |
 | ac, each of 10 mismatch samples at tt | 260 to 339 | | |
 
@@ -201,7 +212,9 @@ and flow 177 s (on two cores). The runs add up to 11,900 s. The whole of
 `bash .ci/run` took 36 minutes of wall time: 33 s of build, tests and the
 drawn transconductor's configuration, 1640 s for the filter's spec check and
 about 490 s for its planted faults, almost all of it the one function run
-that the ladder fault needs. That is over the 30 minutes that CI aims at.
+that the ladder fault needed. That is over the 30 minutes that CI aims at.
+The ladder fault now reruns model_cal at the three corners, two at a time,
+instead of the function run; that CI run has not been made.
 The calibration transients of the ac, noise and model benches now step up
 to 10 ns, which took the ac runs from about 430 s to about 300 s, and the
 model bench runs its block runs beside the transistors' calibration. The
@@ -250,9 +263,9 @@ doc/runs/, failures too:
 | `make flow` | the controller through OpenROAD-flow-scripts to a routed layout, its slack at the slow and fast corners and its routing and antenna violations |
 | `make datasheet-runs` | the datasheet's curves: the calibrated response at the three locked corners, the cutoff at every code, the output noise density and the calibration waveform at tt |
 | `make datasheet-plots` | doc/datasheet_*.png, drawn by doc/plot_datasheet.py from doc/runs/ alone |
-| `make model-corners` | the model bench without the transistors at the three locked corners and the nine crossings |
-| `make model-mismatch` | the model's calibrated and untrimmed cutoff over 1000 mismatch draws at each locked corner (after model-corners) |
-| `make model-spectrum` | the model's response at tt from 10 kHz to 250 MHz (after model-corners) |
+| `make model-corners` | the model_cal bench at the three locked corners and the nine crossings |
+| `make model-mismatch` | the model's calibrated and untrimmed cutoff over 1000 mismatch draws at each locked corner, from parameters that make rebuilds with model_cal when the circuit, the model or its bench has changed |
+| `make model-spectrum` | the model's response at tt from 10 kHz to 250 MHz, from the same tt parameters |
 | `make model-speed` | the model's calibration and the transistors' timed side by side at tt |
 
 ## Layout of the repository

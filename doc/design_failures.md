@@ -213,7 +213,55 @@ minutes at sf_cold and at ff with high passives at -40 C. Without the
 comparator on the replica node it finished in 35 s. The model bench now
 leaves the comparator out of that run and adds its input capacitance in the
 window (1.2 fF, from the trip run) to the replica node. The run also sets
-rshunt = 1e12, which took the tt run from 75 s to 20 s.
+rshunt = 1e12, which took the tt run from 75 s to 20 s. The model now takes
+the replica's bank as MIM alone, and the comparator's input reaches C_LOSS
+through the replica runs, which keep it.
+
+## Node run on a transient operating point
+Timed one by one, the model bench's node run took 60 s at tt, and its log
+showed that gmin and source stepping had failed and the operating point had
+fallen back to a transient one, with rshunt = 1e12 already set. Hand runs of
+each node alone put it on the y nodes. Each of them converged only by source
+stepping, and the two together not at all. A y node's differential mode has
+no DC path but the forward cell's output conductance, most of which the cross
+pair cancels. The transient operating point also read the capacitances 0.006
+to 0.02% low. review/node_cap.sp now puts a 1 kH choke across each node pair,
+which holds the differential DC at zero, where the symmetric cells sit anyway,
+and takes 0.5 aF per side from the reading at 10 MHz. The operating point
+converges by gmin stepping and the run takes 5 s.
+
+## Replica run capped by its print step
+The model bench's replica run, one trial of the replica, took 33 s at tt,
+because its print step of 0.1 ns also capped the time step, as in the trip
+bench before. With a print step of 1 ns it takes 12 s and the held ramp moves
+by 0.003% (hand runs at tt).
+
+## Trim read from lpf_top's instance line
+Once lpf_top set its replica's trim through the named parameter replica_trim,
+the model bench's pattern on the instance line found `{replica_trim}` instead
+of a number, and the bench stopped after its block runs (model_only at tt:
+"lpf_top.spice has no single trim on its replica"). The bench now reads
+replica_c0, replica_par and replica_trim by name from the .param lines outside
+any subcircuit, and stops if one is missing, set twice or not a number.
+
+## Model testbench without defaults
+Once REPLICA_C0, C_REPLICA and TRIM lost their defaults in model/tb_model.sv,
+iverilog stopped with "No top level modules, and no -s option", because it
+never takes a module with an unset parameter as a top. The model bench
+compiles with `-s tb_model`.
+
+## CMFB fault caught by a lost measure
+With the CMFB sense pairs swapped (the planted CMFB fault), the cmfb bench's
+measures of the unity-gain crossing found nothing and the bench printed no
+margin, which the fault check counts as caught, as it would a crash. The
+output common mode latches, and the loop gain left at DC is small and of the
+wrong sign: -3.2e-5, -0.18 and -0.16 at node x of section A at tt, ss_cold
+and ff_hot (hand runs on a patched copy). The deck now writes the three loop
+gains from 1 Hz to 1 GHz and benches/loop_margin.py finds each DC gain with
+its sign, its crossing and its margin, with a margin of 0 deg for a loop of
+the wrong sign that never reaches unity gain. Under the fault the bench
+prints pm_deg = 0 at the three corners, and the unchanged circuit gives the
+same 77.18, 76.37 and 77.11 deg as before.
 
 ## First trial decided against the held ramp (open)
 In the calibration at tt the held ramp of the first trial (code 16) was
@@ -247,6 +295,8 @@ code and DONE at tt were unchanged in a hand run, and the CI figures came
 out the same), they end at 4.0 us instead of 4.3 us, and the model bench
 runs its block runs beside the transistors' calibration. The third run took
 36 minutes, with the ac runs 30% shorter but other benches up to 37% longer
-than in the run before on the same machine. A circuit fault that a short
-bench catches, or fewer calibration transients, would be needed to reach 30
-minutes here.
+than in the run before on the same machine. The ladder fault is now aimed at
+model_cutoff, on the model_cal bench, whose block runs go side by side and
+which took 43 to 54 s a corner in hand runs with two block runs at a time.
+CI has not been rerun with it, so whether it comes under 30 minutes is not
+known.

@@ -46,36 +46,85 @@ The replica and comparator run on events:
     ramp = 0                                                                  while RSTI is high
     COMP = ramp > V_REF + TRIP, T_DECIDE after the rising edge of STROBE
 
-C_replica(code) is the replica's capacitance with lpf_top's trim
-(TRIM quarter-LSB steps), and C_LOSS is the capacitance beside the bank
-(the cell's outputs and the switches) that takes part of the charge. The comparator takes TAU_LATCH longer
-for each e-fold of overdrive below 1 mV, and an overdrive of zero leaves
-COMP as it was. V_STEP and V_REF scale with IREF over 10 uA.
+C_replica(code) is the MIM capacitance per side of the replica's bank,
+
+    C_replica(code) = C_REPLICA + (TRIM / 4 + code - 14) LSB REPLICA_C0
+
+where REPLICA_C0 and TRIM are lpf_top's replica_c0 and replica_trim, and
+C_REPLICA is the bank's MIM at the nominal code without the trim. C_LOSS
+stands beside the MIM and takes part of the charge. The comparator takes
+TAU_LATCH longer for each e-fold of overdrive below 1 mV, and an overdrive
+of zero leaves COMP as it was. V_STEP and V_REF scale with IREF over 10 uA.
 
 ## Parameters
 
-The model bench (benches/model_bench.py, bench `model` of signoff/lpf.toml)
-simulates the blocks at the corner through the corner's models and netlists,
-lpf_gm extracted and every other block from its schematic, and takes the
-parameters from them. The defaults in model/lpf_top.sv are its tt figures.
+The model bench (benches/model_bench.py) simulates the blocks at the corner
+through the corner's models and netlists, lpf_gm extracted and every other
+block from its schematic, and takes the parameters from them. It reads the
+replica's settings (replica_c0, replica_par and replica_trim) by name from
+the .param lines of spice/lpf_top.spice, which the block decks also take, and
+stops if a name is missing, set twice or not a number. Bench `model_cal` of
+signoff/lpf.toml runs the block runs and the model's calibration, and bench
+`model` adds the transistors' calibration (see Agreement).
 
-| parameter | tt | block run |
+| parameter | tt | source |
 |---|---|---|
 | GM | 128.1 uS | benches/model/gm.sp: short-circuit cell on a line of lpf_bias, 100 kHz |
 | T_EXCESS | 0.354 ns | the same cell's phase lag at 10 MHz |
 | A0 | 138.5 | open-loop cell on 2 pF per side, 10 Hz |
 | V_STEP, V_REF | 47.25, 148.49 mV | lpf_bias and lpf_ladder at their operating point, in the same run |
 | C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
-| C_REPLICA | 3.951 pF | the replica node in the same run, untrimmed, without the comparator, plus the comparator's 1.2 fF in the window from the trip run |
-| LSB | 2.130% of the share | review/bank_cap.sp, codes 0 and 31 |
-| RAMP_GAIN, C_LOSS | 0.958, 0.246 pF | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
+| LSB | 2.130% of the share | review/bank_cap.sp, codes 0 and 31, over the node size that the run prints |
+| REPLICA_C0, TRIM | 4 pF, -22 | replica_c0 and replica_trim of lpf_top |
+| C_REPLICA | 3.794 pF | lpf_replica's fixed part (0.70 replica_c0 less replica_par and half a design LSB), scaled as the bank run's own fixed part came out at the corner, plus 14 LSB |
+| RAMP_GAIN, C_LOSS | 0.958, 0.403 pF | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
 | TRIP, T_DECIDE | 1.2 uV, 0.487 ns | review/comparator_trip.sp, 14 trials |
 | TAU_LATCH | 50 ps | not measured; it only matters for an overdrive near zero |
+
+The defaults in model/lpf_top.sv and model/tb_model.sv are the model_cal
+bench's figures at tt (`signoff sim signoff/lpf.toml model_cal --corner tt`).
+Each is read from a block run, so it is a figure of the circuit at tt and
+not a copy of a setting. REPLICA_C0, C_REPLICA and TRIM have no defaults,
+because each would repeat lpf_top's replica settings, and Icarus will not
+elaborate the model without them. The bench compiles tb_model with
+`-s tb_model`, because Icarus never takes a module with an unset parameter
+as a top.
 
 Note that node_cap.sp reads each x node with its damping cell in place, and
 that cell's lagging transconductance looks like a negative capacitance of
 2 Gm T_EXCESS (about 90 fF per side). The bench adds it back, because the
 model gives the damping cell its own lag.
+
+### The replica's fit
+
+The replica block run holds the ramp after one window at codes 14 and 22,
+and the bench fits RAMP_GAIN and C_LOSS so that the model gives both ramps
+exactly. Between the two codes the model's ramp follows 1/(C_replica +
+C_LOSS). The fit absorbs every loss of the real replica into these two:
+
+- C_LOSS takes what acts as capacitance beside the MIM, whose share of the
+  charge falls as the bank grows: the non-MIM capacitance on the bank's
+  plates (the cell's outputs, the window and chopper switches, the off bits'
+  residue and the comparator's input, which replica_par estimates for the
+  design) and the charge that the cell-side nodes share with the plates at
+  the chop.
+- RAMP_GAIN takes what scales with the ramp whatever the code: charge lost
+  at the window's edges, droop from the cell's finite A0 and from the bank's
+  leakage up to the strobe, and the part of the chop's loss that does not
+  act as capacitance.
+
+The fit cannot tell which effect goes to which parameter. At tt C_LOSS is
+0.403 pF, of which 0.157 pF is the non-MIM capacitance that the node run
+reads on the replica node with the comparator's window capacitance added
+(3.950 + 0.001 pF against 3.794 pF of MIM).
+
+The model's crossing of V_REF depends only on the two held ramps and the
+bank's step (LSB times REPLICA_C0). An error in C_REPLICA moves C_LOSS by the
+same amount and leaves C_replica + C_LOSS where it was, and a trim or a
+replica_par that the block runs see moves the ramps, which the model then
+follows. The bench therefore checks the fit: a C_LOSS of zero or less means
+that the ramps do not fit the bank that lpf_top's settings build, and the
+bench stops.
 
 A first version took the replica's ramp at code 14 alone as one gain. At
 ff_hot its crossing of V_REF came out at code 18.6, where the transistors'
@@ -85,16 +134,67 @@ transistors' 19 and its cutoff was 3.1% high. The charge beside the bank is
 a larger share of a small bank, so the loss falls as the code rises. The
 ramp at two codes gives both terms, and the model's crossing moved to 19.05.
 
+## The model alone
+
+Bench model_cal calibrates the model from reset with the controller and
+finds its -3 dB cutoff from its response to a 10 mV input step (the
+transform of the step's increments). Row model_cutoff holds that cutoff to
+9.5 to 10.5 MHz at every corner, so that a planted circuit fault moves a
+figure of the model. Hand runs of `signoff sim signoff/lpf.toml model_cal`
+at each corner (model, from block runs with lpf_gm extracted) gave:
+
+| corner | code | cutoff (MHz) | untrimmed at code 14 (MHz) | C_LOSS (pF) |
+|---|---|---|---|---|
+| tt | 16 | 9.984 | 10.428 | 0.403 |
+| ss_cold | 13 | 10.229 | 9.998 | 0.443 |
+| ff_hot | 19 | 9.968 | 11.056 | 0.490 |
+
+With the planted ladder fault (tests/faults/ladder_unit_length.patch, applied
+to a copy of the tree by hand) the same bench at tt gave V_STEP 75.9 mV and
+V_REF 177.2 mV, code 30 and 7.69 MHz, so the fault check aims that fault at
+model_cutoff.
+
+### Run time
+
+The block runs go side by side, up to three ngspice processes at once, the
+trip run first because it is the longest. The environment variable
+MODEL_BENCH_JOBS sets fewer, and our hand runs on the shared machine used
+two. Each run's wall and CPU seconds go to block_times.txt in the run
+folder.
+
+| block run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator trip | 35 | 47 | 49 |
+| replica, code 14 | 12 | 13 | 13 |
+| replica, code 22 | 13 | 15 | 13 |
+| gm | 10 | 9 | 11 |
+| nodes | 5 | 7 | 9 |
+| bank | 0.5 | 0.5 | 0.4 |
+| signoff sim, wall | 43 | 51 | 54 |
+| signoff sim, CPU | 79 | 93 | 95 |
+
+Wall seconds of each block run, and wall and CPU seconds of the whole
+`signoff sim` command, two block runs at a time with other work on the
+machine. Before, the block runs went one after another and the same bench
+(then `model_only`) took 212 s of wall time and 207 s of CPU at tt. Two
+decks wasted time. The replica run's print step of
+0.1 ns capped every time step (33 s, now 12 s, and the held ramp moved by
+0.003%), and the node run's operating point fell back to a transient one
+(60 s, now 5 s, design failures note). With three slots, as the bench runs
+in CI, the trip run alone would set the wall time, which we have not timed.
+
 ## Agreement
 
-The bench then calibrates the model from reset with the controller, finds
-its -3 dB cutoff from its response to a 10 mV input step (the transform of
-the step's increments), and calibrates the transistors from reset with the
-controller in d_cosim and runs .ac at the code they hold, as the ac bench
-does. It prints model.fc_diff_pct, the model's calibrated cutoff over the
-transistors', and the row model_agreement holds it within 3% at each corner.
+Bench model does the same and also calibrates the transistors from reset
+with the controller in d_cosim and runs .ac at the code they hold, as the ac
+bench does. The transistors' calibration takes one slot from the start and
+the block runs share the others. It prints model.fc_diff_pct, the model's
+calibrated cutoff over the transistors', and the row model_agreement holds
+it within 3% at each corner.
 In the CI run it gave -1.37% at tt (model code 16, transistors 15), +0.69%
-at ss_cold (both 13) and +1.04% at ff_hot (both 19). At the nine crossings,
+at ss_cold (both 13) and +1.04% at ff_hot (both 19). A hand run of this
+release's bench at tt gave -1.38% with the same codes, in 253 s of wall time
+with two slots. At the nine crossings,
 without the row, the model chose the transistors' code every time and its
 cutoff was 0.4 to 2.0% above theirs (`make model-corners` against
 `make crossings`).
@@ -113,10 +213,17 @@ These run outside CI and are recorded in doc/runs/.
 
 | target | record |
 |---|---|
-| `make model-corners` | the model bench without the transistors at the three sign-off corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at code 14 |
+| `make model-corners` | the model_cal bench at the three sign-off corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at code 14 |
 | `make model-mismatch` | 1000 fixed-seed mismatch draws at each sign-off corner, from that corner's parameters, calibrated and untrimmed cutoff of each |
 | `make model-spectrum` | the response at tt from 10 kHz to 250 MHz, calibrated and at code 14, with a 0.1 ns step |
 | `make model-speed` | the model bench at tt with both calibrations timed side by side |
+
+The mismatch and spectrum records take the parameters at each sign-off
+corner from build/model_params/CORNER/params.json. Make rebuilds that file
+with the model_cal bench whenever a leaf netlist, spice/*.spice, the layout
+of lpf_gm, the model, the controller, the model bench and its decks or the
+filter's configuration is newer, and never takes parameters from an earlier
+`make model-corners`.
 
 `make model-speed` gave 0.14 s for the model's calibration from reset (one
 copy with the controller, Icarus) and 365 s for the transistors' (ngspice
