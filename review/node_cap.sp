@@ -80,6 +80,9 @@ xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 * back to a transient one that took a minute and read up to 0.02% low. A choke
 * across each pair holds the differential DC at zero, where the symmetric
 * cells sit anyway, and takes 0.5 aF per side from the reading at 10 MHz.
+* The comparator on the replica node still defeats the DC methods, so the
+* review run keeps a transient operating point; the model bench leaves the
+* comparator out.
 lax axp axn 1k
 lay ayp ayn 1k
 lbx bxp bxn 1k
@@ -93,6 +96,7 @@ iby byn byp dc 0 ac 1
 irp rn rp dc 0 ac 1
 
 .options method=gear reltol=1e-4
+.csparam replica_c0_pf={replica_c0*1e12}
 .control
 ac lin 1 10meg 10meg
 let w = 2*pi*10e6
@@ -109,7 +113,7 @@ let ax_share_err_pct = (ax_pf/(2.165*share)-1)*100
 let ay_share_err_pct = (ay_pf/(7.391*share)-1)*100
 let bx_share_err_pct = (bx_pf/(5.226*share)-1)*100
 let by_share_err_pct = (by_pf/(3.062*share)-1)*100
-let replica_share_err_pct = (replica_pf/(4.0*(share-0.5*0.0213))-1)*100
+let replica_share_err_pct = (replica_pf/(replica_c0_pf*(share-0.5*0.0213))-1)*100
 print ax_share_err_pct ay_share_err_pct bx_share_err_pct by_share_err_pct replica_share_err_pct
 .endc
 .end
