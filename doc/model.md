@@ -122,9 +122,11 @@ The model's crossing of V_REF depends only on the two held ramps and the
 bank's step (LSB times REPLICA_C0). An error in C_REPLICA moves C_LOSS by the
 same amount and leaves C_replica + C_LOSS where it was, and a trim or a
 replica_par that the block runs see moves the ramps, which the model then
-follows. The bench therefore checks the fit: a C_LOSS of zero or less means
-that the ramps do not fit the bank that lpf_top's settings build, and the
-bench stops.
+follows. A hand run of model_cal at tt on a copy of the tree with
+replica_trim = -18 chose code 15 (10.20 MHz) where -22 gives 16 (9.98 MHz),
+with C_LOSS at 0.401 pF against 0.403 pF. The bench checks the fit: a C_LOSS
+of zero or less means that the ramps do not fit the bank that lpf_top's
+settings build, and the bench stops.
 
 A first version took the replica's ramp at code 14 alone as one gain. At
 ff_hot its crossing of V_REF came out at code 18.6, where the transistors'
