@@ -81,10 +81,10 @@ signoff/lpf.toml runs the block runs and the model's calibration, and bench
 | TRIP, T_DECIDE | 1.2 uV, 0.487 ns | review/comparator_trip.sp, 14 trials |
 | TAU_LATCH | 50 ps | not measured; it only matters for an overdrive near zero |
 
-The defaults in model/lpf_top.sv and model/tb_model.sv are the model_cal
-bench's figures at tt (`signoff sim signoff/lpf.toml model_cal --corner tt`).
-Each is read from a block run, so it is a figure of the circuit at tt and
-not a copy of a setting. REPLICA_C0, C_REPLICA and TRIM have no defaults,
+The defaults of the figures above in model/lpf_top.sv and model/tb_model.sv
+are the model_cal bench's figures at tt (`signoff sim signoff/lpf.toml
+model_cal --corner tt`). Each except TAU_LATCH is read from a block run, so
+it is a measured figure of the circuit at tt and not a copy of a setting. REPLICA_C0, C_REPLICA and TRIM have no defaults,
 because each would repeat lpf_top's replica settings, and Icarus will not
 elaborate the model without them. The bench compiles tb_model with
 `-s tb_model`, because Icarus never takes a module with an unset parameter
@@ -118,8 +118,8 @@ The fit cannot tell which effect goes to which parameter. At tt C_LOSS is
 reads on the replica node with the comparator's window capacitance added
 (3.950 + 0.001 pF against 3.794 pF of MIM).
 
-The model's crossing of V_REF depends only on the two held ramps and the
-bank's step (LSB times REPLICA_C0). An error in C_REPLICA moves C_LOSS by the
+Of the replica's parameters, the model's crossing of V_REF depends only on
+the two held ramps and the bank's step (LSB times REPLICA_C0). An error in C_REPLICA moves C_LOSS by the
 same amount and leaves C_replica + C_LOSS where it was, and a trim or a
 replica_par that the block runs see moves the ramps, which the model then
 follows. A hand run of model_cal at tt on a copy of the tree with
