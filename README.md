@@ -164,9 +164,9 @@ holds the model's calibrated cutoff to 9.5 to 10.5 MHz, so that the planted
 ladder fault moves a figure of the model (7.69 MHz at tt under the fault,
 hand run on a patched copy). Bench model also calibrates the transistors from
 reset in the same run. The block runs go side by side, and model_cal took
-43 to 54 s a corner by hand, two block runs at a time. At the nine crossings the model chose the transistors' code at
-every one, with cutoffs 0.4 to 2.0% above theirs (`make model-corners`
-against `make crossings`). Over 1000 mismatch draws at tt the model's
+43 to 54 s a corner by hand, two block runs at a time. At the nine crossings
+the model chose the transistors' code at every one, with cutoffs 0.4 to 2.0%
+above theirs (`make model-corners` against `make crossings`). Over 1000 mismatch draws at tt the model's
 calibrated cutoff had a mean of 10.07 MHz and a sigma of 1.19%, against
 10.03 MHz and 1.13% for the transistors over 30 samples (`make model-mismatch`,
 `make cal-mismatch`). Untrimmed, at code 14, the model's cutoff spans
