@@ -46,12 +46,12 @@ REPLICA_CODES = (14, 22)  # codes of the two replica block runs
 NOMINAL_CODE = 14
 INPUT_STEP = 10e-3      # the model testbench's differential input step
 
-# lpf_replica makes its fixed part 0.70 C0 less the non-MIM capacitance (par)
-# and half a design LSB, moved by trim quarter-LSB steps. The bench builds the
-# replica's MIM the same way, so these must follow lpf_replica.
-FIXED_SHARE = 0.70
-DESIGN_LSB = 0.0213
-REPLICA_SETTINGS = ("replica_c0", "replica_par", "replica_trim")
+# lpf_replica makes its fixed part bank_fixed C0 less the non-MIM capacitance
+# (par), half the cell side's (chop) and half an LSB of bank_lsb C0, moved by
+# trim quarter-LSB steps. The
+# bench builds the replica's MIM the same way from lpf_top's own settings.
+REPLICA_SETTINGS = ("replica_c0", "replica_par", "replica_chop", "replica_trim")
+BANK_SETTINGS = ("bank_fixed", "bank_lsb")
 
 
 # DECKS
@@ -149,7 +149,7 @@ def parameters(figures, settings):
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
     (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
     vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
-    replica_c0, par, trim = (settings[name] for name in REPLICA_SETTINGS)
+    replica_c0, par, chop, trim, fixed_share, design_lsb = (settings[name] for name in REPLICA_SETTINGS + BANK_SETTINGS)
 
     # The node run drives each x node with its damping cell in place, and reads
     # that cell's lagging transconductance as a negative capacitance. The model
@@ -160,7 +160,7 @@ def parameters(figures, settings):
     # MIM alone, untrimmed, at the nominal code. The fixed part is scaled as
     # the bank run's own fixed part came out at the corner.
     lsb = (c31 - c0) / 31 / cnode
-    fixed = (FIXED_SHARE * replica_c0 - par - 0.5 * DESIGN_LSB * replica_c0) * c0 / c0_want
+    fixed = (fixed_share * replica_c0 - par - 0.5 * chop - 0.5 * design_lsb * replica_c0) * c0 / c0_want
     c_replica = fixed + NOMINAL_CODE * lsb * replica_c0
 
     # The held ramp at two codes gives what stands beside the MIM (C_LOSS)
@@ -290,7 +290,7 @@ def block_run(block, folder, header, netlist):
     # The comparator's operating point in the node run did not converge at
     # sf_cold in 7 minutes, so the run leaves it out. The replica's held
     # ramps see it, and the fit takes its input capacitance into C_LOSS.
-    drop = ("xcmp", "iicmp") if block == "nodes" else ()
+    drop = ("xcmp", "iicmp", "xcmph", "iicmph") if block == "nodes" else ()
     text, wall, cpu = simulate((f"block_{block}.sp", block_deck(BLOCKS[block], header, netlist, params, drop)), folder)
     return transistors.values(text), wall, cpu
 
@@ -328,7 +328,7 @@ def calibrate_transistors(folder, header, netlist, vdd):
 def main(args):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    settings = lpf_top_settings()
+    settings = lpf_top_settings(names=REPLICA_SETTINGS + BANK_SETTINGS)
     transistors_too = "--model-only" not in args
 
     # One ngspice process per slot. With the transistors, their calibration

@@ -2,8 +2,8 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param cnode=4p cfix=2.8p
-.param lsb=\{0.0213*cnode\}
+S {.param cnode=4p cfix=2.8p lsb_share=0.024
+.param lsb=\{lsb_share*cnode\}
 .param residue=0.0143
 .param cap_unit=\{lsb*(1+residue)\}
 .param cap_half=\{(cfix-31*residue*lsb)/2\}

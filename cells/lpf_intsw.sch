@@ -19,7 +19,7 @@ C {ipin.sym} -600 40 0 0 {name=p12 lab=RSTI sim_pinnumber=12}
 C {ipin.sym} -600 80 0 0 {name=p13 lab=INTEG sim_pinnumber=13}
 C {ipin.sym} -600 120 0 0 {name=p14 lab=CHOP sim_pinnumber=14}
 T {CONTROL} 0 -520 0 0 0.4 0.4 {}
-T {Input switches lead the bank switches by two inverters, so the cell current already has its new sign in the chop gap.} 0 -470 0 0 0.25 0.25 {}
+T {The input and the bank orientation follow CHOP through a delay chain of about 2 ns, so they change only after INTEG has opened the bank switches. The input never returns to VCM.} 0 -470 0 0 0.25 0.25 {}
 T {Cross-coupled NAND3 keep the straight and cross paths apart. The idle NAND3 closes the idle switches only after both bank paths are open.} 0 -440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l18 sig_type=std_logic lab=INTEG_B}
@@ -59,16 +59,16 @@ C {lab_pin.sym} 520 -220 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {drives NAND2 and inverter} 490 -178 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -350 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -320 0 1 {name=l54 sig_type=std_logic lab=CHOP_LATE}
-C {lab_pin.sym} 730 -350 0 0 {name=l55 sig_type=std_logic lab=CHOP_B}
+C {lab_pin.sym} 730 -350 0 0 {name=l55 sig_type=std_logic lab=DLY4}
 C {lab_pin.sym} 770 -380 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -350 0 1 {name=l57 sig_type=std_logic lab=VDD}
 T {2x N, equal edges} 740 -308 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 -220 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -250 0 1 {name=l60 sig_type=std_logic lab=CHOP_LATE}
-C {lab_pin.sym} 730 -220 0 0 {name=l61 sig_type=std_logic lab=CHOP_B}
+C {lab_pin.sym} 730 -220 0 0 {name=l61 sig_type=std_logic lab=DLY4}
 C {lab_pin.sym} 770 -190 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 -220 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {drives NAND3 and inverter} 740 -178 0 0 0.16 0.16 {}
+T {drives NAND3, inverter, 4 TG} 740 -178 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -350 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -320 0 1 {name=l66 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 980 -350 0 0 {name=l67 sig_type=std_logic lab=CHOP_LATE}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1020 -250 0 1 {name=l72 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 980 -220 0 0 {name=l73 sig_type=std_logic lab=CHOP_LATE}
 C {lab_pin.sym} 1020 -190 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -220 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {drives NAND3} 990 -178 0 0 0.16 0.16 {}
+T {drives NAND3 and 4 TG} 990 -178 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -350 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -320 0 1 {name=l78 sig_type=std_logic lab=RSTI_B}
 C {lab_pin.sym} 1230 -350 0 0 {name=l79 sig_type=std_logic lab=RSTI}
@@ -93,78 +93,6 @@ C {lab_pin.sym} 1230 -220 0 0 {name=l85 sig_type=std_logic lab=RSTI}
 C {lab_pin.sym} 1270 -190 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 -220 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {drives 2 TG PMOS} 1240 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -350 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -320 0 1 {name=l90 sig_type=std_logic lab=IN_STRAIGHT_B}
-C {lab_pin.sym} 1580 -350 0 0 {name=l91 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 1620 -380 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 -350 0 1 {name=l93 sig_type=std_logic lab=VDD}
-T {drives 2 TG PMOS} 1590 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -350 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 -320 0 1 {name=l96 sig_type=std_logic lab=IN_STRAIGHT_B}
-C {lab_pin.sym} 1800 -350 0 0 {name=l97 sig_type=std_logic lab=CHOP_B}
-C {lab_pin.sym} 1840 -380 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 -350 0 1 {name=l99 sig_type=std_logic lab=VDD}
-T {drives 2 TG PMOS} 1810 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -220 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -250 0 1 {name=l102 sig_type=std_logic lab=IN_STRAIGHT_B}
-C {lab_pin.sym} 1580 -220 0 0 {name=l103 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 1620 -190 0 1 {name=l104 sig_type=std_logic lab=IN_STRAIGHT_S}
-C {lab_pin.sym} 1620 -220 0 1 {name=l105 sig_type=std_logic lab=VSS}
-T {2 in series} 1590 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -220 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -250 0 1 {name=l108 sig_type=std_logic lab=IN_STRAIGHT_S}
-C {lab_pin.sym} 1800 -220 0 0 {name=l109 sig_type=std_logic lab=CHOP_B}
-C {lab_pin.sym} 1840 -190 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 -220 0 1 {name=l111 sig_type=std_logic lab=VSS}
-T {2 in series} 1810 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -350 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -320 0 1 {name=l114 sig_type=std_logic lab=IN_CROSS_B}
-C {lab_pin.sym} 2080 -350 0 0 {name=l115 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 2120 -380 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 -350 0 1 {name=l117 sig_type=std_logic lab=VDD}
-T {drives 2 TG PMOS} 2090 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -350 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 -320 0 1 {name=l120 sig_type=std_logic lab=IN_CROSS_B}
-C {lab_pin.sym} 2300 -350 0 0 {name=l121 sig_type=std_logic lab=CHOP}
-C {lab_pin.sym} 2340 -380 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2340 -350 0 1 {name=l123 sig_type=std_logic lab=VDD}
-T {drives 2 TG PMOS} 2310 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -250 0 1 {name=l126 sig_type=std_logic lab=IN_CROSS_B}
-C {lab_pin.sym} 2080 -220 0 0 {name=l127 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 2120 -190 0 1 {name=l128 sig_type=std_logic lab=IN_CROSS_S}
-C {lab_pin.sym} 2120 -220 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {2 in series} 2090 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -220 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 -250 0 1 {name=l132 sig_type=std_logic lab=IN_CROSS_S}
-C {lab_pin.sym} 2300 -220 0 0 {name=l133 sig_type=std_logic lab=CHOP}
-C {lab_pin.sym} 2340 -190 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2340 -220 0 1 {name=l135 sig_type=std_logic lab=VSS}
-T {2 in series} 2310 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -350 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -320 0 1 {name=l138 sig_type=std_logic lab=IN_STRAIGHT}
-C {lab_pin.sym} 2580 -350 0 0 {name=l139 sig_type=std_logic lab=IN_STRAIGHT_B}
-C {lab_pin.sym} 2620 -380 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -350 0 1 {name=l141 sig_type=std_logic lab=VDD}
-T {2x N, equal edges} 2590 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -220 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -250 0 1 {name=l144 sig_type=std_logic lab=IN_STRAIGHT}
-C {lab_pin.sym} 2580 -220 0 0 {name=l145 sig_type=std_logic lab=IN_STRAIGHT_B}
-C {lab_pin.sym} 2620 -190 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 -220 0 1 {name=l147 sig_type=std_logic lab=VSS}
-T {drives 2 TG NMOS} 2590 -178 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -350 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2870 -320 0 1 {name=l150 sig_type=std_logic lab=IN_CROSS}
-C {lab_pin.sym} 2830 -350 0 0 {name=l151 sig_type=std_logic lab=IN_CROSS_B}
-C {lab_pin.sym} 2870 -380 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2870 -350 0 1 {name=l153 sig_type=std_logic lab=VDD}
-T {2x N, equal edges} 2840 -308 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -220 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2870 -250 0 1 {name=l156 sig_type=std_logic lab=IN_CROSS}
-C {lab_pin.sym} 2830 -220 0 0 {name=l157 sig_type=std_logic lab=IN_CROSS_B}
-C {lab_pin.sym} 2870 -190 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2870 -220 0 1 {name=l159 sig_type=std_logic lab=VSS}
-T {drives 2 TG NMOS} 2840 -178 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M25 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l162 sig_type=std_logic lab=STRAIGHT_B}
 C {lab_pin.sym} -20 0 0 0 {name=l163 sig_type=std_logic lab=CROSS_B}
@@ -333,22 +261,22 @@ C {sg13g2_pr/cap_cpara.sym} 750 350 0 0 {name=C6 model=cparasitic C=4f spicepref
 C {lab_pin.sym} 750 320 0 0 {name=l326 sig_type=std_logic lab=RSTI_B}
 C {lab_pin.sym} 750 380 0 0 {name=l327 sig_type=std_logic lab=VSS}
 T {control route} 740 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 900 350 0 0 {name=C7 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 900 320 0 0 {name=l330 sig_type=std_logic lab=IN_STRAIGHT_B}
+C {sg13g2_pr/cap_cpara.sym} 900 350 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 320 0 0 {name=l330 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 900 380 0 0 {name=l331 sig_type=std_logic lab=VSS}
-T {control route} 890 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 350 0 0 {name=C8 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1050 320 0 0 {name=l334 sig_type=std_logic lab=IN_STRAIGHT}
+T {chain route} 890 392 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 350 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1050 320 0 0 {name=l334 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 1050 380 0 0 {name=l335 sig_type=std_logic lab=VSS}
-T {control route} 1040 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 350 0 0 {name=C9 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1200 320 0 0 {name=l338 sig_type=std_logic lab=IN_CROSS_B}
+T {chain route} 1040 392 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 350 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 320 0 0 {name=l338 sig_type=std_logic lab=DLY3}
 C {lab_pin.sym} 1200 380 0 0 {name=l339 sig_type=std_logic lab=VSS}
-T {control route} 1190 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 350 0 0 {name=C10 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1350 320 0 0 {name=l342 sig_type=std_logic lab=IN_CROSS}
+T {chain route} 1190 392 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1350 350 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1350 320 0 0 {name=l342 sig_type=std_logic lab=DLY4}
 C {lab_pin.sym} 1350 380 0 0 {name=l343 sig_type=std_logic lab=VSS}
-T {control route} 1340 392 0 0 0.16 0.16 {}
+T {chain route} 1340 392 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=C11 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1500 320 0 0 {name=l346 sig_type=std_logic lab=STRAIGHT_B}
 C {lab_pin.sym} 1500 380 0 0 {name=l347 sig_type=std_logic lab=VSS}
@@ -373,14 +301,6 @@ C {sg13g2_pr/cap_cpara.sym} 2250 350 0 0 {name=C16 model=cparasitic C=8f spicepr
 C {lab_pin.sym} 2250 320 0 0 {name=l366 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 2250 380 0 0 {name=l367 sig_type=std_logic lab=VSS}
 T {control route} 2240 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 350 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2400 320 0 0 {name=l370 sig_type=std_logic lab=IN_STRAIGHT_S}
-C {lab_pin.sym} 2400 380 0 0 {name=l371 sig_type=std_logic lab=VSS}
-T {shared diffusion} 2390 392 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2550 350 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2550 320 0 0 {name=l374 sig_type=std_logic lab=IN_CROSS_S}
-C {lab_pin.sym} 2550 380 0 0 {name=l375 sig_type=std_logic lab=VSS}
-T {shared diffusion} 2540 392 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 350 0 0 {name=C19 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 2700 320 0 0 {name=l378 sig_type=std_logic lab=STRAIGHT_S1}
 C {lab_pin.sym} 2700 380 0 0 {name=l379 sig_type=std_logic lab=VSS}
@@ -406,75 +326,51 @@ C {lab_pin.sym} 3450 320 0 0 {name=l398 sig_type=std_logic lab=IDLE_S2}
 C {lab_pin.sym} 3450 380 0 0 {name=l399 sig_type=std_logic lab=VSS}
 T {shared diffusion} 3440 392 0 0 0.16 0.16 {}
 T {INPUT SELECTION} 0 570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M49 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 620 0 1 {name=l403 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} -20 650 0 0 {name=l404 sig_type=std_logic lab=IDLE}
-C {lab_pin.sym} 20 680 0 1 {name=l405 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 20 650 0 1 {name=l406 sig_type=std_logic lab=VSS}
-T {NMOS half, weak at VCM} -10 692 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M50 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l409 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} -20 780 0 0 {name=l410 sig_type=std_logic lab=IDLE_B}
-C {lab_pin.sym} 20 750 0 1 {name=l411 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 20 780 0 1 {name=l412 sig_type=std_logic lab=VDD}
-T {1.5k at VCM, ss_cold} -10 822 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 650 0 0 {name=M51 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 620 0 1 {name=l415 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 230 650 0 0 {name=l416 sig_type=std_logic lab=IDLE}
-C {lab_pin.sym} 270 680 0 1 {name=l417 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 270 650 0 1 {name=l418 sig_type=std_logic lab=VSS}
-T {NMOS half, weak at VCM} 240 692 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 780 0 0 {name=M52 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 810 0 1 {name=l421 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 230 780 0 0 {name=l422 sig_type=std_logic lab=IDLE_B}
-C {lab_pin.sym} 270 750 0 1 {name=l423 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 270 780 0 1 {name=l424 sig_type=std_logic lab=VDD}
-T {1.5k at VCM, ss_cold} 240 822 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 650 0 0 {name=M53 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 620 0 1 {name=l427 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} 480 650 0 0 {name=l428 sig_type=std_logic lab=IN_STRAIGHT}
+C {lab_pin.sym} 480 650 0 0 {name=l428 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 520 680 0 1 {name=l429 sig_type=std_logic lab=VSTEPP}
 C {lab_pin.sym} 520 650 0 1 {name=l430 sig_type=std_logic lab=VSS}
 T {NMOS half, weak at VCM} 490 692 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 780 0 0 {name=M54 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 810 0 1 {name=l433 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} 480 780 0 0 {name=l434 sig_type=std_logic lab=IN_STRAIGHT_B}
+C {lab_pin.sym} 480 780 0 0 {name=l434 sig_type=std_logic lab=CHOP_LATE}
 C {lab_pin.sym} 520 750 0 1 {name=l435 sig_type=std_logic lab=VSTEPP}
 C {lab_pin.sym} 520 780 0 1 {name=l436 sig_type=std_logic lab=VDD}
 T {1.5k at VCM, ss_cold} 490 822 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 650 0 0 {name=M55 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 620 0 1 {name=l439 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 730 650 0 0 {name=l440 sig_type=std_logic lab=IN_STRAIGHT}
+C {lab_pin.sym} 730 650 0 0 {name=l440 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 770 680 0 1 {name=l441 sig_type=std_logic lab=VSTEPN}
 C {lab_pin.sym} 770 650 0 1 {name=l442 sig_type=std_logic lab=VSS}
 T {NMOS half, weak at VCM} 740 692 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 780 0 0 {name=M56 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 810 0 1 {name=l445 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 730 780 0 0 {name=l446 sig_type=std_logic lab=IN_STRAIGHT_B}
+C {lab_pin.sym} 730 780 0 0 {name=l446 sig_type=std_logic lab=CHOP_LATE}
 C {lab_pin.sym} 770 750 0 1 {name=l447 sig_type=std_logic lab=VSTEPN}
 C {lab_pin.sym} 770 780 0 1 {name=l448 sig_type=std_logic lab=VDD}
 T {1.5k at VCM, ss_cold} 740 822 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 650 0 0 {name=M57 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 620 0 1 {name=l451 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} 980 650 0 0 {name=l452 sig_type=std_logic lab=IN_CROSS}
+C {lab_pin.sym} 980 650 0 0 {name=l452 sig_type=std_logic lab=CHOP_LATE}
 C {lab_pin.sym} 1020 680 0 1 {name=l453 sig_type=std_logic lab=VSTEPN}
 C {lab_pin.sym} 1020 650 0 1 {name=l454 sig_type=std_logic lab=VSS}
 T {NMOS half, weak at VCM} 990 692 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 780 0 0 {name=M58 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 810 0 1 {name=l457 sig_type=std_logic lab=GIP}
-C {lab_pin.sym} 980 780 0 0 {name=l458 sig_type=std_logic lab=IN_CROSS_B}
+C {lab_pin.sym} 980 780 0 0 {name=l458 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 1020 750 0 1 {name=l459 sig_type=std_logic lab=VSTEPN}
 C {lab_pin.sym} 1020 780 0 1 {name=l460 sig_type=std_logic lab=VDD}
 T {1.5k at VCM, ss_cold} 990 822 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 650 0 0 {name=M59 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 620 0 1 {name=l463 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 1230 650 0 0 {name=l464 sig_type=std_logic lab=IN_CROSS}
+C {lab_pin.sym} 1230 650 0 0 {name=l464 sig_type=std_logic lab=CHOP_LATE}
 C {lab_pin.sym} 1270 680 0 1 {name=l465 sig_type=std_logic lab=VSTEPP}
 C {lab_pin.sym} 1270 650 0 1 {name=l466 sig_type=std_logic lab=VSS}
 T {NMOS half, weak at VCM} 1240 692 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 780 0 0 {name=M60 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 810 0 1 {name=l469 sig_type=std_logic lab=GIN}
-C {lab_pin.sym} 1230 780 0 0 {name=l470 sig_type=std_logic lab=IN_CROSS_B}
+C {lab_pin.sym} 1230 780 0 0 {name=l470 sig_type=std_logic lab=CHOP_LATE_B}
 C {lab_pin.sym} 1270 750 0 1 {name=l471 sig_type=std_logic lab=VSTEPP}
 C {lab_pin.sym} 1270 780 0 1 {name=l472 sig_type=std_logic lab=VDD}
 T {1.5k at VCM, ss_cold} 1240 822 0 0 0.16 0.16 {}
@@ -528,18 +424,18 @@ C {lab_pin.sym} 770 1150 0 1 {name=l520 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 770 1180 0 1 {name=l521 sig_type=std_logic lab=VDD}
 T {IR 8 mV vs C on GON} 740 1222 0 0 0.16 0.16 {}
 T {IDLE CELL} 1100 970 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1050 0 0 {name=M69 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1050 0 0 {name=M69 l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1020 0 1 {name=l525 sig_type=std_logic lab=GOP}
 C {lab_pin.sym} 1080 1050 0 0 {name=l526 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 1120 1080 0 1 {name=l527 sig_type=std_logic lab=GON}
 C {lab_pin.sym} 1120 1050 0 1 {name=l528 sig_type=std_logic lab=VSS}
-T {short, high R is enough} 1090 1092 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1180 0 0 {name=M70 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short: 6 uA under 0.5 mV} 1090 1092 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1180 0 0 {name=M70 l=0.13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1210 0 1 {name=l531 sig_type=std_logic lab=GON}
 C {lab_pin.sym} 1080 1180 0 0 {name=l532 sig_type=std_logic lab=IDLE_B}
 C {lab_pin.sym} 1120 1150 0 1 {name=l533 sig_type=std_logic lab=GOP}
 C {lab_pin.sym} 1120 1180 0 1 {name=l534 sig_type=std_logic lab=VDD}
-T {short, high R is enough} 1090 1222 0 0 0.16 0.16 {}
+T {short: 6 uA under 0.5 mV} 1090 1222 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1050 0 0 {name=M71 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 1020 0 1 {name=l537 sig_type=std_logic lab=GOP}
 C {lab_pin.sym} 1330 1050 0 0 {name=l538 sig_type=std_logic lab=IDLE}
@@ -605,3 +501,64 @@ C {lab_pin.sym} 230 1580 0 0 {name=l597 sig_type=std_logic lab=RSTI_B}
 C {lab_pin.sym} 270 1550 0 1 {name=l598 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 270 1580 0 1 {name=l599 sig_type=std_logic lab=VDD}
 T {6 ns into 4p, ss_cold} 240 1622 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -350 0 0 {name=MD1P l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -320 0 1 {name=l600 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1580 -350 0 0 {name=l601 sig_type=std_logic lab=CHOP_B}
+C {lab_pin.sym} 1620 -380 0 1 {name=l602 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -350 0 1 {name=l603 sig_type=std_logic lab=VDD}
+T {long L sets the delay} 1590 -308 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -220 0 0 {name=MD1N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -250 0 1 {name=l604 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1580 -220 0 0 {name=l605 sig_type=std_logic lab=CHOP_B}
+C {lab_pin.sym} 1620 -190 0 1 {name=l606 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -220 0 1 {name=l607 sig_type=std_logic lab=VSS}
+T {2x P, equal edges} 1590 -178 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -350 0 0 {name=MD2P l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1870 -320 0 1 {name=l608 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1830 -350 0 0 {name=l609 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1870 -380 0 1 {name=l610 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1870 -350 0 1 {name=l611 sig_type=std_logic lab=VDD}
+T {long L sets the delay} 1840 -308 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -220 0 0 {name=MD2N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 -250 0 1 {name=l612 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1830 -220 0 0 {name=l613 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1870 -190 0 1 {name=l614 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1870 -220 0 1 {name=l615 sig_type=std_logic lab=VSS}
+T {2x P, equal edges} 1840 -178 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -350 0 0 {name=MD3P l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -320 0 1 {name=l616 sig_type=std_logic lab=DLY3}
+C {lab_pin.sym} 2080 -350 0 0 {name=l617 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 2120 -380 0 1 {name=l618 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -350 0 1 {name=l619 sig_type=std_logic lab=VDD}
+T {long L sets the delay} 2090 -308 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=MD3N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -250 0 1 {name=l620 sig_type=std_logic lab=DLY3}
+C {lab_pin.sym} 2080 -220 0 0 {name=l621 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 2120 -190 0 1 {name=l622 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -220 0 1 {name=l623 sig_type=std_logic lab=VSS}
+T {2x P, equal edges} 2090 -178 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -350 0 0 {name=MD4P l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2370 -320 0 1 {name=l624 sig_type=std_logic lab=DLY4}
+C {lab_pin.sym} 2330 -350 0 0 {name=l625 sig_type=std_logic lab=DLY3}
+C {lab_pin.sym} 2370 -380 0 1 {name=l626 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2370 -350 0 1 {name=l627 sig_type=std_logic lab=VDD}
+T {long L sets the delay} 2340 -308 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 -220 0 0 {name=MD4N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 -250 0 1 {name=l628 sig_type=std_logic lab=DLY4}
+C {lab_pin.sym} 2330 -220 0 0 {name=l629 sig_type=std_logic lab=DLY3}
+C {lab_pin.sym} 2370 -190 0 1 {name=l630 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2370 -220 0 1 {name=l631 sig_type=std_logic lab=VSS}
+T {2x P, equal edges} 2340 -178 0 0 0.16 0.16 {}
+T {LOAD GATES} 2600 960 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MLP l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1020 0 1 {name=l632 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1050 0 0 {name=l633 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2620 1080 0 1 {name=l634 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 1050 0 1 {name=l635 sig_type=std_logic lab=VSS}
+T {gate area of a cell input: the node's non-MIM share} 2590 1092 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 1050 0 0 {name=MLN l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 1020 0 1 {name=l636 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2830 1050 0 0 {name=l637 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2870 1080 0 1 {name=l638 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2870 1050 0 1 {name=l639 sig_type=std_logic lab=VSS}
+T {gate area of a cell input: the node's non-MIM share} 2840 1092 0 0 0.16 0.16 {}

@@ -1,5 +1,6 @@
 lpf_capbank capacitance at TOP, codes 0, 14 and 31
 .include ../build/cells/lpf_capbank.spice
+.include ../benches/levels.inc
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -12,9 +13,9 @@ VSUP HI 0 {vdd}
 VCM CM 0 {0.66*vdd}
 
 * BANKS AT CODES 0, 14, 31
-XCODE0 0 TOP0 0 0 0 0 0 lpf_capbank cnode={cnode} cfix={cfix}
-XCODE14 0 TOP14 0 HI HI HI 0 lpf_capbank cnode={cnode} cfix={cfix}
-XCODE31 0 TOP31 HI HI HI HI HI lpf_capbank cnode={cnode} cfix={cfix}
+XCODE0 0 TOP0 0 0 0 0 0 lpf_capbank cnode={cnode} cfix={cfix} lsb_share={bank_lsb}
+XCODE14 0 TOP14 0 HI HI HI 0 lpf_capbank cnode={cnode} cfix={cfix} lsb_share={bank_lsb}
+XCODE31 0 TOP31 HI HI HI HI HI lpf_capbank cnode={cnode} cfix={cfix} lsb_share={bank_lsb}
 
 * AC DRIVE
 * The 1 GOhm bias path sets the DC level of TOP and is 1e-4 of the admittance at 1 MHz.
@@ -36,7 +37,7 @@ RB31 TOP31 CM 1g
 .meas ac c31_pf param='iac/(omega*v31)*1e12'
 .meas ac cnode_pf param='cnode*1e12'
 .meas ac c0_want_pf param='cfix*1e12'
-.meas ac c14_want_pf param='(cfix+14*0.0213*cnode)*1e12'
-.meas ac c31_want_pf param='(cfix+31*0.0213*cnode)*1e12'
+.meas ac c14_want_pf param='(cfix+14*bank_lsb*cnode)*1e12'
+.meas ac c31_want_pf param='(cfix+31*bank_lsb*cnode)*1e12'
 
 .end

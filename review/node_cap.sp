@@ -32,8 +32,8 @@ xin   VDD VSS VCM VCM XP XN VCM i1 lpf_gm
 xfb   VDD VSS VCM VCM XP XN VCM i2 lpf_gm
 xdamp VDD VSS XN XP XP XN VCM i3 lpf_gm
 xfwd  VDD VSS XP XN VCM VCM VCM i4 lpf_gm
-xbxp VSS XP B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={0.70*cx-parx}
-xbxn VSS XN B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={0.70*cx-parx}
+xbxp VSS XP B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={bank_fixed*cx-parx} lsb_share={bank_lsb}
+xbxn VSS XN B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={bank_fixed*cx-parx} lsb_share={bank_lsb}
 .ends xnode
 
 * NODE Y: forward output; feedback input and the next stage's input
@@ -44,8 +44,8 @@ ii3 VDD i3 10u
 xfwd  VDD VSS VCM VCM YP YN VCM i1 lpf_gm
 xfb   VDD VSS YN YP VCM VCM VCM i2 lpf_gm
 xnext VDD VSS YP YN VCM VCM VCM i3 lpf_gm
-xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
-xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
+xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
 .ends ynode
 
 * NODE Y OF SECTION B: forward output and feedback input; the output load is outside
@@ -54,8 +54,8 @@ ii1 VDD i1 10u
 ii2 VDD i2 10u
 xfwd  VDD VSS VCM VCM YP YN VCM i1 lpf_gm
 xfb   VDD VSS YN YP VCM VCM VCM i2 lpf_gm
-xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
-xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+xbyp VSS YP B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
+xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
 .ends ylast
 
 
@@ -71,9 +71,20 @@ cloadn byn 0 0.5p
 * Window open with the step sources at VCM, as the cell and the comparator
 * load the bank while it integrates.
 iir vdd ir 10u
-xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} par={replica_par} trim=0
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} par={replica_par} chop={replica_chop} trim=0
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
+
+* The same node with the window shut: the bank side alone, so that the
+* difference is the cell side, which swaps its charge at the chop. The
+* comparator stays as in the window. 1 GOhm to VCM sets the floating bank's
+* DC level and is 1e-5 of its admittance at 10 MHz.
+iirh vdd irh 10u
+xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} par={replica_par} chop={replica_chop} trim=0
+iicmph vdd icmph 10u
+xcmph vdd vss rhp rhn vcm vcm vss qh vcm vss vdd icmph lpf_strongarm
+rhbp rhp vcm 1g
+rhbn rhn vcm 1g
 
 * DC PATHS
 * Left open, the y nodes failed every DC method, and the operating point fell
@@ -87,6 +98,7 @@ lax axp axn 1k
 lay ayp ayn 1k
 lbx bxp bxn 1k
 lby byp byn 1k
+lrh rhp rhn 1k
 
 * DIFFERENTIAL TEST CURRENTS
 iax axn axp dc 0 ac 1
@@ -94,9 +106,13 @@ iay ayn ayp dc 0 ac 1
 ibx bxn bxp dc 0 ac 1
 iby byn byp dc 0 ac 1
 irp rn rp dc 0 ac 1
+irh rhn rhp dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .csparam replica_c0_pf={replica_c0*1e12}
+.csparam replica_chop_pf={replica_chop*1e12}
+.csparam bank_share={bank_fixed+14*bank_lsb}
+.csparam bank_lsb_share={bank_lsb}
 .control
 ac lin 1 10meg 10meg
 let w = 2*pi*10e6
@@ -105,15 +121,17 @@ let ay_pf = 2*imag(1/v(ayp,ayn))/w*1e12
 let bx_pf = 2*imag(1/v(bxp,bxn))/w*1e12
 let by_pf = 2*imag(1/v(byp,byn))/w*1e12
 let replica_pf = 2*imag(1/v(rp,rn))/w*1e12
-print ax_pf ay_pf bx_pf by_pf replica_pf
+let replica_bank_pf = 2*imag(1/v(rhp,rhn))/w*1e12
+let replica_cell_side_pf = replica_pf - replica_bank_pf
+print ax_pf ay_pf bx_pf by_pf replica_pf replica_bank_pf replica_cell_side_pf
 
 * shares at the nominal code
-let share = 0.70 + 14*0.0213
+let share = bank_share
 let ax_share_err_pct = (ax_pf/(2.165*share)-1)*100
 let ay_share_err_pct = (ay_pf/(7.391*share)-1)*100
 let bx_share_err_pct = (bx_pf/(5.226*share)-1)*100
 let by_share_err_pct = (by_pf/(3.062*share)-1)*100
-let replica_share_err_pct = (replica_pf/(replica_c0_pf*(share-0.5*0.0213))-1)*100
+let replica_share_err_pct = ((replica_pf+replica_chop_pf/2)/(replica_c0_pf*(share-0.5*bank_lsb_share))-1)*100
 print ax_share_err_pct ay_share_err_pct bx_share_err_pct by_share_err_pct replica_share_err_pct
 .endc
 .end

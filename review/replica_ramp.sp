@@ -22,18 +22,20 @@ rsp in_s inp 500
 rsn in_s inn 500
 
 * ONE TRIAL
-* Reset until the window opens, a window of one period with the chop in its
-* middle, and the strobe half a period after the window closes, as the
-* controller runs it. Edges of 100 ps.
+* Reset until the window opens, the cell on the bank straight for half a
+* period, a half-period gap in which the input and the bank orientation cross
+* over, the cell on the bank crossed for half a period, and the strobe half a
+* period after the window closes, as the controller runs it. Edges of 100 ps.
 vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0 0 {vdd*(code-2*floor(code/2))}
 vrsti rsti 0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0)
-vinteg integ 0 pwl(0 0 {topen} 0 {topen+100p} {vdd} {topen+tclk} {vdd} {topen+tclk+100p} 0)
+vinteg integ 0 pwl(0 0 {topen} 0 {topen+100p} {vdd} {topen+tclk/2} {vdd} {topen+tclk/2+100p} 0
++ {topen+tclk} 0 {topen+tclk+100p} {vdd} {topen+3*tclk/2} {vdd} {topen+3*tclk/2+100p} 0)
 vchop chop 0 pwl(0 0 {topen+tclk/2} 0 {topen+tclk/2+100p} {vdd} {topen+3*tclk/2} {vdd} {topen+3*tclk/2+100p} 0)
-vstrobe strobe 0 pwl(0 0 {topen+3*tclk/2} 0 {topen+3*tclk/2+100p} {vdd} {topen+2*tclk} {vdd} {topen+2*tclk+100p} 0)
+vstrobe strobe 0 pwl(0 0 {topen+2*tclk} 0 {topen+2*tclk+100p} {vdd} {topen+5*tclk/2} {vdd} {topen+5*tclk/2+100p} 0)
 
 xdut vdd vss inp inn outp outn vcm iref code4 code3 code2 code1 code0 rsti integ chop strobe comp lpf_top
 cloadp outp 0 0.5p
@@ -44,26 +46,26 @@ cloadn outn 0 0.5p
 
 * HELD RAMP
 * The ideal ratio is that of C0 to the replica bank at the code, with the
-* fixed part half an LSB below 0.70 C0 and moved by lpf_top's replica_trim
+* fixed part half an LSB below bank_fixed C0 and moved by lpf_top's replica_trim
 * (in quarter-LSB steps).
 .meas tran vstepp find v(xdut.vstepp) at={topen-10n}
 .meas tran vstepn find v(xdut.vstepn) at={topen-10n}
 .meas tran vrefp find v(xdut.vrefp) at={topen-10n}
 .meas tran vrefn find v(xdut.vrefn) at={topen-10n}
-.meas tran rampp find v(xdut.rampp) at={topen+3*tclk/2-2n}
-.meas tran rampn find v(xdut.rampn) at={topen+3*tclk/2-2n}
+.meas tran rampp find v(xdut.rampp) at={topen+2*tclk-2n}
+.meas tran rampn find v(xdut.rampn) at={topen+2*tclk-2n}
 .meas tran vstep param='vstepp-vstepn'
 .meas tran vref param='vrefp-vrefn'
 .meas tran ramp param='rampp-rampn'
-.meas tran closep find v(xdut.rampp) at={topen+tclk+5n}
-.meas tran closen find v(xdut.rampn) at={topen+tclk+5n}
+.meas tran closep find v(xdut.rampp) at={topen+3*tclk/2+5n}
+.meas tran closen find v(xdut.rampn) at={topen+3*tclk/2+5n}
 .meas tran droop_pct param='((rampp-rampn)/(closep-closen)-1)*100'
 .meas tran ramp_mv param='ramp*1e3'
 .meas tran vstep_mv param='vstep*1e3'
 .meas tran vref_mv param='vref*1e3'
 .meas tran ratio param='ramp/(3.14159265*vstep)'
 .meas tran ladder_ratio param='vref/vstep'
-.meas tran ratio_ideal param='1/(0.70-0.5*0.0213+0.0213*code+0.25*0.0213*replica_trim)'
+.meas tran ratio_ideal param='1/(bank_fixed-0.5*bank_lsb+bank_lsb*code+0.25*bank_lsb*replica_trim)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
 

@@ -10,18 +10,23 @@ module lpf_cal_ctrl #(
     input  logic            COMP,        // ramp passed V_REF
     output logic [BITS-1:0] CODE,
     output logic            RSTI,        // replica bank held at VCM
-    output logic            INTEG,       // integration window
-    output logic            CHOP,
+    output logic            INTEG,       // cell connected to the bank
+    output logic            CHOP,        // input and bank crossed
     output logic            STROBE,
     output logic            DONE
 );
 
     // TRIAL PHASES
-    // One trial is six periods: three of bank reset (the first also sets the
-    // trial bit), one of integration, one of hold with the strobe in its middle,
-    // and one in which the decision is taken.
+    // One trial is six periods. The bank is reset from the middle of the
+    // decide period to the middle of the third period (the first period also
+    // sets the trial bit). The cell then charges the bank straight for half a
+    // period, is cut off for the gap period's first half while its input
+    // crosses over, and charges it crossed for that period's second half. The
+    // strobe is in the middle of the hold period, and the decision is taken at
+    // the end of the decide period.
     localparam int PHASES = 6;
-    localparam int PHASE_WINDOW = 3;
+    localparam int PHASE_OPEN = 2;
+    localparam int PHASE_GAP = 3;
     localparam int PHASE_HOLD = 4;
     localparam int PHASE_DECIDE = 5;
 
@@ -33,8 +38,14 @@ module lpf_cal_ctrl #(
     logic [2:0]         bit_index;
     logic [BITS-1:0]    result;              // bits already decided
     logic [BITS-1:0]    kept;
+    logic               first_half;          // straight half of the window
 
     assign kept = result | (COMP ? (BITS'(1) << bit_index) : '0);
+
+    // The two halves of the window are the clock's low halves around the gap,
+    // so their lengths match whatever the duty cycle. first_half and CHOP
+    // change on opposite edges, so the gate cannot glitch.
+    assign INTEG = first_half ^ CHOP;
 
     // SEQUENCE
     always_ff @(posedge CLK or negedge RSTN) begin
@@ -45,8 +56,7 @@ module lpf_cal_ctrl #(
             bit_index    <= 3'(BITS - 1);
             result       <= '0;
             CODE         <= '0;
-            RSTI         <= 1'b1;
-            INTEG        <= 1'b0;
+            CHOP         <= 1'b0;
             DONE         <= 1'b0;
         end else begin
             case (state)
@@ -62,8 +72,7 @@ module lpf_cal_ctrl #(
 
                 SEARCH: begin
                     phase <= (phase == 3'(PHASES - 1)) ? '0 : phase + 3'd1;
-                    RSTI  <= (phase + 3'd1 != 3'(PHASE_WINDOW)) && (phase + 3'd1 != 3'(PHASE_HOLD));
-                    INTEG <= (phase + 3'd1 == 3'(PHASE_WINDOW));
+                    CHOP  <= (phase + 3'd1 == 3'(PHASE_GAP));
 
                     // keep the bit when the ramp passed V_REF
                     if (phase == 3'(PHASE_DECIDE)) begin
@@ -80,23 +89,25 @@ module lpf_cal_ctrl #(
                 end
 
                 default: begin
-                    RSTI  <= 1'b1;
-                    INTEG <= 1'b0;
+                    CHOP <= 1'b0;
                 end
             endcase
         end
     end
 
     // MID-PERIOD EDGES
-    // The chop falls in the middle of the window and the strobe half a period
-    // after the window closes, so both are taken on the falling edge.
+    // The reset ends and the window opens in the middle of the open period,
+    // the second half starts in the middle of the gap period, and the strobe
+    // comes half a period after the window closes.
     always_ff @(negedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            CHOP   <= 1'b0;
-            STROBE <= 1'b0;
+            RSTI       <= 1'b1;
+            first_half <= 1'b0;
+            STROBE     <= 1'b0;
         end else begin
-            CHOP   <= INTEG;
-            STROBE <= (state == SEARCH) && (phase == 3'(PHASE_HOLD));
+            RSTI       <= !((state == SEARCH) && (phase >= 3'(PHASE_OPEN)) && (phase <= 3'(PHASE_HOLD)));
+            first_half <= (state == SEARCH) && (phase == 3'(PHASE_OPEN));
+            STROBE     <= (state == SEARCH) && (phase == 3'(PHASE_HOLD));
         end
     end
 

@@ -15,11 +15,11 @@ xdamp VDD VSS XN XP XP XN VCM IB[1] lpf_gm
 xfwd  VDD VSS XP XN OUTP OUTN VCM IB[0] lpf_gm
 
 * BANKS
-* The fixed part is 0.70 of the node's share less what the cells and wiring
+* The fixed part is bank_fixed of the node's share less what the cells and wiring
 * already put there, so the code sets the same fraction on every node. The bank
 * takes back its own off-state residue.
-xbxp VSS XP   B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cx} cfix={0.70*cx-parx}
-xbxn VSS XN   B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cx} cfix={0.70*cx-parx}
-xbyp VSS OUTP B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cy} cfix={0.70*cy-pary}
-xbyn VSS OUTN B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cy} cfix={0.70*cy-pary}
+xbxp VSS XP   B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cx} cfix={bank_fixed*cx-parx} lsb_share={bank_lsb}
+xbxn VSS XN   B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cx} cfix={bank_fixed*cx-parx} lsb_share={bank_lsb}
+xbyp VSS OUTP B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
+xbyn VSS OUTN B[4] B[3] B[2] B[1] B[0] lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_share={bank_lsb}
 .ends lpf_biquad

@@ -2,10 +2,17 @@
 
 * NODE SETTINGS
 * The non-MIM capacitance per side of each node at the nominal code, which its
-* fixed part leaves room for, and the replica's own. Benches that build a node
+* fixed part leaves room for, and the replica's own: its node in the window
+* and its cell side, both from the node run at tt. Benches that build a node
 * or the replica alone take these names and keep no numbers of their own.
 .param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
-.param replica_c0=4p replica_par=0.156p replica_trim=-22
+.param replica_c0=4p replica_par=0.460p replica_chop=0.384p replica_trim=-1
+
+* BANK
+* Every node's bank is bank_fixed of its share plus five binary bits of
+* bank_lsb of its share. The span covers the slowest and fastest crossings of
+* the specified ranges with two codes spare at each end.
+.param bank_fixed=0.695 bank_lsb=0.024
 
 .subckt lpf_top VDD VSS INP INN OUTP OUTN VCM IREF CODE[4] CODE[3] CODE[2] CODE[1] CODE[0]
 + RSTI INTEG CHOP STROBE COMP
@@ -24,8 +31,8 @@ xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
-+ c0={replica_c0} par={replica_par} trim={replica_trim}
-xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B INTEG_B ICMP lpf_strongarm
++ c0={replica_c0} par={replica_par} chop={replica_chop} trim={replica_trim}
+xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B WINDOW_B ICMP lpf_strongarm
 
 * CONTROL DRIVERS
 * Each code bit drives ten bank switches; the window lines drive one switch set.
@@ -37,6 +44,9 @@ xdrv0 B[0] CODE[0] VDD VSS sg13g2_buf_4
 xdrvr RSTI_B RSTI VDD VSS sg13g2_buf_2
 xdrvi INTEG_B INTEG VDD VSS sg13g2_buf_2
 xdrvc CHOP_B CHOP VDD VSS sg13g2_buf_2
+* The comparator holds its reference from the window's first half to the end
+* of its second, across the gap in which INTEG is low.
+xdrvw WINDOW_B INTEG CHOP VDD VSS sg13g2_or2_2
 xdrvs STROBE_B STROBE VDD VSS sg13g2_buf_2
 xdrvq COMP COMP_L VDD VSS sg13g2_buf_1
 .ends lpf_top
