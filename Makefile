@@ -89,6 +89,19 @@ $(REVIEW_RUNS:%=review-%): review-%: all
 	{ echo "# signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*)"; \
 	  signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) 2>&1; } | tee doc/runs/$*.txt
 
+# One trial of lpf_top at code 16 and tt: the reference that the comparator
+# stores against V_REF on the taps, with the held ramp moved across it by the
+# window (dwin), with CHOP falling as RSTI rises instead of with the strobe,
+# and with INTEG rising 5 ns after RSTI falls
+COMPARATOR_REFERENCE_AT := dwin=0,-20e-12,-85e-12 chopfall=2 integdelay=5e-9
+.PHONY: review-comparator-reference
+review-comparator-reference: all
+	@mkdir -p doc/runs
+	{ for at in $(COMPARATOR_REFERENCE_AT); do \
+	    echo "# signoff sim review/review.toml comparator_reference --corner tt --samples 0 --at $$at -j 2"; \
+	    signoff sim review/review.toml comparator_reference --corner tt --samples 0 --at $$at -j 2 --out build/signoff/comparator_reference 2>&1; \
+	  done; } | tee doc/runs/comparator_reference.txt
+
 # The comparator's trip bench over 30 mismatch samples at tt
 .PHONY: review-comparator-mismatch
 review-comparator-mismatch: all
@@ -102,6 +115,25 @@ recal-temperature: all
 	@mkdir -p doc/runs
 	{ echo "# signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85"; \
 	  signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85 2>&1; } | tee doc/runs/recal_temperature.txt
+
+# The calibration from reset at the three locked corners, with each trial's
+# overdrive against V_REF as the comparator stored it, its decision and the
+# count of wrong decisions, taken from each corner's run.log
+.PHONY: cal-wave-corners
+cal-wave-corners: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml cal_wave --corner tt,ss_cold,ff_hot --samples 0 -j 2"; \
+	  signoff sim review/review.toml cal_wave --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/cal_wave_corners 2>&1; \
+	  echo "# each trial's overdrive (mV) and decision (1 high), then the wrong decisions and the code, from each run.log"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    log=build/signoff/cal_wave_corners/spec/cal_wave/$$corner/run.log; \
+	    test -s $$log || { echo "$$corner: no run.log"; continue; }; \
+	    awk -v corner=$$corner '$$2 == "=" { value[$$1] = $$3 } \
+	      function get(name) { if (!(name in value)) { printf "%s: no %s in run.log\n", corner, name; exit 1 } return value[name] } \
+	      END { for (trial = 1; trial <= 5; trial++) \
+	              printf "%s trial %d: overdrive_mv %.4f decision %d\n", corner, trial, get("overdrive" trial "_mv"), get("decision" trial); \
+	            printf "%s: wrong_trials %d code %d\n", corner, get("wrong_trials"), get("code") }' $$log; \
+	  done; } | tee doc/runs/cal_wave_corners.txt
 
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
