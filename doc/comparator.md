@@ -82,6 +82,45 @@ bank reset, and a plate that reached the bank before the reset switches opened
 would lose its reference charge to VCM. The error would be up to the ratio of
 the hold capacitance to the bank's, 0.35% of V_REF.
 
+## Reference in a calibration trial
+
+In lpf_top the replica's input switches draw charge from the ladder's V_STEP
+taps as the window opens and at the chop, and the string passes part of it to
+the reference taps. V_REF falls by up to 1.95 mV in the window and is still
+0.39 mV low at the strobe at tt, recovering before the next trial. The
+comparator's gates are released before the disturbance reaches the taps, so
+the reference it stores is V_REF just before the window, and what happens on
+the taps afterwards moves the plates and gates together. A trial is therefore
+judged against V_REF at the opening edge, not at the strobe.
+
+The one-trial bench comparator_reference (`make review-comparator-reference`,
+tt, code 16, extracted lpf_gm) drives lpf_top with the controller's edges and
+finds the stored reference from the gate and plate nodes, with k taken from
+the window and the hold. The held ramp is moved by shortening the window by a
+few tens of picoseconds.
+
+| run | ramp less stored reference (mV) | ramp less V_REF at the strobe (mV) | stored reference less V_REF before the window (mV) | gate difference as the latch decides (uV) | decision |
+|---|---|---|---|---|---|
+| controller's edges | +0.155 | +0.520 | -0.021 | 146.8 | high |
+| window 20 ps shorter | +0.092 | +0.458 | -0.021 | 98.2 | high |
+| window 85 ps shorter | -0.114 | +0.252 | -0.021 | -59.6 | low |
+| CHOP falls as RSTI rises | +0.155 | +0.520 | -0.021 | 151.2 | high |
+| INTEG rises 5 ns after RSTI falls | | | +0.001 | | |
+
+The decision follows the stored reference, also where V_REF at the strobe
+lies 0.25 mV below the ramp. CHOP's falling edge, which the controller places
+on the strobe's edge, moves the gate difference by 4.4 uV (about 6 uV at the
+input). The replica's switches moving at the same edge as the gates are
+released move the stored reference by 0.02 mV, as the late INTEG shows. In
+that run the plates sit on the bank until INTEG rises, so its ramp is not a
+trial's and only its stored reference is given.
+
+In the whole calibration from reset (`make cal-wave-corners`, extracted
+lpf_gm) every trial at tt, ss_cold and ff_hot was decided right against V_REF
+at the opening edge. The smallest overdrives were -0.010 mV at tt (trial 1, low), +0.30 mV at ss_cold and
++0.14 mV at ff_hot (trial 5, both high). At tt the first trial's ramp lay
+0.38 mV above V_REF at the strobe, which had been taken for a wrong decision.
+
 ## Sizes that matter
 
 | device | size | reason |

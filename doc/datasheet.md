@@ -193,10 +193,12 @@ the calibration clock stopped (noise bench, extracted). It peaks at
 The replica's held ramp against V_REF at each of the five trials, with the
 strobes, COMP and the code bits, from reset release to DONE at tt (cal_wave
 review bench, extracted, controller in d_cosim). In the first trial (code
-16) the held ramp was 0.38 mV above V_REF at the strobe and the comparator
-decided low, so the search ended on 15 where the ramp alone gives 16. Both
-codes give a cutoff within the limits (10.12 and 9.90 MHz). The comparator's
-trip bench gives an offset of 1.2 uV, and the cause is not yet found.
+16) the held ramp was 0.010 mV below V_REF as the comparator stored it on the
+window's opening edge, and the comparator decided low, so the search ended on
+15. The V_REF trace is 0.39 mV lower at the strobe, because the replica's
+input switches pull the ladder down during the window, and that does not
+reach the decision (comparator note). Both codes give a cutoff within the
+limits (10.12 and 9.90 MHz).
 
 ![Model response at tt](datasheet_model_response.png)
 

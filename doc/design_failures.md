@@ -215,15 +215,34 @@ leaves the comparator out of that run and adds its input capacitance in the
 window (1.2 fF, from the trip run) to the replica node. The run also sets
 rshunt = 1e12, which took the tt run from 75 s to 20 s.
 
-## First trial decided against the held ramp (open)
+## First trial judged against a disturbed V_REF
 In the calibration at tt the held ramp of the first trial (code 16) was
 0.38 mV above V_REF at the strobe, and the comparator decided low, so the
-search ended on code 15 where the ramp alone gives 16 (cal_wave review
-bench and a hand run of the ac bench's calibration deck, extracted). The
-trip bench gives an offset of 1.2 uV. Both codes meet the cutoff limits
-(10.12 and 9.90 MHz). We have not found the cause. V_REF moves by about
-1 mV within each trial, so the comparator's stored reference and the value
-at the strobe may differ.
+search ended on code 15 (cal_wave review bench, extracted lpf_gm). The
+decision was right. The comparator stores V_REF as its gates are released on
+the falling RSTI edge that opens the window, and the held ramp lay 0.010 mV
+below V_REF at that edge. After the edge the replica's input switches draw
+charge from the ladder's V_STEP taps at the window's opening and at the chop,
+and the string passes it on to the reference taps, so at the strobe V_REF was
+still 0.39 mV low. The bench had taken the overdrive against that value.
+
+The one-trial bench comparator_reference (`make review-comparator-reference`,
+tt, extracted lpf_gm) finds the stored reference from the comparator's gate
+and plate nodes. It lies 0.021 mV below V_REF before the window, while V_REF
+on the taps falls by up to 1.95 mV in the window. With the held ramp 0.114 mV
+below the stored reference the comparator decided low, although the ramp was
+still 0.25 mV above V_REF at the strobe. CHOP falling on the strobe's edge
+moves the comparator's input by about 6 uV, and the replica's switches moving
+on the edge at which the gates are released move the stored reference by
+0.02 mV, so neither can flip a decision with 0.1 mV of overdrive (comparator
+note, section Reference in a calibration trial).
+
+The circuit and the controller are unchanged. cal_wave now takes each trial's
+overdrive against V_REF at the opening edge and counts the trials decided
+wrong with at least 0.1 mV of overdrive, and `make cal-wave-corners` found
+none at tt, ss_cold or ff_hot. At tt the first trial lies on the boundary
+between codes 15 and 16, so a held ramp 0.01 mV higher would end on 16, the
+code that the model chooses.
 
 ## Calibrated cutoff over mismatch at ss_cold (open)
 `make model-mismatch` put 76 of 1000 draws at ss_cold above 10.5 MHz, every

@@ -101,11 +101,10 @@ cutoff was 0.4 to 2.0% above theirs (`make model-corners` against
 
 A code step moves the cutoff by about 2.2%, so the agreement depends on both
 calibrations choosing the same code. At tt the model chooses 16 and the
-transistors 15: in the transistors' first trial (code 16) the held ramp was
-0.38 mV above V_REF at the strobe and the comparator still decided low. The
-comparator's trip bench gives an offset of 1.2 uV, and we have not found the
-cause. The model follows the ramp, and its cutoff is then 1.4% below the
-transistors'.
+transistors 15: in the transistors' first trial (code 16) the held ramp lay
+0.010 mV below the reference that the comparator stored, so the trial sits on
+the boundary between the two codes. The model keeps the bit, and its cutoff
+is then 1.4% below the transistors'.
 
 ## Records
 
