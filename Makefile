@@ -137,7 +137,7 @@ cal-wave-corners: all
 
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
-CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,ff_cold_plow_lowv,ss_hot_phigh,ss_hot_phigh_highv,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_BENCHES := comparator replica cmfb startup ac thd
 JOBS ?= 6
 .PHONY: crossings cal-mismatch mismatch-sources review-corners
@@ -153,18 +153,24 @@ crossings: all
 	  echo "# signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
 	  signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings_gm 2>&1; } | tee doc/runs/crossings.txt
 
-# The ac bench over 30 fixed-seed mismatch samples at tt, each sample's code and cutoff listed
+# The replica's decision point against the filter's ideal code at the three
+# locked corners and every crossing, the replica's trim held as lpf_top sets it
+TRIM_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+.PHONY: trim
+trim: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/crossings.toml trim --corner $(TRIM_CORNERS) --samples 0 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml trim --corner $(TRIM_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/trim 2>&1; } | tee doc/runs/trim.txt
+
+# The ac bench over 30 fixed-seed mismatch samples at each locked corner,
+# each sample's code and cutoff listed with the spread at each corner
+MISMATCH_CORNERS := tt,ss_cold,ff_hot
 cal-mismatch: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim signoff/lpf.toml ac --corner tt --samples 30 -j $(JOBS)"; \
-	  signoff sim signoff/lpf.toml ac --corner tt --samples 30 -j $(JOBS) --out build/signoff/cal_mismatch 2>&1; \
-	  echo "# each sample's code and cutoff (MHz), from its command.log"; \
-	  for log in build/signoff/cal_mismatch/spec/ac/tt_sample_*/command.log; do \
-	    echo "$$(basename $$(dirname $$log)) $$(awk '$$1 == "code" || $$1 == "fc_mhz" {printf "%s %s ", $$1, $$3}' $$log)"; \
-	  done | sort -V | tee build/signoff/cal_mismatch/samples.txt; \
-	  awk '{ for (i = 1; i < NF; i++) if ($$i == "fc_mhz") { n++; s += $$(i+1); q += $$(i+1)^2 } } \
-	    END { m = s/n; d = sqrt((q - n*m*m)/(n - 1)); printf "# %d samples: mean %.4f MHz, sigma %.4f MHz (%.2f%%)\n", n, m, d, 100*d/m }' \
-	    build/signoff/cal_mismatch/samples.txt; } | tee doc/runs/cal_mismatch.txt
+	{ echo "# signoff sim signoff/lpf.toml ac --corner $(MISMATCH_CORNERS) --samples 30 -j $(JOBS)"; \
+	  signoff sim signoff/lpf.toml ac --corner $(MISMATCH_CORNERS) --samples 30 -j $(JOBS) --out build/signoff/cal_mismatch 2>&1; \
+	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread at each corner"; \
+	  python3 review/mismatch_summary.py build/signoff/cal_mismatch; } | tee doc/runs/cal_mismatch.txt
 
 # Each random source of the calibrated cutoff alone, 30 samples at tt: the
 # replica's held ramp over V_STEP, the ladder's V_REF over V_STEP and the
