@@ -6,7 +6,7 @@
 * and its cell side, both from the node run at tt. Benches that build a node
 * or the replica alone take these names and keep no numbers of their own.
 .param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
-.param replica_c0=4p replica_par=0.460p replica_chop=0.384p replica_trim=-1
+.param replica_c0=4p replica_par=0.476p replica_chop=0.399p replica_trim=-2
 
 * BANK
 * Every node's bank is bank_fixed of its share plus five binary bits of
