@@ -21,26 +21,84 @@ calibrated cutoff stays inside its limits at every locked corner and crossing
 (`make crossings`), so the budget's 200 is not met and the cell is left as it
 is.
 
-## Replica trim of -22 quarter-LSB steps
-The architecture expects trims of a few quarter-LSB steps. The replica's held
-ramp is about 8.5% below its ideal value at the nominal code, most of it
-charge shared at the chop by the cell's own output capacitance, and the
-filter's cutoff at the nominal code is 3.5% high. Both are systematic, so the
-replica's fixed part is trimmed by -22 steps (11.7% of C0). The trim was found
-with the extracted lpf_gm and the comparator with stored offsets, from the
-replica ramp at two codes and the filter's cutoff at five codes, at the three
-corners (doc/runs/trim.txt). In that run the replica's decision point sits 1.5
-LSB below the filter's ideal code at ss_cold and 0.3 LSB below it at ff_hot,
-with tt between them, so the calibration carries about 1.2 LSB (2.6%) of
-corner-dependent tracking error between the replica and the filter. The
-trim centres tt, where the mismatch row is judged, and the calibrated cutoff
-then lands on 10.12, 10.16 and 9.86 MHz at tt, ss_cold and ff_hot.
+## Replica window with a gap
+The architecture chops the replica by swapping its input and output together
+in the middle of a one-period window that INTEG opens and closes on rising
+edges. The swap moved the cell side's own capacitance (about 0.4 pF per side)
+from one bank plate to the other, which lost about 7% of the ramp, and the
+cell's excess delay, the input switches' resistance and the output switches'
+I Ron drop all entered the ramp at the swap. With a trim of -22 quarter-LSB
+steps found at tt, the decision point sat 1.5 LSB below the filter's ideal
+code at ss_cold.
+
+The window is now two half-periods of charging around a half-period gap:
+
+| edge | clock | INTEG | CHOP | replica |
+|---|---|---|---|---|
+| open | falling, middle of the third period of a trial | rises | low | RSTI falls, cell on the bank straight |
+| gap | rising | falls | rises | cell side off the bank and shorted, input crosses over |
+| second half | falling | rises | high | cell on the bank crossed |
+| close | rising | falls | falls | bank holds, strobe half a period later |
+
+The input rests on the straight step between trials, and the input and the
+bank orientation follow CHOP through a delay chain of about 7 ns in
+lpf_intsw, so no input edge lies inside a charging half and the replica does
+not see the cell's excess delay. Both halves are low halves of the clock, so
+their lengths match whatever the duty cycle. The comparator holds its
+reference through the gap, because lpf_top gives it INTEG or CHOP as its
+window line (an sg13g2_or2_2). The controller keeps its ports. INTEG is the
+exclusive OR of a register on the falling edge and CHOP, which change on
+opposite edges.
+
+At the second half's start the shorted cell side joins the bank, which loses
+half the cell side's capacitance worth of charge. lpf_replica's fixed part
+leaves room for it (replica_chop, half of it counted), beside the node's own
+non-MIM capacitance in the window (replica_par), both from the node run at
+tt. The trim is then -2 quarter-LSB steps, and the decision point lies within
+-0.27 to +0.34 LSB of the filter's ideal code at the three locked corners and
+the twelve crossings (`make trim`, doc/runs/trim.txt). The replica design
+note has the terms at the three corners.
+
+## Replica's output conductance
+The architecture gives the replica's node the filter's output conductance per
+unit capacitance, with a second cell whose output sits on the cell side of
+the chopper and whose inputs rest on VCM, so that the replica's droop matches
+the filter's cutoff loss from finite A0. We built it and ran the trim bench at
+the three corners and the crossings (doc/runs/trim_load_cell.txt, with the
+window already split as above). The decision point then spread over 1.87 LSB,
+from -1.16 LSB at ss, 1.08 V, 85 C with high passives to +0.71 LSB at ff,
+1.32 V, -40 C with low passives, against 0.62 LSB with one cell. The replica's
+droop follows the cells' output conductance at the ramp's full swing, which
+at 1.08 V and 85 C is up to twice the small-signal conductance that sets the
+filter's loss, so the second cell overcompensated where A0 is lowest. With
+one cell the replica droops by about half the filter's loss, and that
+remainder and the filter's excess cutoff from the cells' excess phase, which
+both rise with temperature, move the tracking in opposite directions. The
+replica keeps one cell.
 
 ## Cell capacitance on the integrating nodes
 The architecture booked the cells' own capacitance at 7.9% of node x of
 section A. lpf_gm presents 183 fF per side at its inputs and 104 fF at its
 outputs, so the non-MIM part is about a quarter of node x. The fixed parts
 were set from the node review run, not from the plan's estimates.
+
+The replica's node had a smaller non-MIM share than the y nodes that set the
+filter's cutoff, so a MIM corner of 10% moved the decision point by about
+0.35 LSB against the filter's ideal code. Two NMOS gate capacitors of 12u/2u
+(about 0.3 pF per side, the gate area of one and a half cell inputs) on the
+replica's bank nodes, in lpf_intsw, make the shares equal.
+
+## Bank span
+The architecture's bank is 0.70 of the node's nominal capacitance plus five
+bits of 0.0213. The filter's ideal code at the fastest crossing (ff, -40 C,
+passives low, 1.32 V) came out at 32.1 on that bank, and at the slowest (ss,
+85 C, passives high, 1.08 V) at 4.2 (trim bench, doc/runs/trim_load_cell.txt).
+Two codes spare at each end and a fixed part of at most 0.70 (so that a gm/C
+30% low is still covered) need an LSB of at least 0.0236. The banks are now
+0.695 plus five bits of 0.024 (bank_fixed and bank_lsb in lpf_top), so codes 0
+to 31 span 0.695 to 1.439 of the share. tt calibrates on code 14, where the
+nodes sit 3.1% above their share because the cells' excess phase raises the
+filter's cutoff more than finite A0 lowers it.
 
 ## Ladder voltages
 At tt the ladder gives V_STEP = 47.2 mV and V_REF = 148.5 mV rather than 44.5

@@ -319,3 +319,51 @@ model_cutoff, on the model_cal bench, whose block runs go side by side and
 which took 43 to 54 s a corner in hand runs with two block runs at a time.
 CI has not been rerun with it, so whether it comes under 30 minutes is not
 known.
+
+## Charge lost at the chop, and the replica's corners
+With the trim of -22 quarter-LSB steps found at tt, the trim bench put the
+replica's decision point 0.54 LSB below the filter's ideal code at ss_cold
+and the crossings spread over about 2 LSB. Runs of a one-trial replica deck
+with one piece changed at a time (held ramp at two codes, cutoff at three,
+hand runs at tt, at single-factor corners and at ss_cold and ff_hot) showed
+three causes. The swap in mid-window moved the cell side's 0.3 to 0.4 pF from
+one bank plate to the other and lost 7.2% of the ramp at tt and 7.5% at
+ss_cold. The output switches' I Ron drop (about 7 mV at tt) was swapped with
+it, and switches four times as wide moved ss_cold by 0.57 LSB. The input
+switched at the same edges as the bank, so the cell's excess delay and the
+input's RC entered the ramp three times, in the direction that adds to the
+filter's own excess cutoff. We split the window around a half-period gap in
+which the cell side is shorted and the input crosses over (architecture
+departures, section Replica window with a gap). The chop then costs half the
+cell side's capacitance, which the fixed part now leaves room for.
+
+## Second cell on the replica node
+The architecture's second cell on the replica's cell side, meant to give the
+replica the filter's loss from finite A0, widened the spread of the decision
+point from about 1.4 LSB to 1.9 LSB over the locked corners and crossings,
+with the hot corners at 1.08 V moving furthest (doc/runs/trim_load_cell.txt).
+The replica's droop follows the output conductance at the ramp's full swing,
+up to twice the small-signal one at 1.08 V and 85 C. The second cell was
+taken out (architecture departures, section Replica's output conductance).
+
+## Replica node short of non-MIM capacitance
+With the gap and one cell, the decision point at the crossings with high
+passives lay 0.66 to 0.74 LSB below the same crossings with low passives,
+because a MIM corner moved the replica's node more than the filter's y
+nodes, whose non-MIM share is larger. Gate capacitors of 12u/2u on the
+replica's bank nodes brought the pairs within 0.2 LSB (trim bench,
+doc/runs/trim.txt).
+
+## Idle short at ss_cold
+With the input resting on the step, the cell's signal current flows through
+the idle short between windows, and the short's drop is what the cell side
+carries onto the bank at each half's start. The first short (NMOS 8u, PMOS
+16u) left 5.0 mV at ss_cold, where its NMOS is off at VCM, and 1.9 mV at tt
+(replica review bench). A PMOS of 48u brought it to 1.7 mV at ss_cold and
+0.6 mV at tt.
+
+## Bank span at the fast cold crossing
+On the bank of 0.70 of the share plus 0.0213 a code, the filter's ideal code
+was 32.1 at ff, -40 C, 1.32 V with low passives, beyond the bank, and 4.2 at
+ss, 85 C, 1.08 V with high passives (doc/runs/trim_load_cell.txt). The banks
+are now 0.695 plus 0.024 a code (architecture departures, section Bank span).
