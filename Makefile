@@ -135,6 +135,21 @@ cal-wave-corners: all
 	            printf "%s: wrong_trials %d code %d\n", corner, get("wrong_trials"), get("code") }' $$log; \
 	  done; } | tee doc/runs/cal_wave_corners.txt
 
+# Each systematic difference between the replica and a filter node at the
+# three locked corners, with trim.py's tracking beside their sum, and each
+# corner's figures one to a line. The bench runs two ngspice processes
+# itself, so the corners go one at a time.
+.PHONY: fidelity
+fidelity: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/review.toml fidelity --corner tt,ss_cold,ff_hot --samples 0 -j 1"; \
+	  signoff sim review/review.toml fidelity --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/fidelity 2>&1; \
+	  for corner in tt ss_cold ff_hot; do \
+	    log=build/signoff/fidelity/spec/fidelity/$$corner/command.log; \
+	    echo "# $$corner, from its command.log"; \
+	    if test -s $$log; then cat $$log; else echo "$$corner: no command.log"; fi; \
+	  done; } | tee doc/runs/fidelity.txt
+
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_cold_plow,ff_cold_phigh,sf_cold,sf_hot,fs_cold,fs_hot
