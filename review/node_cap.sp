@@ -77,14 +77,15 @@ xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
 * The same node with the window shut: the bank side alone, so that the
 * difference is the cell side, which swaps its charge at the chop. The
-* comparator stays as in the window. 1 GOhm to VCM sets the floating bank's
-* DC level and is 1e-5 of its admittance at 10 MHz.
+* comparator stays as in the window. 1 MOhm to VCM sets the floating bank's
+* DC level and adds only a real part to its admittance. With 1 GOhm the load
+* gates' and switches' leakage held the bank at 0.57 V instead of VCM at tt.
 iirh vdd irh 10u
 xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} par={replica_par} chop={replica_chop} trim=0
 iicmph vdd icmph 10u
 xcmph vdd vss rhp rhn vcm vcm vss qh vcm vss vdd icmph lpf_strongarm
-rhbp rhp vcm 1g
-rhbn rhn vcm 1g
+rhbp rhp vcm 1meg
+rhbn rhn vcm 1meg
 
 * DC PATHS
 * Left open, the y nodes failed every DC method, and the operating point fell
