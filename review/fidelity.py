@@ -37,7 +37,7 @@ FIT_END = 1e-9          # and before it closes
 SUM_TOLERANCE = 0.002   # parts against the node run, of the node
 
 NODES = ("ax", "ay", "bx", "by")
-SECTIONS = {"xsecta": ("ax", "ay"), "xsectb": ("bx", "by")}
+SECTIONS = ("xsecta", "xsectb")
 
 # Cells on each node of the node run: outputs, inputs, and whether the
 # damping cell (both) is one of them
@@ -291,30 +291,38 @@ def ramp_terms(ramp, straight, ideal, droop_fraction, sag):
     return chop_loss, rest
 
 
-def tracking_terms(*, chop_loss, droop_fraction, sag, rest, c_window, chop_half, c_design,
-                   fc_ideal, fc_design, a0_term, tau_term, both_term, filter_rest, trim_lsb, ladder_lsb, n_r, n_f):
-    """Each term's share of the tracking (decision less ideal code) in LSB.
+def tracking_terms(*, code_r, code_f, n_r, n_f, replica_ideal, replica_factors, filter_ideal, filter_factors,
+                   decision_design, ideal_design, trim_lsb):
+    """Each term's share of the tracking (decision less ideal code) in LSB, and the decision and ideal code that they make.
 
-    A fraction x of the held ramp at a fixed code moves the decision by N_r x
-    and a fraction y of the cutoff moves the ideal code by N_f y, with N the
-    node's size in codes at each crossing. The replica's node counts with half
-    its cell side, as lpf_replica sizes it.
+    The decision is code_r - 0.5 + N_r (ramp / V_REF - 1) and the ideal code
+    code_f + N_f (fc / 10 MHz - 1), with N the node's size in codes at each
+    crossing, as trim.py interpolates. Each starts from the ideal cells on the
+    measured nodes (replica_ideal, filter_ideal: ramp over V_REF and cutoff over
+    10 MHz), and each factor in turn moves it by the difference it makes. The
+    design's ideal cells on the design's nodes give decision_design and
+    ideal_design, so the nodes' own terms are the measured nodes against them.
     """
-    c_effective = c_window + chop_half
-    return {
-        "trim_lsb": trim_lsb,
-        "ladder_lsb": ladder_lsb,
-        "replica_node_lsb": -n_r * math.log(c_effective / c_design),
-        "chop_lsb": n_r * (math.log(1 - chop_loss) + math.log(c_effective / c_window)),
-        "droop_lsb": n_r * math.log(1 - droop_fraction),
-        "sag_lsb": n_r * math.log(1 + sag),
-        "edges_lsb": n_r * math.log(1 + rest),
-        "filter_nodes_lsb": -n_f * math.log(fc_ideal / fc_design),
-        "a0_lsb": -n_f * math.log(1 + a0_term),
-        "excess_lsb": -n_f * math.log(1 + tau_term),
-        "a0_excess_lsb": -n_f * math.log(1 + both_term),
-        "filter_rest_lsb": -n_f * math.log(1 + filter_rest),
-    }
+    terms = {"trim_lsb": trim_lsb, "ladder_lsb": decision_design - ideal_design - trim_lsb}
+
+    ratio = replica_ideal
+    decision = code_r - 0.5 + n_r * (ratio - 1)
+    terms["replica_node_lsb"] = decision - decision_design
+    for name, factor in replica_factors.items():
+        ratio *= factor
+        moved = code_r - 0.5 + n_r * (ratio - 1)
+        terms[f"{name}_lsb"] = moved - decision
+        decision = moved
+
+    ratio = filter_ideal
+    ideal = code_f + n_f * (ratio - 1)
+    terms["filter_nodes_lsb"] = -(ideal - ideal_design)
+    for name, factor in filter_factors.items():
+        ratio *= factor
+        moved = code_f + n_f * (ratio - 1)
+        terms[f"{name}_lsb"] = -(moved - ideal)
+        ideal = moved
+    return terms, decision, ideal
 
 
 # SPICE SETTINGS
@@ -628,6 +636,7 @@ def main():
     sag = straight_step / v_step - 1
     crossed_sag = v_step_window / v_step - 1
     chop_loss, rest = ramp_terms(ramp, straight_ramp, ideal_ramp, replica_droop, sag)
+    chop_ladder = (1 + crossed_sag) / (1 + sag)
     shift_late, shift_early = (shifted_ramps[sign] / ramp - 1 for sign in (1, -1))
 
     # FILTER AT ITS IDEAL CODE
@@ -646,18 +655,20 @@ def main():
     ratio = 2 * gm * t_clk * v_step / (v_ref * c0)
     decision_design = (ratio - fixed) / lsb - 0.25 * trim_steps
     ideal_design = design_code(gm, shares, fixed, lsb)
-    trim_lsb = -0.25 * trim_steps
-    c_design = c0 * (fixed + (code_r - 0.5 + 0.25 * trim_steps) * lsb)
-    fc_design = cutoff(gm, 0, 0, [share * (fixed + code_f * lsb) for share in shares])
 
     # CLOSURE
     n_r = nodes_per_code(neighbours({code: run["ramp"] for code, run in replica_runs.items()}, code_r), code_r)
     n_f = nodes_per_code(neighbours(cutoffs, code_f), code_f)
-    terms = tracking_terms(
-        chop_loss=chop_loss, droop_fraction=replica_droop, sag=sag, rest=rest, c_window=c_window,
-        chop_half=chop_half, c_design=c_design, fc_ideal=fc_ideal, fc_design=fc_design, a0_term=a0_term,
-        tau_term=tau_term, both_term=both_term, filter_rest=filter_rest, trim_lsb=trim_lsb,
-        ladder_lsb=decision_design - ideal_design - trim_lsb, n_r=n_r, n_f=n_f)
+    c_effective = c_window + chop_half
+    terms, decision_terms, ideal_terms = tracking_terms(
+        code_r=code_r, code_f=code_f, n_r=n_r, n_f=n_f,
+        replica_ideal=2 * gm * t_clk * v_step / (v_ref * c_effective),
+        replica_factors={"chop_ladder": chop_ladder, "chop": (1 - chop_loss) * c_effective / c_window / chop_ladder,
+                         "droop": 1 - replica_droop, "sag": 1 + sag, "edges": 1 + rest},
+        filter_ideal=fc_ideal / trim.TARGET_HZ,
+        filter_factors={"a0": 1 + a0_term, "excess": 1 + tau_term, "a0_excess": 1 + both_term,
+                        "filter_rest": 1 + filter_rest},
+        decision_design=decision_design, ideal_design=ideal_design, trim_lsb=-0.25 * trim_steps)
     decision = crossed - 0.5
     tracking = decision - ideal
 
@@ -669,11 +680,11 @@ def main():
         replica_window_pf=c_window * 1e12, replica_cell_side_pf=2 * chop_half * 1e12,
         chop_loss_pct=chop_loss * 100, chop_allowance_pct=chop_half / (c_window + chop_half) * 100,
         replica_droop_pct=replica_droop * 100, droop_from_a0_pct=ramp / (2 * a0 * v_step) * 100,
-        step_sag_pct=sag * 100, step_sag_crossed_pct=crossed_sag * 100, edges_pct=rest * 100,
+        step_sag_pct=sag * 100, step_sag_crossed_pct=crossed_sag * 100, chop_ladder_pct=(chop_ladder - 1) * 100,
+        edges_pct=rest * 100,
         shift_ns=SHIFT * 1e9, ramp_shift_late_pct=shift_late * 100, ramp_shift_early_pct=shift_early * 100,
         ramp_per_ns_late_pct=shift_late / (SHIFT * 1e9) * 100,
         fc_run_mhz=fc_run / 1e6, fc_equations_mhz=fc_equations / 1e6, fc_ideal_cells_mhz=fc_ideal / 1e6,
-        fc_design_mhz=fc_design / 1e6,
         a0_cutoff_pct=a0_term * 100, a0_cutoff_times_a0=a0_term * a0,
         excess_cutoff_pct=tau_term * 100, excess_cutoff_per_ns_pct=per_ns * 100,
         a0_excess_cutoff_pct=both_term * 100, filter_rest_pct=filter_rest * 100,
@@ -681,6 +692,7 @@ def main():
         decision_design=decision_design, ideal_design=ideal_design,
         **terms,
         terms_lsb=sum(terms.values()),
+        decision_from_terms=decision_terms, ideal_from_terms=ideal_terms,
         decision_code=decision, ideal_code=ideal, tracking_lsb=tracking,
         closure_lsb=tracking - sum(terms.values()),
         parts_worst_err_pct=worst * 100,

@@ -379,38 +379,49 @@ def test_ramp_terms_of_a_dead_ramp_fail():
         fidelity.ramp_terms(0.15, 0.0, 0.15, 0.01, 0)
 
 
-def design_case(**changes):
-    """A replica and a filter exactly at the design, with the changes given."""
-    figures = dict(chop_loss=1 - 3.9 / 4.0, droop_fraction=0.0, sag=0.0, rest=0.0, c_window=3.9e-12,
-                   chop_half=0.1e-12, c_design=4.0e-12, fc_ideal=10e6, fc_design=10e6, a0_term=0.0,
-                   tau_term=0.0, both_term=0.0, filter_rest=0.0, trim_lsb=0.25, ladder_lsb=-0.01,
-                   n_r=44.0, n_f=42.0)
+def design_case(replica=None, filters=None, **changes):
+    """A replica and a filter whose ideal cells on the measured nodes decide at 14.3 and 14.05, as the design does."""
+    figures = dict(code_r=15, code_f=14, n_r=44.0, n_f=42.0, replica_ideal=1 + (14.3 - 14.5) / 44,
+                   replica_factors={"chop_ladder": 1.0, "chop": 1.0, "droop": 1.0, "sag": 1.0, "edges": 1.0},
+                   filter_ideal=1 + 0.05 / 42, filter_factors={"a0": 1.0, "excess": 1.0, "a0_excess": 1.0, "filter_rest": 1.0},
+                   decision_design=14.3, ideal_design=14.05, trim_lsb=0.25)
+    figures["replica_factors"].update(replica or {})
+    figures["filter_factors"].update(filters or {})
     figures.update(changes)
     return fidelity.tracking_terms(**figures)
 
 
 def test_design_case_leaves_trim_and_ladder():
-    terms = design_case()
-    assert sum(terms.values()) == pytest.approx(0.24)
-    assert all(value == pytest.approx(0, abs=1e-12) for name, value in terms.items()
-               if name not in ("trim_lsb", "ladder_lsb"))
+    terms, decision, ideal = design_case()
+    assert (decision, ideal) == (pytest.approx(14.3), pytest.approx(14.05))
+    assert terms["trim_lsb"] == 0.25 and terms["ladder_lsb"] == pytest.approx(0)
+    assert all(value == pytest.approx(0, abs=1e-12) for name, value in terms.items() if name != "trim_lsb")
 
 
-@pytest.mark.parametrize("change, name, want", [
-    (dict(droop_fraction=0.01), "droop_lsb", -44 * 0.01),        # ramp low: the search decides lower
-    (dict(rest=0.01), "edges_lsb", 44 * 0.01),
-    (dict(sag=-0.002), "sag_lsb", -44 * 0.002),
-    (dict(c_window=3.94e-12, chop_loss=1 - 3.94 / 4.04), "replica_node_lsb", -44 * 0.01),
-    (dict(a0_term=-0.02), "a0_lsb", 42 * 0.02),                   # filter slow: its ideal code lower
-    (dict(tau_term=0.04), "excess_lsb", -42 * 0.04),
-    (dict(filter_rest=-0.01), "filter_rest_lsb", 42 * 0.01),
-    (dict(fc_ideal=10.1e6), "filter_nodes_lsb", -42 * 0.01),
+@pytest.mark.parametrize("replica, filters, name, want", [
+    ({"droop": 0.99}, {}, "droop_lsb", -0.44),            # ramp low: the search decides lower
+    ({"edges": 1.01}, {}, "edges_lsb", 0.44),
+    ({"chop": 0.997}, {}, "chop_lsb", -0.132),
+    ({}, {"a0": 0.98}, "a0_lsb", 0.84),                   # filter slow: its ideal code lower
+    ({}, {"excess": 1.04}, "excess_lsb", -1.68),
+    ({}, {"filter_rest": 0.99}, "filter_rest_lsb", 0.42),
 ])
-def test_each_term_has_its_sign_and_size(change, name, want):
-    assert design_case(**change)[name] == pytest.approx(want, rel=0.03)
+def test_each_term_has_its_sign_and_size(replica, filters, name, want):
+    assert design_case(replica, filters)[0][name] == pytest.approx(want, rel=0.01)
 
 
-def test_chop_loss_beyond_half_the_cell_side_lowers_the_decision():
-    terms = design_case(chop_loss=1 - 3.9 / 4.0 + 0.01)
-    assert terms["chop_lsb"] == pytest.approx(44 * math.log(1 - 0.01 * 4.0 / 3.9), rel=1e-6)
-    assert terms["chop_lsb"] < 0
+def test_nodes_against_the_design():
+    terms, _, _ = design_case(replica_ideal=1 + (14.3 - 14.5) / 44 + 0.01, filter_ideal=1 + 0.05 / 42 - 0.01)
+    assert terms["replica_node_lsb"] == pytest.approx(0.44)
+    assert terms["filter_nodes_lsb"] == pytest.approx(0.42)
+
+
+def test_terms_add_up_to_the_tracking():
+    terms, decision, ideal = design_case({"chop_ladder": 0.997, "chop": 0.998, "droop": 0.985, "sag": 0.998, "edges": 1.003},
+                                         {"a0": 0.979, "excess": 1.04, "a0_excess": 1.002, "filter_rest": 0.993},
+                                         replica_ideal=1.03, filter_ideal=0.99)
+    ratio_r = 1.03 * 0.997 * 0.998 * 0.985 * 0.998 * 1.003
+    ratio_f = 0.99 * 0.979 * 1.04 * 1.002 * 0.993
+    assert decision == pytest.approx(14.5 + 44 * (ratio_r - 1))
+    assert ideal == pytest.approx(14 + 42 * (ratio_f - 1))
+    assert sum(terms.values()) == pytest.approx(decision - ideal)
