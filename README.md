@@ -259,6 +259,7 @@ doc/runs/, failures too:
 | `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
 | `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
 | `make review-comparator-reference` | one calibration trial at tt: the reference that the comparator stores against V_REF on the taps, with the held ramp moved across it and CHOP and INTEG moved |
+| `make fidelity` | each systematic difference between the replica and a filter node at the three locked corners, with the trim search's tracking beside their sum (doc/replica_fidelity.md) |
 | `make cal-wave-corners` | the calibration from reset at the three locked corners, each trial's overdrive against V_REF as the comparator stored it, its decision and the wrong decisions |
 | `make recal-temperature` | the tt code held from -40 C to 85 C |
 | `make logic` | the controller's self-checking bench around the model and its reset test, in Icarus, with its run files in build/logic (not recorded) |

@@ -319,3 +319,36 @@ model_cutoff, on the model_cal bench, whose block runs go side by side and
 which took 43 to 54 s a corner in hand runs with two block runs at a time.
 CI has not been rerun with it, so whether it comes under 30 minutes is not
 known.
+
+## Shut replica bank off its operating point in the node run
+The node run takes the replica's cell side as its window-open node less the
+same node with the window shut. The shut bank's only DC path was 1 GOhm to
+VCM, and the leakage of the load gates and the switches held it at 0.57 V
+instead of VCM at tt, where it read 15 fF per side less. The cell side then
+came out 163 fF per side instead of 148 fF (fidelity bench, extracted
+lpf_gm). review/node_cap.sp now holds the shut bank at VCM through 1 MOhm,
+which adds only a real part to the node's admittance and leaves the
+capacitance reading alone.
+
+## Replica's chop allowance against its cell side (open)
+lpf_replica leaves room in its fixed part for half the cell side, which
+lpf_top sets as replica_chop = 0.384 pF. The node run gives a cell side of
+0.148 pF per side at tt (0.145 pF at ss_cold, 0.153 pF at ff_hot), and the
+chop loses 2.1 to 2.3% of the held ramp, which half the cell side and the
+ladder's sag while the input crosses account for within 0.12%. The replica's
+node is therefore 118 fF per side smaller than lpf_replica counts, which moves
+the decision 1.24 LSB up at tt and offsets most of the filter's excess phase,
+which the replica cannot see (replica fidelity note, section Tracking).
+Setting replica_chop from the node run would move the tracking by about
+-1.2 LSB at every locked corner unless the trim changes with it. Not changed
+here.
+
+## Window line glitch when INTEG leads CHOP (open)
+WINDOW, which holds the comparator's reference across the gap, is INTEG or
+CHOP, and the controller switches both on the same clock edge. In the
+fidelity bench's run with the window's edges 0.4 ns early, INTEG fell before
+CHOP rose, WINDOW dropped for about 0.35 ns, and the held ramp came out 0.07
+to 0.16% higher at the three locked corners (about 0.07 LSB at most). As the
+benches drive the trial, both lines switch together and WINDOW does not
+drop. A skew between the two lines in layout that lets INTEG fall first would
+kick the ramp in the same way.
