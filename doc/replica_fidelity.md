@@ -189,15 +189,14 @@ window's ramp from 3 ns after the opening to 1 ns before the close, as the
 ramp's fall from its initial slope at the window's end. Finite A0 explains
 only 0.9 to 1.4% of it. A hand run of the same deck at tt that fitted the
 ramp against the integral of the ladder's step instead of time gave 1.51%
-against 1.54%, so the sag does not explain the rest. It is the cell's own
-output conductance over the ramp's swing, larger than at DC, which the bench
-does not split further. The filter's cutoff falls by 2.88/A0 to 3.01/A0, as the biquad
-equations give at the measured Gm, A0 and node capacitances.
+against 1.54%, so the sag does not explain the rest, and the bench does not
+split it further. The filter's cutoff falls by 2.88/A0 to 3.01/A0, as the
+biquad equations give at the measured Gm, A0 and node capacitances.
 
 Excess phase. The filter's cutoff rises 11.0 to 11.3% for 1 ns of excess
 delay (biquad equations), 3.5 to 4.5% at the measured T_EXCESS. The replica
-does not see the cell's delay: no input edge lies inside a charging half, so
-a delay only moves the current's edges inside the gap. Moving the window's
+does not see the cell's delay, because no input edge lies inside a charging
+half and a delay only moves the current's edges inside the gap. Moving the window's
 edges 0.4 ns late against CHOP, as a 0.4 ns shorter cell delay would, changes
 the held ramp by at most 0.006% (0.016% per ns). Moving them 0.4 ns early
 changes it by 0.07 to 0.16%, but for another reason. INTEG then falls 0.4 ns
@@ -240,7 +239,7 @@ row checks the arithmetic.
 | ladder's 22/7 and the Butterworth constants | -0.014 | -0.014 | -0.013 |
 | replica's node against lpf_replica's sizing | +1.244 | -2.051 | +4.977 |
 | filter's nodes against their shares | +0.000 | +3.120 | -3.439 |
-| both nodes together | +1.245 | +1.069 | +1.538 |
+| (the two node rows together, not added again) | (+1.245) | (+1.069) | (+1.538) |
 | chop: the ladder's sag while the input crosses | -0.115 | -0.117 | -0.121 |
 | chop: the rest against half the cell side | -0.006 | -0.048 | -0.053 |
 | replica's droop | -0.676 | -0.824 | -0.984 |
@@ -256,8 +255,8 @@ row checks the arithmetic.
 
 The two node rows are large at ss_cold and ff_hot because each counts the
 MIM corner, about 10% of the node. The MIM moves both nodes alike, and
-together they move by only -0.18 and +0.29 LSB from tt, the share difference
-above. At tt the replica's node row is +1.24 LSB on its own. lpf_replica
+together they move by only -0.18 and +0.29 LSB from tt, each in the
+direction that the replica's smaller non-MIM share gives. At tt the replica's node row is +1.24 LSB on its own. lpf_replica
 leaves room for half the cell side, set by replica_chop = 0.384 pF, but the
 node run gives a cell side of 0.148 pF. The replica's node is then 118 fF per
 side (2.8%) smaller than lpf_replica counts, the held ramp is that much
