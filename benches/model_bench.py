@@ -46,11 +46,11 @@ REPLICA_CODES = (14, 22)  # codes of the two replica block runs
 NOMINAL_CODE = 14
 INPUT_STEP = 10e-3      # the model testbench's differential input step
 
-# lpf_replica makes its fixed part bank_fixed C0 less the non-MIM capacitance
-# (par), half the cell side's (chop) and half an LSB of bank_lsb C0, moved by
-# trim quarter-LSB steps. The
+# lpf_replica sizes its node as a share of C0 / (1 + excess), and makes its
+# fixed part bank_fixed of that share less the non-MIM capacitance (par), half
+# the cell side's (chop) and half an LSB, moved by trim quarter-LSB steps. The
 # bench builds the replica's MIM the same way from lpf_top's own settings.
-REPLICA_SETTINGS = ("replica_c0", "replica_par", "replica_chop", "replica_trim")
+REPLICA_SETTINGS = ("replica_c0", "replica_excess", "replica_par", "replica_chop", "replica_trim")
 BANK_SETTINGS = ("bank_fixed", "bank_lsb")
 
 
@@ -149,7 +149,7 @@ def parameters(figures, settings):
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
     (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
     vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
-    replica_c0, par, chop, trim, fixed_share, design_lsb = (settings[name] for name in REPLICA_SETTINGS + BANK_SETTINGS)
+    replica_c0, excess, par, chop, trim, fixed_share, design_lsb = (settings[name] for name in REPLICA_SETTINGS + BANK_SETTINGS)
 
     # The node run drives each x node with its damping cell in place, and reads
     # that cell's lagging transconductance as a negative capacitance. The model
@@ -160,12 +160,13 @@ def parameters(figures, settings):
     # MIM alone, untrimmed, at the nominal code. The fixed part is scaled as
     # the bank run's own fixed part came out at the corner.
     lsb = (c31 - c0) / 31 / cnode
-    fixed = (fixed_share * replica_c0 - par - 0.5 * chop - 0.5 * design_lsb * replica_c0) * c0 / c0_want
-    c_replica = fixed + NOMINAL_CODE * lsb * replica_c0
+    share = replica_c0 / (1 + excess)
+    fixed = (fixed_share * share - par - 0.5 * chop - 0.5 * design_lsb * share) * c0 / c0_want
+    c_replica = fixed + NOMINAL_CODE * lsb * share
 
     # The held ramp at two codes gives what stands beside the MIM (C_LOSS)
     # and the gain left after it (RAMP_GAIN).
-    c_low, c_high = (c_replica + (0.25 * trim + code - NOMINAL_CODE) * lsb * replica_c0 for code in REPLICA_CODES)
+    c_low, c_high = (c_replica + (0.25 * trim + code - NOMINAL_CODE) * lsb * share for code in REPLICA_CODES)
     ratio = ramp / ramp_high
     if not ratio > 1:
         raise RuntimeError(f"the held ramp does not fall from code {REPLICA_CODES[0]} to {REPLICA_CODES[1]}")
@@ -182,7 +183,7 @@ def parameters(figures, settings):
         "C_AY": ay * 1e-12,
         "C_BX": (bx + damping_pf) * 1e-12,
         "C_BY": by * 1e-12,
-        "REPLICA_C0": replica_c0,
+        "REPLICA_C0": share,
         "C_REPLICA": c_replica,
         "LSB": lsb,
         "TRIM": trim,

@@ -19,7 +19,7 @@ module lpf_top #(
     parameter real LSB = 0.02130,         // bank step over the node's share
 
     // REPLICA BANK, MIM ONLY (F PER SIDE)
-    parameter real REPLICA_C0,            // share, lpf_top's replica_c0
+    parameter real REPLICA_C0,            // share: replica_c0 / (1 + replica_excess)
     parameter real C_REPLICA,             // at the nominal code, untrimmed
     parameter real TRIM,                  // fixed part, quarter LSB steps
 

@@ -292,7 +292,7 @@ def ramp_terms(ramp, straight, ideal, droop_fraction, sag):
 
 
 def tracking_terms(*, code_r, code_f, n_r, n_f, replica_ideal, replica_factors, filter_ideal, filter_factors,
-                   decision_design, ideal_design, trim_lsb):
+                   decision_design, ideal_design, trim_lsb, allowance_lsb=0.0):
     """Each term's share of the tracking (decision less ideal code) in LSB, and the decision and ideal code that they make.
 
     The decision is code_r - 0.5 + N_r (ramp / V_REF - 1) and the ideal code
@@ -303,7 +303,8 @@ def tracking_terms(*, code_r, code_f, n_r, n_f, replica_ideal, replica_factors, 
     design's ideal cells on the design's nodes give decision_design and
     ideal_design, so the nodes' own terms are the measured nodes against them.
     """
-    terms = {"trim_lsb": trim_lsb, "ladder_lsb": decision_design - ideal_design - trim_lsb}
+    terms = {"trim_lsb": trim_lsb, "excess_allowance_lsb": allowance_lsb,
+             "ladder_lsb": decision_design - ideal_design - trim_lsb - allowance_lsb}
 
     ratio = replica_ideal
     decision = code_r - 0.5 + n_r * (ratio - 1)
@@ -550,7 +551,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     settings = model_bench.lpf_top_settings(names=model_bench.REPLICA_SETTINGS + model_bench.BANK_SETTINGS)
-    c0, trim_steps = settings["replica_c0"], settings["replica_trim"]
+    c0, trim_steps, excess = settings["replica_c0"], settings["replica_trim"], settings["replica_excess"]
     fixed, lsb = settings["bank_fixed"], settings["bank_lsb"]
     shares = section_shares(LPF_TOP.read_text())
     topen, t_clk = deck_params(REPLICA, ("topen", "tclk"))
@@ -652,8 +653,11 @@ def main():
     # DESIGN
     # The replica's decision and the filter's 10 MHz code with the design's
     # node sizes and ideal cells, at the corner's Gm and ladder
+    # The replica's share is C0 / (1 + excess), the allowance for the filter's
+    # excess cutoff at tt, which is its own term.
     ratio = 2 * gm * t_clk * v_step / (v_ref * c0)
-    decision_design = (ratio - fixed) / lsb - 0.25 * trim_steps
+    decision_design = (ratio * (1 + excess) - fixed) / lsb - 0.25 * trim_steps
+    allowance = ratio * excess / lsb
     ideal_design = design_code(gm, shares, fixed, lsb)
 
     # CLOSURE
@@ -668,7 +672,8 @@ def main():
         filter_ideal=fc_ideal / trim.TARGET_HZ,
         filter_factors={"a0": 1 + a0_term, "excess": 1 + tau_term, "a0_excess": 1 + both_term,
                         "filter_rest": 1 + filter_rest},
-        decision_design=decision_design, ideal_design=ideal_design, trim_lsb=-0.25 * trim_steps)
+        decision_design=decision_design, ideal_design=ideal_design, trim_lsb=-0.25 * trim_steps,
+        allowance_lsb=allowance)
     decision = crossed - 0.5
     tracking = decision - ideal
 

@@ -71,7 +71,7 @@ cloadn byn 0 0.5p
 * Window open with the step sources at VCM, as the cell and the comparator
 * load the bank while it integrates.
 iir vdd ir 10u
-xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} par={replica_par} chop={replica_chop} trim=0
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim=0
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
@@ -81,7 +81,7 @@ xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 * DC level and adds only a real part to its admittance. With 1 GOhm the load
 * gates' and switches' leakage held the bank at 0.57 V instead of VCM at tt.
 iirh vdd irh 10u
-xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} par={replica_par} chop={replica_chop} trim=0
+xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim=0
 iicmph vdd icmph 10u
 xcmph vdd vss rhp rhn vcm vcm vss qh vcm vss vdd icmph lpf_strongarm
 rhbp rhp vcm 1meg
@@ -110,7 +110,7 @@ irp rn rp dc 0 ac 1
 irh rhn rhp dc 0 ac 1
 
 .options method=gear reltol=1e-4
-.csparam replica_c0_pf={replica_c0*1e12}
+.csparam replica_c0_pf={replica_c0/(1+replica_excess)*1e12}
 .csparam replica_chop_pf={replica_chop*1e12}
 .csparam bank_share={bank_fixed+14*bank_lsb}
 .csparam bank_lsb_share={bank_lsb}

@@ -46,7 +46,8 @@ cloadn outn 0 0.5p
 
 * HELD RAMP
 * The ideal ratio is that of C0 to the replica bank at the code, with the
-* fixed part half an LSB below bank_fixed C0 and moved by lpf_top's replica_trim
+* node's share C0 over one plus replica_excess, the fixed part half an LSB
+* below bank_fixed of it and moved by lpf_top's replica_trim
 * (in quarter-LSB steps).
 .meas tran vstepp find v(xdut.vstepp) at={topen-10n}
 .meas tran vstepn find v(xdut.vstepn) at={topen-10n}
@@ -65,7 +66,7 @@ cloadn outn 0 0.5p
 .meas tran vref_mv param='vref*1e3'
 .meas tran ratio param='ramp/(3.14159265*vstep)'
 .meas tran ladder_ratio param='vref/vstep'
-.meas tran ratio_ideal param='1/(bank_fixed-0.5*bank_lsb+bank_lsb*code+0.25*bank_lsb*replica_trim)'
+.meas tran ratio_ideal param='(1+replica_excess)/(bank_fixed-0.5*bank_lsb+bank_lsb*code+0.25*bank_lsb*replica_trim)'
 .meas tran ratio_error_pct param='(ratio/ratio_ideal-1)*100'
 .meas tran comp_after find v(comp) at={topen+3*tclk-1n}
 

@@ -3,10 +3,12 @@
 * NODE SETTINGS
 * The non-MIM capacitance per side of each node at the nominal code, which its
 * fixed part leaves room for, and the replica's own: its node in the window
-* and its cell side, both from the node run at tt. Benches that build a node
-* or the replica alone take these names and keep no numbers of their own.
+* and its cell side, both from the node run at tt. replica_excess is the
+* filter's excess cutoff from its cells' excess phase at tt (fidelity run),
+* which the replica cannot see. Benches that build a node or the replica alone
+* take these names and keep no numbers of their own.
 .param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
-.param replica_c0=4p replica_par=0.476p replica_chop=0.399p replica_trim=-2
+.param replica_c0=4p replica_excess=0.0395 replica_par=0.476p replica_chop=0.167p replica_trim=0
 
 * BANK
 * Every node's bank is bank_fixed of its share plus five binary bits of
@@ -31,7 +33,7 @@ xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica
-+ c0={replica_c0} par={replica_par} chop={replica_chop} trim={replica_trim}
++ c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim={replica_trim}
 xcomp VDD VSS RAMPP RAMPN VREFP VREFN STROBE_B COMP_L VCM RSTI_B WINDOW_B ICMP lpf_strongarm
 
 * CONTROL DRIVERS

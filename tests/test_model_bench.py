@@ -108,7 +108,8 @@ def test_block_deck_drops_the_named_instances():
 
 # PARAMETERS FROM THE BLOCK FIGURES
 
-SETTINGS = {"replica_c0": 4e-12, "replica_par": 0.156e-12, "replica_chop": 0.0, "replica_trim": -22.0,
+SETTINGS = {"replica_c0": 4e-12, "replica_excess": 0.0, "replica_par": 0.156e-12, "replica_chop": 0.0,
+            "replica_trim": -22.0,
             "bank_fixed": 0.70, "bank_lsb": 0.0213}
 
 
@@ -208,34 +209,34 @@ def test_garbled_spice_numbers_fail(text):
 
 def test_settings_are_read_by_name():
     settings = model_bench.lpf_top_settings(CASES / "lpf_top_trim.spice")
-    assert settings == pytest.approx({"replica_c0": 3.5e-12, "replica_par": 0.2e-12, "replica_chop": 0.3e-12,
-                                     "replica_trim": -7.0})
+    assert settings == pytest.approx({"replica_c0": 3.5e-12, "replica_excess": 0.04, "replica_par": 0.2e-12,
+                                     "replica_chop": 0.3e-12, "replica_trim": -7.0})
 
 
 def test_settings_in_either_order(tmp_path):
     first = tmp_path / "first.spice"
     second = tmp_path / "second.spice"
-    first.write_text(".param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_trim=-22\n")
-    second.write_text(".param replica_trim = -22\n.param replica_par=0.156p\n+ replica_c0=4p replica_chop=0.38p\n")
+    first.write_text(".param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_excess=0.04 replica_trim=-22\n")
+    second.write_text(".param replica_trim = -22\n.param replica_par=0.156p replica_excess=0.04\n+ replica_c0=4p replica_chop=0.38p\n")
     assert model_bench.lpf_top_settings(first) == model_bench.lpf_top_settings(second)
     assert model_bench.lpf_top_settings(second)["replica_trim"] == -22
 
 
 def test_the_project_lpf_top_gives_every_setting():
     settings = model_bench.lpf_top_settings()
-    assert set(settings) == {"replica_c0", "replica_par", "replica_chop", "replica_trim"}
+    assert set(settings) == {"replica_c0", "replica_excess", "replica_par", "replica_chop", "replica_trim"}
     assert 1e-12 < settings["replica_c0"] < 10e-12
 
 
 @pytest.mark.parametrize("text, message", [
-    (".param replica_c0=4p replica_par=0.156p replica_chop=0.38p\n", "sets no replica_trim"),
-    ("* .param replica_trim=-22\n.param replica_c0=4p replica_par=0.156p replica_chop=0.38p\n", "sets no replica_trim"),
-    (".subckt x a\n.param replica_trim=-22\n.ends\n.param replica_c0=4p replica_par=0.156p replica_chop=0.38p\n",
+    (".param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_excess=0.04\n", "sets no replica_trim"),
+    ("* .param replica_trim=-22\n.param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_excess=0.04\n", "sets no replica_trim"),
+    (".subckt x a\n.param replica_trim=-22\n.ends\n.param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_excess=0.04\n",
      "sets no replica_trim"),
-    (".param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_trim=-22\n.param replica_trim=-18\n",
+    (".param replica_c0=4p replica_par=0.156p replica_chop=0.38p replica_excess=0.04 replica_trim=-22\n.param replica_trim=-18\n",
      "replica_trim 2 times"),
-    (".param replica_c0=4p replica_par={0.1p+x} replica_chop=0.38p replica_trim=-22\n", "replica_par=\\{0.1p\\+x\\}, which is not a number"),
-    (".param replica_c0=p4 replica_par=0.156p replica_chop=0.38p replica_trim=-22\n", "replica_c0=p4, which is not a number"),
+    (".param replica_c0=4p replica_par={0.1p+x} replica_chop=0.38p replica_excess=0.04 replica_trim=-22\n", "replica_par=\\{0.1p\\+x\\}, which is not a number"),
+    (".param replica_c0=p4 replica_par=0.156p replica_chop=0.38p replica_excess=0.04 replica_trim=-22\n", "replica_c0=p4, which is not a number"),
 ])
 def test_missing_doubled_or_garbled_settings_fail(tmp_path, text, message):
     path = tmp_path / "lpf_top.spice"
@@ -255,3 +256,10 @@ def test_model_refuses_to_compile_without_the_replica_settings(tmp_path):
     with pytest.raises(RuntimeError, match="iverilog failed"):
         model_bench.compile_model(tmp_path, {"TRIM": -22, "C_REPLICA": 3.79e-12})
     assert "REPLICA_C0" in (tmp_path / "iverilog.log").read_text()
+
+
+def test_the_excess_allowance_shrinks_the_replica_share():
+    plain = model_bench.parameters(block_figures(), SETTINGS)
+    allowed = model_bench.parameters(block_figures(), {**SETTINGS, "replica_excess": 0.04})
+    assert allowed["REPLICA_C0"] == pytest.approx(plain["REPLICA_C0"] / 1.04)
+    assert allowed["C_REPLICA"] < plain["C_REPLICA"]

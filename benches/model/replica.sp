@@ -55,7 +55,7 @@ xdrvw window_b integ chop vdd vss sg13g2_or2_2
 
 * REPLICA AND ITS COMPARATOR, AS IN LPF_TOP
 xreplica vdd vss vcm ib0 vstepp vstepn rampp rampn b4 b3 b2 b1 b0 rsti_b integ_b chop_b lpf_replica
-+ c0={replica_c0} par={replica_par} chop={replica_chop} trim={replica_trim}
++ c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim={replica_trim}
 xcomp vdd vss rampp rampn vrefp vrefn strobe_b comp_l vcm rsti_b window_b icmp lpf_strongarm
 
 * A print step of 0.1 ns also capped every time step and tripled the run
