@@ -187,6 +187,16 @@ cal-mismatch: all
 	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread at each corner"; \
 	  python3 review/mismatch_summary.py build/signoff/cal_mismatch; } | tee doc/runs/cal_mismatch.txt
 
+# The ac bench over the 16 fixed-seed samples at ss_cold that the third
+# release's review drew (seed 31), each sample's code and cutoff listed
+.PHONY: review-ss-cold-seed-31
+review-ss-cold-seed-31: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31 -j $(JOBS)"; \
+	  signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31 -j $(JOBS) --out build/signoff/ss_cold_seed_31 2>&1; \
+	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread"; \
+	  python3 review/mismatch_summary.py build/signoff/ss_cold_seed_31; } | tee doc/runs/ss_cold_seed_31.txt
+
 # Each random source of the calibrated cutoff alone, 30 samples at tt: the
 # replica's held ramp over V_STEP, the ladder's V_REF over V_STEP and the
 # filter's cutoff at a held code (the comparator's offset is review-comparator-mismatch)
@@ -195,13 +205,13 @@ mismatch-sources: all
 	{ echo "# signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS)"; \
 	  signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS) 2>&1; } | tee doc/runs/mismatch_sources.txt
 
-# lpf_gm characterisation, comparator trip and replica ramp at the three locked
-# corners. The characterisation probes lpf_gm's own devices, which the
+# lpf_gm characterisation, comparator trip, replica ramp, node capacitances and
+# bank at the three locked corners. The characterisation probes lpf_gm's own devices, which the
 # extracted netlist renumbers, so it runs on the schematic (without wire loads).
 review-corners: all
 	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
-	  signoff sim review/review.toml comparator replica --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
+	{ echo "# signoff sim review/review.toml comparator replica nodes bank --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
+	  signoff sim review/review.toml comparator replica nodes bank --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
 	  echo "# signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS)"; \
 	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
 

@@ -550,13 +550,13 @@ C {lab_pin.sym} 2370 -190 0 1 {name=l630 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2370 -220 0 1 {name=l631 sig_type=std_logic lab=VSS}
 T {2x P, equal edges} 2340 -178 0 0 0.16 0.16 {}
 T {LOAD GATES} 2600 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MLP l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MLP l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1020 0 1 {name=l632 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 1050 0 0 {name=l633 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2620 1080 0 1 {name=l634 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 1050 0 1 {name=l635 sig_type=std_logic lab=VSS}
 T {gate area of a cell input: the node's non-MIM share} 2590 1092 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 1050 0 0 {name=MLN l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 1050 0 0 {name=MLN l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2870 1020 0 1 {name=l636 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2830 1050 0 0 {name=l637 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2870 1080 0 1 {name=l638 sig_type=std_logic lab=VSS}

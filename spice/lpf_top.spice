@@ -8,7 +8,7 @@
 * which the replica cannot see. Benches that build a node or the replica alone
 * take these names and keep no numbers of their own.
 .param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
-.param replica_c0=4p replica_excess=0.0395 replica_par=0.476p replica_chop=0.167p replica_trim=0
+.param replica_c0=4p replica_excess=0.0395 replica_par=0.573p replica_chop=0.167p replica_trim=0
 
 * BANK
 * Every node's bank is bank_fixed of its share plus five binary bits of

@@ -54,10 +54,13 @@ At the second half's start the shorted cell side joins the bank, which loses
 half the cell side's capacitance worth of charge. lpf_replica's fixed part
 leaves room for it (replica_chop, half of it counted), beside the node's own
 non-MIM capacitance in the window (replica_par), both from the node run at
-tt. The trim is then -2 quarter-LSB steps, and the decision point lies within
--0.27 to +0.34 LSB of the filter's ideal code at the three locked corners and
-the twelve crossings (`make trim`, doc/runs/trim.txt). The replica design
-note has the terms at the three corners.
+tt. The replica cannot see the filter's excess cutoff from its cells' excess
+phase (3.95% at tt, from the fidelity run), so its node is sized as a filter
+node whose share is C0 / (1 + replica_excess). Its trim is then zero, and the
+decision point lies within -0.19 to +0.26 LSB of the filter's ideal code at
+the three locked corners and the twelve crossings (`make trim`,
+doc/runs/trim.txt). The replica fidelity note has the terms at the three
+corners.
 
 ## Replica's output conductance
 The architecture gives the replica's node the filter's output conductance per
@@ -84,8 +87,8 @@ were set from the node review run, not from the plan's estimates.
 
 The replica's node had a smaller non-MIM share than the y nodes that set the
 filter's cutoff, so a MIM corner of 10% moved the decision point by about
-0.35 LSB against the filter's ideal code. Two NMOS gate capacitors of 12u/2u
-(about 0.3 pF per side, the gate area of one and a half cell inputs) on the
+0.35 LSB against the filter's ideal code. Two NMOS gate capacitors of 16u/2u
+(about 0.4 pF per side, the gate area of about two cell inputs) on the
 replica's bank nodes, in lpf_intsw, make the shares equal.
 
 ## Bank span

@@ -351,7 +351,11 @@ With the gap and one cell, the decision point at the crossings with high
 passives lay 0.66 to 0.74 LSB below the same crossings with low passives,
 because a MIM corner moved the replica's node more than the filter's y
 nodes, whose non-MIM share is larger. Gate capacitors of 12u/2u on the
-replica's bank nodes brought the pairs within 0.2 LSB (trim bench,
+replica's bank nodes brought the pairs within 0.2 LSB. Once the chop term
+was taken from the node run at its true size (next notes), the replica's MIM
+grew again, and the decision point spread over 0.78 LSB from -0.36 LSB at ss,
+85 C, 1.08 V with high passives to +0.42 LSB at ff, -40 C, 1.08 V with low
+passives. Gate capacitors of 16u/2u brought it to 0.45 LSB (trim bench,
 doc/runs/trim.txt).
 
 ## Idle short at ss_cold
@@ -378,25 +382,28 @@ lpf_gm). review/node_cap.sp now holds the shut bank at VCM through 1 MOhm,
 which adds only a real part to the node's admittance and leaves the
 capacitance reading alone.
 
-## Replica's chop allowance against its cell side (open)
+## Replica's chop allowance against its cell side
 lpf_replica leaves room in its fixed part for half the cell side, which
-lpf_top sets as replica_chop = 0.384 pF. The node run gives a cell side of
-0.148 pF per side at tt (0.145 pF at ss_cold, 0.153 pF at ff_hot), and the
-chop loses 2.1 to 2.3% of the held ramp, which half the cell side and the
-ladder's sag while the input crosses account for within 0.12%. The replica's
-node is therefore 118 fF per side smaller than lpf_replica counts, which moves
-the decision 1.24 LSB up at tt and offsets most of the filter's excess phase,
-which the replica cannot see (replica fidelity note, section Tracking).
-Setting replica_chop from the node run would move the tracking by about
--1.2 LSB at every locked corner unless the trim changes with it. Not changed
-here.
+lpf_top first set as replica_chop = 0.384 pF from a node run whose shut bank
+had drifted (previous note). The node run then gave a cell side of 0.148 pF
+per side at tt, and the chop lost 2.1 to 2.3% of the held ramp, which half
+the cell side and the ladder's sag while the input crosses account for within
+0.12% (fidelity bench). The replica's node was 118 fF per side smaller than
+lpf_replica counted, which moved the decision 1.24 LSB up at tt and hid most
+of the filter's excess cutoff from the cells' excess phase, which the replica
+cannot see. replica_chop now comes from the node run with the shut bank held
+at VCM (0.167 pF with the wider idle short), and the node is sized for the
+filter's excess cutoff at tt instead (replica_excess, architecture
+departures, section Replica window with a gap).
 
-## Window line glitch when INTEG leads CHOP (open)
+## Window line glitch when INTEG leads CHOP
 WINDOW, which holds the comparator's reference across the gap, is INTEG or
 CHOP, and the controller switches both on the same clock edge. In the
 fidelity bench's run with the window's edges 0.4 ns early, INTEG fell before
 CHOP rose, WINDOW dropped for about 0.35 ns, and the held ramp came out 0.07
-to 0.16% higher at the three locked corners (about 0.07 LSB at most). As the
-benches drive the trial, both lines switch together and WINDOW does not
-drop. A skew between the two lines in layout that lets INTEG fall first would
-kick the ramp in the same way.
+to 0.16% higher at the three locked corners (about 0.07 LSB at most). The
+controller makes INTEG as the exclusive OR of CHOP and a register on the
+falling edge, so INTEG falls a gate delay after CHOP rises and WINDOW does not
+drop in the whole-circuit runs. A skew between the two lines in layout that
+lets INTEG fall first would kick the ramp in the same way; the layout of the
+control lines is left for the release that draws the calibration core.
