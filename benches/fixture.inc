@@ -39,3 +39,10 @@ adac [code4_d code3_d code2_d code1_d code0_d rsti_d integ_d chop_d strobe_d don
 xdut vdd vss inp inn outp outn vcm iref code4 code3 code2 code1 code0 rsti integ chop strobe comp lpf_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+
+* SOLVER
+* The transients that use this fixture are solved by KLU. Sparse 1.3 lost the
+* solution one step after a breakpoint at ss_cold (the end of a code line's
+* ramp), and the held-code decks of .ac and .noise stay on Sparse, because KLU
+* breaks .noise.
+.options klu

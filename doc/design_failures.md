@@ -235,6 +235,28 @@ over mismatch at tt only, where no draw left the window. Centring the
 replica's trim between the corners, or a finer bank step, would take the
 tail in; neither is done in this release.
 
+## Calibration transient stopped at the first trial's edge at ss_cold
+In `signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31`
+(extracted lpf_gm) the calibration transient of sample 13 stopped with
+'timestep too small' at 2.3602 us, the end of the 100 ps ramp of CODE4 that
+sets the first trial's bit. We reran that deck by hand, stopped just after
+the edge, with every node saved. The banks had not begun to switch: B[4] was
+at -4 mV, because its buffer's first stage had only started to fall, and no
+lower plate had moved. The step before the ramp's end landed 29 fs short of
+it, the solver stepped those 29 fs onto the breakpoint, and from there Newton
+did not converge at any step down to 1.25e-20 s. The last iterate put the
+ladder in disorder (T17 at 0.59 V instead of 0.74 V, 10 mA in the end
+resistance of XR17), and in an earlier one the internal nodes of every rppd in
+the ladder passed the r3_cmc model's default vmax of 9.9e9 V, which is what
+the OSDI warnings of that run report. The same deck with KLU as the linear
+solver took the same time points, with every node within 2 uV up to 2.3602
+us, and went on. The failure is in Sparse 1.3's solution of that step, not
+in a device region or in the bank switching. Every whole-circuit transient
+now uses KLU (the fixture sets it), which gave the same time points, code and
+control-line edges as Sparse in a 4 us calibration at tt. The .ac and .noise
+decks stay on Sparse. Sample 13 then calibrated to code 13, with a cutoff of
+10.19 MHz.
+
 ## CI over its 30-minute aim (open)
 With the model bench, the controller's flow and the ladder fault, the first
 clean-clone CI run took 38 minutes, against 28 before. The spec check took
