@@ -16,8 +16,8 @@ controller raises DONE and holds the code until the next reset.
 | COMP | in | high when the held ramp passed V_REF |
 | CODE[4:0] | out | bank code, trial bits during the search |
 | RSTI | out | replica bank shorted to VCM, comparator offsets stored |
-| INTEG | out | integration window |
-| CHOP | out | replica chopper, high in the second half of the window |
+| INTEG | out | replica cell on its bank, in the two halves of the window |
+| CHOP | out | replica input and bank crossed, from the gap to the window's close |
 | STROBE | out | comparator strobe |
 | DONE | out | search finished, code held |
 
@@ -27,24 +27,32 @@ STROBE and DONE low.
 ## Sequence
 
 Edges are rising edges of CLK counted from reset release. The search starts
-on edge 44, and trial j (j = 0 for the MSB) starts on edge s = 44 + 6j.
-CHOP and STROBE are registered on falling edges, half a period after the
-rising edge in the same row.
+on edge 44, and trial j (j = 0 for the MSB) starts on edge s = 44 + 6j. CODE
+and CHOP are registered on rising edges. RSTI, STROBE and a register that
+marks the window's first half are registered on falling edges, and INTEG is
+the exclusive OR of that register and CHOP. Each change of the two always
+comes on an edge of its own kind, so INTEG cannot glitch, and it falls a gate
+delay after CHOP rises.
 
-| edge | CODE | RSTI | INTEG | CHOP | STROBE | step |
+| time | CODE | RSTI | INTEG | CHOP | STROBE | step |
 |---|---|---|---|---|---|---|
-| 1 to 43 | 0 | 1 | 0 | 0 | 0 | settling |
-| s | trial bit set | 1 | 0 | 0 | 0 | bank reset |
-| s + 1, s + 2 | | 1 | 0 | 0 | 0 | bank reset |
-| s + 3 | | 0 | 1 | 1 | 0 | integration window |
-| s + 4 | | 0 | 0 | 0 | 1 | hold, strobe |
-| s + 5 | | 1 | 0 | 0 | 0 | bank reset |
-| s + 6 | bit kept or cleared, next trial bit set | | | | | decision |
+| edges 1 to 43 | 0 | 1 | 0 | 0 | 0 | settling |
+| edge s | trial bit set | 1 | 0 | 0 | 0 | bank reset |
+| edges s + 1, s + 2 | | 1 | 0 | 0 | 0 | bank reset |
+| half a period after s + 2 | | 0 | 1 | 0 | 0 | window, first half, straight |
+| edge s + 3 | | 0 | 0 | 1 | 0 | gap, input crosses over |
+| half a period after s + 3 | | 0 | 1 | 1 | 0 | window, second half, crossed |
+| edge s + 4 | | 0 | 0 | 0 | 0 | hold |
+| half a period after s + 4 | | 0 | 0 | 0 | 1 | strobe |
+| half a period after s + 5 | | 1 | 0 | 0 | 0 | bank reset |
+| edge s + 6 | bit kept or cleared, next trial bit set | | | | | decision |
 
-The decision edge of the last trial is edge 74. It writes the final code and
-raises DONE, and RSTI then stays high and INTEG low. With the benches' clock
-(first rising edge 10 ns after the release at 200 ns) DONE rises 3.66 us after
-release. The comparator has 75 ns from its strobe to the decision edge.
+Both halves of the window are low halves of the clock, so their lengths match
+whatever the duty cycle. The decision edge of the last trial is edge 74. It
+writes the final code and raises DONE, and RSTI then stays high and INTEG
+low. With the benches' clock (first rising edge 10 ns after the release at
+200 ns) DONE rises 3.66 us after release. The comparator has 75 ns from its
+strobe to the decision edge.
 
 ## Self-checking bench
 
