@@ -21,7 +21,7 @@ whole-filter benches are recorded beside the comparator's own runs.
 | Q | out | COMP_L | high when the ramp passed V_REF, held by the SR latch |
 | VCM | in | VCM | level to which the gate and coupling nodes are reset |
 | RSTI | in | RSTI_B | offsets are stored while high |
-| INTEG | in | INTEG_B | with RSTI, marks the hold |
+| INTEG | in | WINDOW_B, INTEG or CHOP | with RSTI, marks the hold |
 | ICMP | in | ICMP of lpf_bias | 10 uA into the preamplifier's bias diode |
 
 VCM, RSTI, INTEG and ICMP are new. ICMP is one more cascoded copy of the bench
@@ -37,7 +37,7 @@ stage's output drives the next input through a coupling capacitor, and that
 next input is also held at VCM, so each coupling capacitor stores its own
 stage's output offset. On the falling edge of RSTI every reset switch opens
 at once and the gates float, while the plates stay on the reference taps
-through the window.
+through the window, including its gap.
 
 When both RSTI and INTEG are low, in the hold after the window, the plates
 move from the reference taps to INP and INN. The gate difference then becomes
@@ -63,41 +63,83 @@ kickback of the latch through the last coupling capacitors and loads.
 
 ## Timing against the controller
 
-| phase | RSTI | INTEG | STROBE | comparator |
-|---|---|---|---|---|
-| 0, 1, 2 | high | low | low | offsets stored, plates on the reference |
-| 3 | low | high | low | gates float, plates on the reference, the bank integrates |
-| 4 | low | low | rises in mid-phase | plates on the ramp, the stages settle for 25 ns, the latch decides |
-| 5 | high | low | falls in mid-phase | storage starts again, the SR latch holds Q |
+The controller's trial is six periods, counted here in half periods from the
+rising edge that starts it (controller note, section Sequence). lpf_top
+drives the comparator's INTEG port with WINDOW_B, the OR of INTEG and CHOP
+(an sg13g2_or2_2), which is high from the window's opening to its close,
+gap included.
 
-The controller reads COMP at the rising edge that ends phase 5. RSTI rises 25
-ns after the strobe, while the latch is still clocked. By then the decision
-has long been made (1.5 ns at ss_cold with the least overdrive of the search),
-and the regenerated latch does not move when its inputs are reset under it.
-The trip bench checks that Q at the end of phase 5 equals Q during the strobe.
+| half periods | RSTI | INTEG | CHOP | WINDOW_B | STROBE | comparator |
+|---|---|---|---|---|---|---|
+| 11 of the previous trial to 4 | high | low | low | low | low | offsets stored, plates on the reference, bank in reset |
+| 5 | low | high | low | high | low | gates float, plates on the reference, bank charged straight |
+| 6 | low | low | high | high | low | gap, plates on the reference, cell side shorted, input crosses over |
+| 7 | low | high | high | high | low | plates on the reference, bank charged crossed |
+| 8 | low | low | low | low | low | hold, plates on the ramp, the stages settle for 25 ns |
+| 9, 10 | low | low | low | low | high | the latch decides |
+| 11 | high | low | low | low | low | storage starts again, the SR latch holds Q |
 
-INTEG is used so that the plates move only after the window has closed. Taking
-them off the reference on the falling RSTI edge would race with the replica's
-bank reset, and a plate that reached the bank before the reset switches opened
-would lose its reference charge to VCM. The error would be up to the ratio of
-the hold capacitance to the bank's, 0.35% of V_REF.
+The controller reads COMP at the rising edge that ends half period 11, which
+starts the next trial, 75 ns after the strobe rose. The strobe falls and RSTI
+rises on the same falling clock edge, each through its own driver, so the
+latch and the comparator's input are reset at about the same time. By then the decision has long been made (1.5 ns at ss_cold
+with the least overdrive of the search). Whichever reset arrives first, Q
+stands: the regenerated latch did not move when its inputs were reset under
+it in the trip bench, and once the strobe has fallen the SR latch holds Q.
+
+The trip bench (section Results) still drives the previous window's timing:
+a window line high for one period from the falling RSTI edge, the strobe
+from the middle of the hold for one period, and RSTI rising 25 ns after the
+strobe while the latch is still clocked. It checks that Q at the controller's
+read equals Q during the strobe for that timing. The present order, with RSTI
+rising as the strobe falls and the gates floating for 150 ns instead of
+100 ns, has not been run in it.
+
+The INTEG port is used so that the plates move only after the window has
+closed. Taking them off the reference on the falling RSTI edge would race with
+the replica's bank reset, and a plate that reached the bank before the reset
+switches opened would lose its reference charge to VCM. The error would be up
+to the ratio of the hold capacitance to the bank's, 0.35% of V_REF. INTEG
+alone falls for the gap, so WINDOW_B keeps the plates on the reference until
+the close. If INTEG fell before CHOP rose, WINDOW_B would drop for a moment at
+the start of the gap. The controller makes INTEG fall a gate delay after CHOP
+rises (design failures, section Window line glitch when INTEG leads CHOP).
 
 ## Reference in a calibration trial
 
-In lpf_top the replica's input switches draw charge from the ladder's V_STEP
-taps as the window opens and at the chop, and the string passes part of it to
-the reference taps. V_REF falls by up to 1.95 mV in the window and is still
-0.39 mV low at the strobe at tt, recovering before the next trial. The
-comparator's gates are released before the disturbance reaches the taps, so
-the reference it stores is V_REF just before the window, and what happens on
-the taps afterwards moves the plates and gates together. A trial is therefore
-judged against V_REF at the opening edge, not at the strobe.
+The comparator judges a trial against V_REF as it stood when RSTI fell, not
+against V_REF at the strobe. Its gates are released on that edge, and while
+the plates stay on the reference taps a move of the taps moves the plates
+and the gates together and does not reach the decision. A disturbance that
+is still settling on that edge does.
+
+This was found on the previous window, one period long, which INTEG opened
+as RSTI fell and in whose middle the input and the bank were swapped. There
+the replica's input switches moved onto the ladder's V_STEP taps at the
+opening edge and again at the swap, and the string passed part of their
+charge to the reference taps. V_REF fell by up to 1.95 mV in the window and
+was still 0.39 mV low at the strobe at tt, recovering before the next trial,
+while the reference that the comparator stored lay 0.021 mV below V_REF just
+before the window.
+
+With the present window no input switch moves at the opening edge, because
+the input already rests on the straight step between trials. It crosses
+over in the gap, about 7 ns after CHOP rises, while the plates are still on
+the taps, and crosses back about 7 ns after the close, when they have left
+them. How far V_REF moves in a trial of the present window, and what the
+comparator stores, have not been measured.
 
 The one-trial bench comparator_reference (`make review-comparator-reference`,
 tt, code 16, extracted lpf_gm) drives lpf_top with the controller's edges and
 finds the stored reference from the gate and plate nodes, with k taken from
-the window and the hold. The held ramp is moved by shortening the window by a
-few tens of picoseconds.
+the window and the hold. The held ramp is moved by closing the window a few
+tens of picoseconds early. The bench has been changed to the present window,
+but the table below and the figures of the whole calibration after it were
+recorded on the previous window. `make review-comparator-reference` and
+`make cal-wave-corners` must be run again on the present window, and their
+records will replace them.
+
+Previous window, tt:
 
 | run | ramp less stored reference (mV) | ramp less V_REF at the strobe (mV) | stored reference less V_REF before the window (mV) | gate difference as the latch decides (uV) | decision |
 |---|---|---|---|---|---|
@@ -107,17 +149,18 @@ few tens of picoseconds.
 | CHOP falls as RSTI rises | +0.155 | +0.520 | -0.021 | 151.2 | high |
 | INTEG rises 5 ns after RSTI falls | | | +0.001 | | |
 
-The decision follows the stored reference, also where V_REF at the strobe
-lies 0.25 mV below the ramp. CHOP's falling edge, which the controller places
-on the strobe's edge, moves the gate difference by 4.4 uV (about 6 uV at the
-input). The replica's switches moving at the same edge as the gates are
-released move the stored reference by 0.02 mV, as the late INTEG shows. In
-that run the plates sit on the bank until INTEG rises, so its ramp is not a
-trial's and only its stored reference is given.
+The decision followed the stored reference, also where V_REF at the strobe
+lay 0.25 mV below the ramp. Moving CHOP's fall from the strobe's edge, where
+the previous controller placed it, to RSTI's rise moved the gate difference
+by 4.4 uV (about 6 uV at the input). The replica's switches moving on the
+edge at which the gates are released moved the stored reference by 0.02 mV,
+as the late INTEG shows. In that run the plates sat on the bank until INTEG
+rose, so its ramp is not a trial's and only its stored reference is given.
 
-In the whole calibration from reset (`make cal-wave-corners`, extracted
-lpf_gm) every trial at tt, ss_cold and ff_hot was decided right against V_REF
-at the opening edge. The smallest overdrives were -0.010 mV at tt (trial 1, low), +0.30 mV at ss_cold and
+In the whole calibration from reset on the previous window
+(`make cal-wave-corners`, extracted lpf_gm) every trial at tt, ss_cold and
+ff_hot was decided right against V_REF at the opening edge. The smallest
+overdrives were -0.010 mV at tt (trial 1, low), +0.30 mV at ss_cold and
 +0.14 mV at ff_hot (trial 5, both high). At tt the first trial's ramp lay
 0.38 mV above V_REF at the strobe, which had been taken for a wrong decision.
 
@@ -140,8 +183,9 @@ is that of the first cut.
 
 ## Results
 
-The trip bench runs 14 calibration trials with the controller's timing, as a
-binary search around the ladder's own V_REF. The table gives its results at
+The trip bench runs 14 calibration trials with the previous window's timing
+(section Timing against the controller), as a binary search around the
+ladder's own V_REF. The table gives its results at
 the locked corners (`make review-comparator` at tt and `make review-corners`).
 The crossings are in the corners note (`make crossings`), where the trip error
 stays within 7.1 uV and the decision within 1.21 ns.
@@ -177,10 +221,10 @@ the new one 1.2 fF in the window. With the replica's fixed part and trim
 unchanged, a hand run of the ac bench at tt (schematic lpf_gm) calibrated to
 code 16 and 9.89 MHz, against 15 and 10.12 MHz with the first cut. The fixed
 part was then found again from the node run and the trim from the trim run
-(architecture departures, section Replica trim), on the extracted core. Over
-30 mismatch samples (`make cal-mismatch`) the calibrated cutoff now has a
-sigma of 1.13%, mostly the code's quantisation, where the plain StrongARM
-gave 9.1% over 8 samples (mismatch budget note).
+(architecture departures, section Replica window with a gap), on the
+extracted core. Over 30 mismatch samples (`make cal-mismatch`) the calibrated
+cutoff now has a sigma of 1.13%, mostly the code's quantisation, where the
+plain StrongARM gave 9.1% over 8 samples (mismatch budget note).
 
 ## Departures from the architecture
 
@@ -204,8 +248,9 @@ settling to 0.89, 1.05 and 0.78 us at tt, ss_cold and ff_hot (hand run, limit
 - Noise is not simulated, because trnoise cannot be seeded. By hand, the kT/C
   sampled on the two gate nodes (about 100 fF each) gives about 0.4 mV rms at
   the input per decision, 0.3% of V_REF, and the stages add less.
-- The gate and coupling nodes float from the falling RSTI edge to the
-  decision, 100 ns. Their switches see almost no voltage across them near the
-  trip point, so leakage has not been a concern in the runs up to 85 C.
+- The gate and coupling nodes float from the falling RSTI edge for 150 ns,
+  100 ns of it before the strobe. Their switches see almost no voltage across
+  them near the trip point, so leakage has not been a concern in the runs up
+  to 85 C.
 - The bench drives the held input from ideal switches and a 4 pF MIM node,
   not from the replica itself.
