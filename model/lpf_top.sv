@@ -16,7 +16,7 @@ module lpf_top #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,      // with the 0.5 pF load of each output
-    parameter real LSB = 0.02130,         // bank step over the node's share
+    parameter real LSB = 0.02401,         // bank step over the node's share
 
     // REPLICA BANK, MIM ONLY (F PER SIDE)
     parameter real REPLICA_C0,            // share: replica_c0 / (1 + replica_excess)

@@ -9,7 +9,7 @@ module tb_model #(
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
     parameter real C_BY = 3.057e-12,
-    parameter real LSB = 0.02130,
+    parameter real LSB = 0.02401,
     parameter real REPLICA_C0,
     parameter real C_REPLICA,
     parameter real TRIM,

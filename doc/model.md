@@ -40,55 +40,70 @@ The integrators are stepped every DT (0.5 ns) with node x updated before
 node y, so that y sees the new x. The cutoff at DT = 0.1, 0.5 and 1 ns
 differs by 0.15% at most.
 
-The replica and comparator run on events:
+The replica and comparator run on events. The replica's window is two
+charging halves of half a period each, straight and crossed, around a gap in
+which INTEG is low. The model adds each half as an INTEG pulse:
 
-    ramp = RAMP_GAIN Gm V_STEP T_window / ((C_replica(code) + C_LOSS) / 2)    at the falling edge of INTEG
-    ramp = 0                                                                  while RSTI is high
+    ramp = ramp + RAMP_GAIN Gm V_STEP T_pulse / ((C_replica(code) + C_LOSS) / 2)    at each falling edge of INTEG
+    ramp = 0                                                                        while RSTI is high
     COMP = ramp > V_REF + TRIP, T_DECIDE after the rising edge of STROBE
 
-C_replica(code) is the MIM capacitance per side of the replica's bank,
+where T_pulse is the length of the INTEG pulse that ends, so the two halves
+add up to one period. C_replica(code) is the MIM capacitance per side of the
+replica's bank,
 
     C_replica(code) = C_REPLICA + (TRIM / 4 + code - 14) LSB REPLICA_C0
 
-where REPLICA_C0 and TRIM are lpf_top's replica_c0 and replica_trim, and
-C_REPLICA is the bank's MIM at the nominal code without the trim. C_LOSS
-stands beside the MIM and takes part of the charge. The comparator takes
-TAU_LATCH longer for each e-fold of overdrive below 1 mV, and an overdrive
-of zero leaves COMP as it was. V_STEP and V_REF scale with IREF over 10 uA.
+where REPLICA_C0 is the replica's share, replica_c0 / (1 + replica_excess)
+of lpf_top, TRIM is lpf_top's replica_trim, and C_REPLICA is the bank's MIM
+at the nominal code without the trim. C_LOSS stands beside the MIM and takes
+part of the charge. The comparator takes TAU_LATCH longer for each e-fold of
+overdrive below 1 mV, and an overdrive of zero leaves COMP as it was. V_STEP
+and V_REF scale with IREF over 10 uA.
 
 ## Parameters
 
 The model bench (benches/model_bench.py) simulates the blocks at the corner
 through the corner's models and netlists, lpf_gm extracted and every other
 block from its schematic, and takes the parameters from them. It reads the
-replica's settings (replica_c0, replica_par and replica_trim) by name from
-the .param lines of spice/lpf_top.spice, which the block decks also take, and
+replica's settings (replica_c0, replica_excess, replica_par, replica_chop and
+replica_trim) and the bank's (bank_fixed and bank_lsb) by name from the
+.param lines of spice/lpf_top.spice, which the block decks also take, and
 stops if a name is missing, set twice or not a number. Bench `model_cal` of
 signoff/lpf.toml runs the block runs and the model's calibration, and bench
 `model` adds the transistors' calibration (see Agreement).
 
-| parameter | tt | source |
+| parameter | default | source |
 |---|---|---|
 | GM | 128.1 uS | benches/model/gm.sp: short-circuit cell on a line of lpf_bias, 100 kHz |
 | T_EXCESS | 0.354 ns | the same cell's phase lag at 10 MHz |
 | A0 | 138.5 | open-loop cell on 2 pF per side, 10 Hz |
 | V_STEP, V_REF | 47.25, 148.49 mV | lpf_bias and lpf_ladder at their operating point, in the same run |
-| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
-| LSB | 2.130% of the share | review/bank_cap.sp, codes 0 and 31, over the node size that the run prints |
-| REPLICA_C0, TRIM | 4 pF, -22 | replica_c0 and replica_trim of lpf_top |
-| C_REPLICA | 3.794 pF | lpf_replica's fixed part (0.70 replica_c0 less replica_par and half a design LSB), scaled as the bank run's own fixed part came out at the corner, plus 14 LSB |
-| RAMP_GAIN, C_LOSS | 0.958, 0.403 pF | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
+| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF, previous bank | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
+| LSB | 2.401% of the share | review/bank_cap.sp, codes 0 and 31, over the node size that the run prints |
+| REPLICA_C0, TRIM | none | replica_c0 / (1 + replica_excess) and replica_trim of lpf_top, 3.848 pF and 0 |
+| C_REPLICA | none | lpf_replica's fixed part (bank_fixed of REPLICA_C0 less replica_par, half of replica_chop and half a design LSB), scaled as the bank run's own fixed part came out at the corner, plus 14 LSB |
+| RAMP_GAIN, C_LOSS | 0.958, 0.403 pF, previous replica | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
 | TRIP, T_DECIDE | 1.2 uV, 0.487 ns | review/comparator_trip.sp, 14 trials |
 | TAU_LATCH | 50 ps | not measured; it only matters for an overdrive near zero |
 
-The defaults of the figures above in model/lpf_top.sv and model/tb_model.sv
-are the model_cal bench's figures at tt (`signoff sim signoff/lpf.toml
-model_cal --corner tt`). Each except TAU_LATCH is read from a block run, so
-it is a measured figure of the circuit at tt and not a copy of a setting. REPLICA_C0, C_REPLICA and TRIM have no defaults,
-because each would repeat lpf_top's replica settings, and Icarus will not
-elaborate the model without them. The bench compiles tb_model with
-`-s tb_model`, because Icarus never takes a module with an unset parameter
-as a top.
+The defaults in model/lpf_top.sv and model/tb_model.sv, except TAU_LATCH,
+are figures of the block runs at tt as the model_cal bench takes them
+(`signoff sim signoff/lpf.toml model_cal --corner tt`), not copies of
+settings. GM,
+T_EXCESS, A0, V_STEP and V_REF are those of the present circuit, which the
+fidelity run's gm run, the same deck, also gives (doc/runs/fidelity.txt).
+LSB is the bank run's at tt, 2.4006% (doc/runs/bank.txt, the same deck and
+arithmetic as the model bench's bank run), and TRIP and T_DECIDE are the trip
+run's (doc/runs/comparator.txt). The node capacitances, RAMP_GAIN and C_LOSS
+are still the previous release's tt figures, from the bank of 0.70 plus
+0.0213 of the share and the one-period window, because no model_cal run on
+the present replica and bank has been recorded. The model bench passes every
+parameter that it measures, so only a simulation that keeps the defaults
+sees them. REPLICA_C0, C_REPLICA and TRIM have no defaults, because each
+would repeat lpf_top's replica settings, and Icarus will not elaborate the
+model without them. The bench compiles tb_model with `-s tb_model`, because
+Icarus never takes a module with an unset parameter as a top.
 
 Note that node_cap.sp reads each x node with its damping cell in place, and
 that cell's lagging transconductance looks like a negative capacitance of
@@ -97,36 +112,40 @@ model gives the damping cell its own lag.
 
 ### The replica's fit
 
-The replica block run holds the ramp after one window at codes 14 and 22,
-and the bench fits RAMP_GAIN and C_LOSS so that the model gives both ramps
-exactly. Between the two codes the model's ramp follows 1/(C_replica +
-C_LOSS). The fit absorbs every loss of the real replica into these two:
+The replica block run holds the ramp after the window's two halves at codes
+14 and 22, and the bench fits RAMP_GAIN and C_LOSS so that the model gives
+both ramps exactly. Between the two codes the model's ramp follows
+1/(C_replica + C_LOSS). The fit absorbs every loss of the real replica into
+these two:
 
 - C_LOSS takes what acts as capacitance beside the MIM, whose share of the
   charge falls as the bank grows: the non-MIM capacitance on the bank's
-  plates (the cell's outputs, the window and chopper switches, the off bits'
-  residue and the comparator's input, which replica_par estimates for the
-  design) and the charge that the cell-side nodes share with the plates at
-  the chop.
+  plates in the window (the cell's outputs, the window and chopper switches,
+  the load gates MLP and MLN, the off bits' residue and the comparator's
+  input, which replica_par estimates for the design) and half the cell side,
+  which the bank charges again when the cell side rejoins it after the gap
+  (replica_chop).
 - RAMP_GAIN takes what scales with the ramp whatever the code: charge lost
-  at the window's edges, droop from the cell's finite A0 and from the bank's
-  leakage up to the strobe, and the part of the chop's loss that does not
-  act as capacitance.
+  at the window's edges, the ladder's sag, droop from the cell's finite A0
+  and from the bank's leakage up to the strobe, and the part of the chop's
+  loss that does not act as capacitance.
 
-The fit cannot tell which effect goes to which parameter. At tt C_LOSS is
-0.403 pF, of which 0.157 pF is the non-MIM capacitance that the node run
-reads on the replica node with the comparator's window capacitance added
-(3.950 + 0.001 pF against 3.794 pF of MIM).
+The fit cannot tell which effect goes to which parameter. At tt and code 14
+the fidelity run reads 597 fF per side of non-MIM capacitance on the
+replica's node in the window with the comparator, 390 fF of it the load
+gates, and half the cell side adds 82 fF (doc/runs/fidelity.txt). C_LOSS has
+not been recorded on the present replica.
 
 Of the replica's parameters, the model's crossing of V_REF depends only on
-the two held ramps and the bank's step (LSB times REPLICA_C0). An error in C_REPLICA moves C_LOSS by the
-same amount and leaves C_replica + C_LOSS where it was, and a trim or a
-replica_par that the block runs see moves the ramps, which the model then
-follows. A hand run of model_cal at tt on a copy of the tree with
-replica_trim = -18 chose code 15 (10.20 MHz) where -22 gives 16 (9.98 MHz),
-with C_LOSS at 0.401 pF against 0.403 pF. The bench checks the fit: a C_LOSS
-of zero or less means that the ramps do not fit the bank that lpf_top's
-settings build, and the bench stops.
+the two held ramps and the bank's step (LSB times REPLICA_C0). An error in
+C_REPLICA moves C_LOSS by the same amount and leaves C_replica + C_LOSS where
+it was, and a trim or a replica_par that the block runs see moves the ramps,
+which the model then follows. On the previous replica, with its one-period
+window and replica_trim = -22, a hand run of model_cal at tt on a copy of the
+tree with replica_trim = -18 chose code 15 (10.20 MHz) where -22 gave 16
+(9.98 MHz), with C_LOSS at 0.401 pF against 0.403 pF. The bench checks the
+fit: a C_LOSS of zero or less means that the ramps do not fit the bank that
+lpf_top's settings build, and the bench stops.
 
 A first version took the replica's ramp at code 14 alone as one gain. At
 ff_hot its crossing of V_REF came out at code 18.6, where the transistors'
@@ -143,7 +162,9 @@ finds its -3 dB cutoff from its response to a 10 mV input step (the
 transform of the step's increments). Row model_cutoff holds that cutoff to
 9.5 to 10.5 MHz at every corner, so that a planted circuit fault moves a
 figure of the model. Hand runs of `signoff sim signoff/lpf.toml model_cal`
-at each corner (model, from block runs with lpf_gm extracted) gave:
+at each corner (model, from block runs with lpf_gm extracted) on the previous
+replica and bank gave the figures below. They have not been recorded again
+on the present design.
 
 | corner | code | cutoff (MHz) | untrimmed at code 14 (MHz) | C_LOSS (pF) |
 |---|---|---|---|---|
@@ -193,20 +214,20 @@ bench does. The transistors' calibration takes one slot from the start and
 the block runs share the others. It prints model.fc_diff_pct, the model's
 calibrated cutoff over the transistors', and the row model_agreement holds
 it within 3% at each corner.
-In the CI run it gave -1.37% at tt (model code 16, transistors 15), +0.69%
-at ss_cold (both 13) and +1.04% at ff_hot (both 19). A hand run of this
-release's bench at tt gave -1.38% with the same codes, in 253 s of wall time
-with two slots. At the nine crossings,
-without the row, the model chose the transistors' code every time and its
-cutoff was 0.4 to 2.0% above theirs (`make model-corners` against
-`make crossings`).
+In the CI run on the previous replica and bank it gave -1.37% at tt (model
+code 16, transistors 15), +0.69% at ss_cold (both 13) and +1.04% at ff_hot
+(both 19). A later hand run of the bench at tt, still on the previous
+replica, gave -1.38% with the same codes, in 253 s of wall time with two
+slots. At the nine crossings, without the row and also on the previous
+replica, the model chose the transistors' code every time and its cutoff was
+0.4 to 2.0% above theirs (`make model-corners` against `make crossings`).
 
 A code step moves the cutoff by about 2.2%, so the agreement depends on both
-calibrations choosing the same code. At tt the model chooses 16 and the
-transistors 15: in the transistors' first trial (code 16) the held ramp lay
-0.010 mV below the reference that the comparator stored, so the trial sits on
-the boundary between the two codes. The model keeps the bit, and its cutoff
-is then 1.4% below the transistors'.
+calibrations choosing the same code. On the previous replica the model chose
+16 at tt and the transistors 15: in the transistors' first trial (code 16)
+the held ramp lay 0.010 mV below the reference that the comparator stored,
+so the trial sat on the boundary between the two codes. The model kept the
+bit, and its cutoff was then 1.4% below the transistors'.
 
 ## Records
 
