@@ -82,10 +82,11 @@ gap included.
 The controller reads COMP at the rising edge that ends half period 11, which
 starts the next trial, 75 ns after the strobe rose. The strobe falls and RSTI
 rises on the same falling clock edge, each through its own driver, so the
-latch and the comparator's input are reset at about the same time. By then the decision has long been made (1.5 ns at ss_cold
-with the least overdrive of the search). Whichever reset arrives first, Q
-stands: the regenerated latch did not move when its inputs were reset under
-it in the trip bench, and once the strobe has fallen the SR latch holds Q.
+latch and the comparator's input are reset at about the same time. By then
+the decision has long been made (1.5 ns at ss_cold with the least overdrive
+of the search). Whichever reset arrives first, Q stands: the regenerated
+latch did not move when its inputs were reset under it in the trip bench, and
+once the strobe has fallen the SR latch holds Q.
 
 The trip bench (section Results) still drives the previous window's timing:
 a window line high for one period from the falling RSTI edge, the strobe
