@@ -257,6 +257,19 @@ control-line edges as Sparse in a 4 us calibration at tt. The .ac and .noise
 decks stay on Sparse. Sample 13 then calibrated to code 13, with a cutoff of
 10.19 MHz.
 
+## Clock edges seen late by the bridge
+ngspice's PULSE source drops the breakpoint at the end of some of its rising
+ramps, because its period arithmetic rounds the ramp's start into the
+period before. The step after that start is then a tenth of the step before
+it rather than of the 100 ps ramp, and the adc_bridge sees the edge late. In
+the calibration transient of the ac bench at tt, whose step may grow to
+10 ns, RSTI rose 0.52 ns late at 2.61 us and the second trial's code came
+0.39 ns late at 2.66 us. A PULSE that started at 2.36 us dropped eleven
+such breakpoints, and three windows then opened 0.93 ns late, which
+shortens the replica's ramp by almost 2%. The fixture now lists the clock's 100 ps edges in a PWL
+source, whose breakpoints are exact, so every edge reaches the controller
+90 ps after it starts, as all the others did before.
+
 ## CI over its 30-minute aim (open)
 With the model bench, the controller's flow and the ladder fault, the first
 clean-clone CI run took 38 minutes, against 28 before. The spec check took
@@ -272,3 +285,34 @@ runs its block runs beside the transistors' calibration. The third run took
 than in the run before on the same machine. A circuit fault that a short
 bench catches, or fewer calibration transients, would be needed to reach 30
 minutes here.
+
+We then profiled a thd run at tt with ngspice's statistics and perf.
+Loading the matrix took 84% of the CPU time, almost all of it PSP103
+evaluations, and the nine extracted transconductors hold 540 of the 805
+transistors; the factorization took 8% and the controller in d_cosim 0.01%.
+The five trials took 259 of 465 s and 5847 of 13,607 time points, because
+every controller edge that switches the replica, the comparator or the banks
+costs 100 to 180 steps of 2 to 8 ps. The settling wait took 78 s and the
+tones 107 s, and a quarter of their time points went to clock edges on which
+nothing switches. The fixture's clock now has no such edges while the
+controller counts the settling time or after DONE, which took 16 to 34% off
+single runs at tt and ss_cold, with every figure the same to 0.002 dB
+(README, CPU time).
+Other ideas did not pay:
+
+- KLU halved the factorization time but left the total unchanged, since the
+  loads dominate. It stays, for the ss_cold failure above.
+- Breakpoints on a 1 ns grid in the tone windows, with a larger step
+  elsewhere, cost 4.4 time points per ns against 1 for the present 1 ns
+  maximum step, because ngspice cuts the step after every breakpoint to a
+  tenth. ngspice has no other way to vary the maximum step within a run.
+- A clock of XSPICE gates, with no analog edge at all, made the co-simulator
+  report time reversals and moved one RSTI edge by a whole period, because
+  d_cosim cannot take back a step that the solver rejects.
+
+Most of what is left is the trials. The XSPICE bridges make ngspice lower
+trtol from 7 to 1 ('Reducing trtol to 1 for xspice A devices'). A hand run
+of the ac bench's calibration deck at tt with trtol at 7 took 3461 time
+points and 152 s instead of 5695 and 279 s, with the same code and control
+edges. It is a tolerance that the figures depend on, so it stays at 1.
+Whether CI now stays under 30 minutes is open until its next run.
