@@ -208,6 +208,32 @@ model bench runs its block runs beside the transistors' calibration. The
 same machine ran the previous release's CI in 28 minutes, and run times
 moved by up to 37% for the same bench from one CI run to the next on it.
 
+The CI run above predates two changes to the whole-circuit benches' fixture.
+While the controller only counts the settling time after reset, its clock is
+a triangle without corners, whose crossings cost the solver no extra time
+steps, and after DONE the clock stops. The edges on which the controller
+acts are still 100 ps ramps, so every instant at which the circuit switches
+is kept. The whole-circuit transients are also solved by KLU now, which a
+failure at ss_cold needed (design failures, 'Calibration transient stopped
+at the first trial's edge at ss_cold'); at tt it kept every time point and
+left the run time within the machine's scatter. Single runs of `signoff sim
+signoff/lpf.toml BENCH --corner CORNER --samples 0`, two side by side on the
+shared machine, took these wall seconds before and after (extracted lpf_gm,
+from the run folders' file times; the ss_cold ac run before is the nominal
+run of a 16-sample run with -j 2):
+
+| bench | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| cal | 403 | 330 | 440 | 371 |
+| function | 641 | 425 | 469 | 384 |
+| thd | 534 | 451 | 534 | 450 |
+| ac | 362 | 287 | 364 | 287 |
+| noise | 342 | 257 | 312 | 262 |
+| startup | 161 | 120 | | |
+
+Every figure came out the same, except g10_db, which fell by 0.002 dB at both
+corners, and the startup time, which moved by 2 ps.
+
 ## Tools
 
 The project needs the tools of this machine image: ngspice 45 with XSPICE and
