@@ -27,9 +27,10 @@ rsn inn_s inn 500
 * periods, in which the reset is released, and periods 48 to 78, the search up
 * to DONE. While the controller only counts the settling time (periods 6 to 47)
 * the clock is a triangle without corners, which costs the solver no extra
-* time steps, and after DONE it stops. The edges are listed one by one, because
-* a PULSE source drops some of its ramps' end breakpoints (rounding in its
-* period arithmetic), and the bridge then sees such an edge up to a step late.
+* time steps, and after DONE it stops. The edges (for tclk = 50 ns) are listed
+* one by one, because a PULSE source drops some of its ramps' end breakpoints
+* (rounding in its period arithmetic), and the bridge then sees such an edge up
+* to a step late.
 vclk clk clkb pwl(
 + 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0
 + 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0
