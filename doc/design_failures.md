@@ -254,8 +254,10 @@ us, and went on. The failure is in Sparse 1.3's solution of that step, not
 in a device region or in the bank switching. Every whole-circuit transient
 now uses KLU (the fixture sets it), which gave the same time points, code and
 control-line edges as Sparse in a 4 us calibration at tt. The .ac and .noise
-decks stay on Sparse. Sample 13 then calibrated to code 13, with a cutoff of
-10.19 MHz.
+decks stay on Sparse. Rerun with the fixture of this release, the 16-sample
+run finished: sample 13 calibrated to code 13, with a cutoff of 10.19 MHz,
+and the nominal run and the other 15 samples gave the codes and figures of
+the first run.
 
 ## Clock edges seen late by the bridge
 ngspice's PULSE source drops the breakpoint at the end of some of its rising
