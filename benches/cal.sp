@@ -10,8 +10,11 @@
 .include fixture.inc
 
 .options method=gear reltol=1e-4
+* The step is left to the error control up to 10 ns, as in the held-code
+* benches' calibration. A hand run at tt with 1 ns gave the same code, DONE
+* time, power and output at every strobe (within 0.01 mV) and took 29% longer.
 .save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) v(strobe) v(outp) v(outn)
-.tran 0.2n 5.6u 0 1n
+.tran 0.2n 5.6u 0 10n
 
 * SETTLING
 * Time from reset release to DONE, with the code then read off the held lines
