@@ -247,3 +247,124 @@ itself. ff_hot over 18 mismatch samples gave 0.24 mV of offset sigma (worst
        1 uV.
      - ac bench and ``make cal-mismatch``, which carry the real replica and
        ladder
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With the specification built, the plan for the later releases was reviewed
+by reading and hand calculation, given only the specification, the plan and
+the design as built. The findings that the accuracy release covers are
+below; the others go with the releases on calibration control and the offset
+loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Each bank bit that turns on pulls its floating lower plate to VSS, so
+       every trial kicks every filter node by up to 0.25 V of common mode,
+       and node y of section A is still 20 to 40 mV low at the strobe.
+     - Risks the offset loop's residual
+     - The filter's banks take a held register that stays at the nominal
+       code through the search (release on calibration control). In this
+       release the search still moves the filter's banks. The stop in mid
+       calibration at the first trial's bit edge that the third release's
+       review found (T1) was the linear solver's, not the kick's: the
+       banks had not begun to switch, and the whole-circuit transients are
+       now solved by KLU.
+     - cal bench at every corner: the output's differential and common mode
+       at each strobe (out_diff1_mv to out_diff5_mv, out_cm1_mv to
+       out_cm5_mv); at tt the common mode is 20.6 mV low at the first strobe
+       and 1.4 mV low at the fifth
+   * - P4
+     - The replica's droop raises the calibrated cutoff by about 1.57/A0 and
+       the filter's own loss lowers it by about 3.1/A0, so a trim at tt
+       leaves -1.4% at the hot crossing at 1.08 V.
+     - Breaks the plan's tracking budget
+     - The plan's second cell on the replica's cell side was built and taken
+       out: the replica's droop follows the output conductance at the
+       ramp's full swing, up to twice the small-signal one at 1.08 V and
+       85 C, and the decision point spread over 1.87 LSB instead of 0.45.
+       With one cell the droop and the filter's loss differ by -0.19 to
+       +0.17 LSB at the locked corners, and what is left of A0 and the
+       cells' excess phase, which both move with temperature, pull in
+       opposite directions (architecture departures, section Replica's
+       output conductance).
+     - ``make trim`` (the decision point against the filter's ideal code at
+       the locked corners and twelve crossings, -0.19 to +0.26 LSB);
+       doc/runs/trim_load_cell.txt (the run with the second cell); ``make
+       fidelity`` (each term at the three corners)
+   * - P5
+     - Centred at tt, the fast cold crossing needs code 30.5 and the slow hot
+       crossing with high passives about 2.5, so two spare codes at each end
+       need 0.68 of the node against the bank's 0.66.
+     - Breaks the plan's spare-code row
+     - The banks are 0.695 of the node's share plus five bits of 0.024,
+       placed from the ideal codes at the fastest and slowest crossings at
+       both supplies (architecture departures, section Bank span).
+     - ``make trim``: the filter's ideal code is 28.7 at ff, -40 C, 1.32 V,
+       passives low and 3.95 at ss, 85 C, 1.08 V, passives high, so 2.3 and
+       3.95 codes are spare; ``make crossings`` calibrates every crossing
+
+Review of the third release
+---------------------------
+
+The second and third releases were read as landed, CI was run again on a
+clean clone, and six crossings and 16 mismatch samples at ss_cold that no
+project run had used were simulated. The findings that the accuracy release
+covers are below; the controller bench's view of CHOP (T4) goes with the
+release on calibration control, and the drawn transconductor's matching (T6)
+with the release that draws the calibration core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The trim found at tt put ss_cold at +1.6%. Over 16 samples at ss_cold
+       (seed 31) the cutoff reached 10.48 MHz, four samples were beyond 3%,
+       and sample 13 stopped with 'timestep too small'.
+     - Risks the cutoff on silicon; breaks the bench for one sample
+     - The replica made a copy of a filter node (window with a gap, load
+       gates, the chop and the filter's excess cutoff in its fixed part,
+       trim 0), and the whole-circuit transients solved by KLU.
+     - ``make cal-mismatch`` at tt, ss_cold and ff_hot; ``make
+       review-ss-cold-seed-31``
+   * - T2
+     - The model fitted its replica's gain and charge from held ramps whose
+       capacitances both contain the trim, so a trim of -18 or an extra
+       0.3 pF gave the same model crossing, and the replica deck copied
+       lpf_top's instance line.
+     - The model misses the change that this release makes
+     - The model bench reads replica_c0, replica_excess, replica_par,
+       replica_chop, replica_trim, bank_fixed and bank_lsb by name from
+       lpf_top, builds the replica's MIM from them and fits only what stands
+       beside it (C_LOSS), which must come out positive.
+     - model and model_cal benches at every corner; tests of the settings'
+       reading and of the fit
+   * - T3
+     - The ladder fault was aimed at function_tt, a transistor row, and
+       model_agreement cannot fail under it.
+     - The model's fault is not shown in CI
+     - Row model_cutoff on the bench model_cal, the block runs and the
+       model's calibration alone, with the ladder fault aimed at it.
+     - The fault check of signoff/lpf.toml
+   * - T5
+     - With the CMFB sense pairs swapped, the cmfb bench found no unity-gain
+       crossing and printed no margin, which signoff counts as caught.
+     - The fault check shows no measured failure
+     - The bench writes each loop gain out, and benches/loop_margin.py
+       prints each DC gain with its sign and a margin measured from -180
+       degrees for a loop of the wrong sign, 0 degrees under the fault.
+     - The fault check of signoff/lpf.toml; tests of loop_margin.py
