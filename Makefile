@@ -187,6 +187,22 @@ cal-mismatch: all
 	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread at each corner"; \
 	  python3 review/mismatch_summary.py build/signoff/cal_mismatch; } | tee doc/runs/cal_mismatch.txt
 
+# The cal bench at the three locked corners: DONE, supply power after the
+# calibration and the output at each strobe, the record of the power figures
+.PHONY: power
+power: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3"; \
+	  signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/power 2>&1; } | tee doc/runs/power.txt
+
+# The filter's cutoff at the nominal code 14, untrimmed, at the three locked
+# corners and every crossing
+.PHONY: untrimmed
+untrimmed: all
+	@mkdir -p doc/runs
+	{ echo "# signoff sim review/crossings.toml held_ac --corner $(TRIM_CORNERS) --samples 0 --at code=14 -j $(JOBS)"; \
+	  signoff sim review/crossings.toml held_ac --corner $(TRIM_CORNERS) --samples 0 --at code=14 -j $(JOBS) --out build/signoff/untrimmed 2>&1; } | tee doc/runs/untrimmed.txt
+
 # The ac bench over the 16 fixed-seed samples at ss_cold that the third
 # release's review drew (seed 31), each sample's code and cutoff listed
 .PHONY: review-ss-cold-seed-31
@@ -217,7 +233,7 @@ review-corners: all
 
 # MODEL RECORDS
 # The model_cal bench (the model bench's blocks and the model's calibration,
-# no transistor calibration) at the three locked corners and the nine
+# no transistor calibration) at the three locked corners and the twelve
 # crossings; then 1000 mismatch draws at each locked corner and the response
 # over a wide band at tt, from parameters that the model_cal bench rebuilds at
 # each locked corner whenever a netlist, the layout of lpf_gm, the model, the
