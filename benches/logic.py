@@ -4,20 +4,130 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "lpf_cal_ctrl.sv"
 MODEL = ROOT / "model" / "lpf_top.sv"
 TESTBENCHES = ROOT / "benches" / "logic"
+LPF_TOP = ROOT / "spice" / "lpf_top.spice"
 
-# name, sources, figure, prefix of the lines that explain the figure
-BENCHES = [
-    ("search", [CONTROLLER, MODEL, TESTBENCHES / "tb_cal_search.sv"], "failures", "fail:"),
-    ("reset", [CONTROLLER, TESTBENCHES / "tb_cal_reset.sv"], "unknown_outputs", "unknown:"),
-]
-SHOWN = 20  # explaining lines printed for each bench; the rest stay in its log
+# lpf_top's own settings, which the search bench passes to the model and
+# keeps no copy of. Each must be set exactly once on a .param line of the
+# netlist, outside any subcircuit, as a plain number.
+SETTINGS = ("ax_share", "ay_share", "bx_share", "by_share", "nominal_code",
+            "replica_c0", "replica_excess", "replica_par", "replica_chop", "replica_trim",
+            "bank_fixed", "bank_lsb")
 
+DUTIES = (50, 45, 55)   # percent of the clock period with CLK high, one search run each
+
+SHOWN = 20  # explaining lines printed for each run; the rest stay in its log
+
+
+# LPF_TOP'S SETTINGS
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (4p, 0.0395, 10meg, -22); letters after the suffix are ignored, as SPICE does."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text, re.I)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def top_params(text):
+    """Every (name, value) of the .param lines outside any .subckt, in order, values as written."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r";|\s\$", line)[0].rstrip()
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, depth = [], 0
+    for line in lines:
+        words = line.split(None, 1) or [""]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth = max(depth - 1, 0)
+        elif keyword == ".param" and depth == 0 and len(words) > 1:
+            found += re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)", words[1])
+    return found
+
+
+def netlist_settings(text, source="lpf_top.spice", names=SETTINGS):
+    """The named settings as numbers; a missing, repeated or unreadable one is an error."""
+    assigned = top_params(text)
+    counts = Counter(name.lower() for name, _ in assigned)
+    values = {name.lower(): value for name, value in assigned}
+    settings = {}
+    for name in names:
+        if counts[name] == 0:
+            raise RuntimeError(f"{source} sets no {name} on a .param line")
+        if counts[name] > 1:
+            raise RuntimeError(f"{source} sets {name} {counts[name]} times")
+        try:
+            settings[name] = spice_number(values[name])
+        except ValueError:
+            raise RuntimeError(f"{source} sets {name}={values[name]}, which is not a number")
+    if not settings["nominal_code"].is_integer() or not 0 <= settings["nominal_code"] <= 31:
+        raise RuntimeError(f"{source} sets nominal_code={values['nominal_code']}, which is not a code from 0 to 31")
+    if settings["replica_excess"] <= -1:
+        raise RuntimeError(f"{source} sets replica_excess={values['replica_excess']}, which leaves no share")
+    return settings
+
+
+def model_settings(settings):
+    """The model's parameters that are lpf_top's settings (F, or F per side).
+
+    The replica's node is a share of c0 / (1 + excess), its step is bank_lsb of
+    that share, and its fixed part is bank_fixed of it less the non-MIM part
+    (par), half the cell side (chop) and half a step, as spice/lpf_replica.spice
+    builds it. C_REPLICA is the MIM at the nominal code untrimmed: the model
+    adds the trim's quarter steps itself.
+    """
+    share = settings["replica_c0"] / (1 + settings["replica_excess"])
+    step = settings["bank_lsb"] * share
+    fixed = settings["bank_fixed"] * share - settings["replica_par"] - 0.5 * settings["replica_chop"] - 0.5 * step
+    code = int(settings["nominal_code"])
+    return {
+        "SHARE_AX": settings["ax_share"],
+        "SHARE_AY": settings["ay_share"],
+        "SHARE_BX": settings["bx_share"],
+        "SHARE_BY": settings["by_share"],
+        "NOMINAL_CODE": code,
+        "REPLICA_C0": share,
+        "C_REPLICA": fixed + code * step,
+        "LSB": settings["bank_lsb"],
+        "TRIM": settings["replica_trim"],
+    }
+
+
+def defines(params):
+    """iverilog's -D options for the search bench's package, one LPF_<NAME> macro each."""
+    return [f"-DLPF_{name}={value!r}" for name, value in params.items()]
+
+
+def read_settings(path=None):
+    """lpf_top's settings from its netlist, spice/lpf_top.spice unless another path is given."""
+    path = path or LPF_TOP
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RuntimeError(f"cannot read {path}: {error}")
+    return netlist_settings(text, Path(path).name)
+
+
+# RUNS
 
 def figure(text, name):
     """The count printed once as 'name = N'; a missing, repeated or garbled line is an error."""
@@ -32,11 +142,11 @@ def figure(text, name):
     return int(match[1])
 
 
-def run_bench(name, sources, folder):
-    """Compile and simulate one testbench in folder, keeping both logs; returns the simulation's output."""
+def run_bench(name, sources, folder, options=()):
+    """Compile and simulate one testbench in folder, with iverilog's extra options, keeping both logs; returns the simulation's output."""
     program = folder / f"{name}.vvp"
     program.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
     (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or re.search(r"(?im)\b(error|sorry)\b", compiled.stdout + compiled.stderr):
@@ -50,19 +160,32 @@ def run_bench(name, sources, folder):
     return output
 
 
+def runs(settings):
+    """Each run as (log name, label, sources, iverilog options, figure, prefix of the lines that explain it)."""
+    search = [CONTROLLER, MODEL, TESTBENCHES / "tb_cal_search.sv"]
+    model = defines(model_settings(settings))
+    listed = [(f"search_duty{duty}", f"search, {duty}% duty", search,
+               ["-s", "tb_cal_search", f"-Ptb_cal_search.DUTY={duty / 100}", *model], "failures", "fail:")
+              for duty in DUTIES]
+    listed.append(("reset", "reset", [CONTROLLER, TESTBENCHES / "tb_cal_reset.sv"], [], "unknown_outputs", "unknown:"))
+    return listed
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
+    settings = read_settings()
 
+    # The search runs' failures are summed into one figure.
     figures = {}
-    for name, sources, figure_name, prefix in BENCHES:
-        output = run_bench(name, sources, folder)
-        figures[figure_name] = figure(output, figure_name)
+    for name, label, sources, options, figure_name, prefix in runs(settings):
+        output = run_bench(name, sources, folder, options)
+        figures[figure_name] = figures.get(figure_name, 0) + figure(output, figure_name)
         explained = [line for line in output.splitlines() if line.startswith(prefix)]
         for line in explained[:SHOWN]:
-            print(f"{name}: {line}")
+            print(f"{label}: {line}")
         if len(explained) > SHOWN:
-            print(f"{name}: {len(explained) - SHOWN} more lines in {name}.log")
+            print(f"{label}: {len(explained) - SHOWN} more lines in {name}.log")
 
     for figure_name, value in figures.items():
         print(f"{figure_name} = {value}")

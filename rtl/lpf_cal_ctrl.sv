@@ -17,16 +17,17 @@ module lpf_cal_ctrl #(
 );
 
     // TRIAL PHASES
-    // One trial is six periods. The bank is reset from the middle of the
-    // decide period to the middle of the third period (the first period also
-    // sets the trial bit). The cell then charges the bank straight for half a
-    // period, is cut off for the gap period's first half while its input
-    // crosses over, and charges it crossed for that period's second half. The
-    // strobe is in the middle of the hold period, and the decision is taken at
-    // the end of the decide period.
+    // One trial is six periods. The first period sets the trial bit, and the
+    // bank is reset from the middle of the decide period to the middle of the
+    // open period. The window's first half is the low half of the open period,
+    // the gap is the whole gap period, in which the cell side is shorted and
+    // the input crosses over, and the second half is the high half of the
+    // close period. The strobe is in the middle of the hold period, and the
+    // decision is taken at the end of the decide period.
     localparam int PHASES = 6;
-    localparam int PHASE_OPEN = 2;
-    localparam int PHASE_GAP = 3;
+    localparam int PHASE_OPEN = 1;
+    localparam int PHASE_GAP = 2;
+    localparam int PHASE_CLOSE = 3;
     localparam int PHASE_HOLD = 4;
     localparam int PHASE_DECIDE = 5;
 
@@ -38,14 +39,18 @@ module lpf_cal_ctrl #(
     logic [2:0]         bit_index;
     logic [BITS-1:0]    result;              // bits already decided
     logic [BITS-1:0]    kept;
-    logic               first_half;          // straight half of the window
+    logic               window_span;         // window opening to its close
+    logic               second_half;         // high half of the close period
 
     assign kept = result | (COMP ? (BITS'(1) << bit_index) : '0);
 
-    // The two halves of the window are the clock's low halves around the gap,
-    // so their lengths match whatever the duty cycle. first_half and CHOP
-    // change on opposite edges, so the gate cannot glitch.
-    assign INTEG = first_half ^ CHOP;
+    // One half of the window is a low phase of the clock and the other a high
+    // phase, so the two add up to one period whatever the duty cycle. INTEG
+    // falls for the gap as CHOP rises, a gate delay after it, so that the
+    // comparator's window line (INTEG or CHOP) does not drop. CHOP and
+    // second_half fall together only while window_span holds INTEG low, so
+    // INTEG cannot glitch.
+    assign INTEG = window_span & (second_half | !CHOP);
 
     // SEQUENCE
     always_ff @(posedge CLK or negedge RSTN) begin
@@ -57,6 +62,7 @@ module lpf_cal_ctrl #(
             result       <= '0;
             CODE         <= '0;
             CHOP         <= 1'b0;
+            second_half  <= 1'b0;
             DONE         <= 1'b0;
         end else begin
             case (state)
@@ -72,7 +78,8 @@ module lpf_cal_ctrl #(
 
                 SEARCH: begin
                     phase <= (phase == 3'(PHASES - 1)) ? '0 : phase + 3'd1;
-                    CHOP  <= (phase + 3'd1 == 3'(PHASE_GAP));
+                    CHOP        <= (phase + 3'd1 == 3'(PHASE_GAP)) || (phase + 3'd1 == 3'(PHASE_CLOSE));
+                    second_half <= (phase + 3'd1 == 3'(PHASE_CLOSE));
 
                     // keep the bit when the ramp passed V_REF
                     if (phase == 3'(PHASE_DECIDE)) begin
@@ -89,7 +96,8 @@ module lpf_cal_ctrl #(
                 end
 
                 default: begin
-                    CHOP <= 1'b0;
+                    CHOP        <= 1'b0;
+                    second_half <= 1'b0;
                 end
             endcase
         end
@@ -97,17 +105,18 @@ module lpf_cal_ctrl #(
 
     // MID-PERIOD EDGES
     // The reset ends and the window opens in the middle of the open period,
-    // the second half starts in the middle of the gap period, and the strobe
-    // comes half a period after the window closes.
+    // the window closes in the middle of the close period, and the strobe
+    // comes a period after the close, once CHOP has fallen and the comparator's
+    // plates have moved onto the held ramp.
     always_ff @(negedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            RSTI       <= 1'b1;
-            first_half <= 1'b0;
-            STROBE     <= 1'b0;
+            RSTI        <= 1'b1;
+            window_span <= 1'b0;
+            STROBE      <= 1'b0;
         end else begin
-            RSTI       <= !((state == SEARCH) && (phase >= 3'(PHASE_OPEN)) && (phase <= 3'(PHASE_HOLD)));
-            first_half <= (state == SEARCH) && (phase == 3'(PHASE_OPEN));
-            STROBE     <= (state == SEARCH) && (phase == 3'(PHASE_HOLD));
+            RSTI        <= !((state == SEARCH) && (phase >= 3'(PHASE_OPEN)) && (phase <= 3'(PHASE_HOLD)));
+            window_span <= (state == SEARCH) && ((phase == 3'(PHASE_OPEN)) || (phase == 3'(PHASE_GAP)));
+            STROBE      <= (state == SEARCH) && (phase == 3'(PHASE_HOLD));
         end
     end
 

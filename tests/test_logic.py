@@ -63,4 +63,84 @@ def test_main_writes_its_runs_in_signoff_dir(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert logic.figure(printed, "failures") >= 0
     assert logic.figure(printed, "unknown_outputs") >= 0
-    assert (tmp_path / "search.log").exists() and (tmp_path / "reset.log").exists()
+    for duty in (50, 45, 55):
+        assert "clock: 50.0 ns, %.1f%% high" % duty in (tmp_path / f"search_duty{duty}.log").read_text()
+    assert (tmp_path / "reset.log").exists()
+
+
+def test_search_runs_name_their_duty_cycle():
+    labels = [run[1] for run in logic.runs(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()))]
+    assert labels == ["search, 50% duty", "search, 45% duty", "search, 55% duty", "reset"]
+
+
+# LPF_TOP'S SETTINGS
+
+def test_settings_of_a_small_netlist():
+    settings = logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text())
+    assert settings["ax_share"] == pytest.approx(1e-12)
+    assert settings["by_share"] == pytest.approx(4e-12)
+    assert settings["replica_chop"] == pytest.approx(0.2e-12)
+    assert settings["replica_trim"] == -2
+    assert settings["bank_lsb"] == pytest.approx(0.025)
+
+
+def test_model_settings_of_a_small_netlist():
+    # share 4 pF, step 0.1 pF, fixed 2.8 - 0.5 - 0.1 - 0.05 = 2.15 pF, and 14 steps above it
+    params = logic.model_settings(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()))
+    assert params == pytest.approx({
+        "SHARE_AX": 1e-12, "SHARE_AY": 2e-12, "SHARE_BX": 3e-12, "SHARE_BY": 4e-12, "NOMINAL_CODE": 14,
+        "REPLICA_C0": 4e-12, "C_REPLICA": 3.55e-12, "LSB": 0.025, "TRIM": -2,
+    })
+    assert "-DLPF_NOMINAL_CODE=14" in logic.defines(params)
+
+
+def test_the_excess_shrinks_the_replica_share():
+    text = (CASES / "logic_lpf_top.spice").read_text().replace("replica_excess=0 ", "replica_excess=0.25 ")
+    params = logic.model_settings(logic.netlist_settings(text))
+    assert params["REPLICA_C0"] == pytest.approx(3.2e-12)
+    assert params["C_REPLICA"] == pytest.approx(0.7 * 3.2e-12 - 0.6e-12 - 0.5 * 0.08e-12 + 14 * 0.08e-12)
+
+
+def test_the_project_netlist_gives_every_setting():
+    settings = logic.read_settings()
+    assert set(settings) == set(logic.SETTINGS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("bank_lsb=0.025", "", "no bank_lsb"),
+    ("+ replica_chop=0.2p", "+ chop=0.2p", "no replica_chop"),
+    ("ax_share=1p", "ax_share=1p ax_share=2p", "ax_share 2 times"),
+    ("bx_share=3p", "bx_share=3..p", "not a number"),
+    ("bx_share=3p", "bx_share={3p}", "not a number"),
+    ("replica_c0=4p", "replica_c0=four", "not a number"),
+    ("nominal_code=14", "nominal_code=14.5", "not a code"),
+    ("nominal_code=14", "nominal_code=32", "not a code"),
+])
+def test_missing_doubled_or_garbled_settings_fail(old, new, message):
+    text = (CASES / "logic_lpf_top.spice").read_text()
+    assert old in text
+    with pytest.raises(RuntimeError, match=message):
+        logic.netlist_settings(text.replace(old, new))
+
+
+def test_main_stops_on_a_missing_setting(tmp_path, monkeypatch):
+    netlist = tmp_path / "lpf_top.spice"
+    netlist.write_text((CASES / "logic_lpf_top.spice").read_text().replace("nominal_code=14", ""))
+    monkeypatch.setattr(logic, "LPF_TOP", netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    with pytest.raises(RuntimeError, match="no nominal_code"):
+        logic.main()
+    assert not list((tmp_path / "runs").glob("*.log"))
+
+
+def test_main_stops_on_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "LPF_TOP", tmp_path / "none.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(RuntimeError, match="cannot read"):
+        logic.main()
+
+
+def test_search_bench_does_not_compile_without_the_settings(tmp_path):
+    sources = [logic.CONTROLLER, logic.MODEL, logic.TESTBENCHES / "tb_cal_search.sv"]
+    with pytest.raises(RuntimeError, match="iverilog"):
+        logic.run_bench("search", sources, tmp_path, ["-s", "tb_cal_search"])

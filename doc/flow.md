@@ -14,46 +14,46 @@ changed.
 
 | figure | value | limit |
 |---|---|---|
-| setup_slack_ns, worst of slow and fast | 12.920 ns | at least 0 |
-| hold_slack_ns, worst of slow and fast | 0.1245 ns | at least 0 |
+| setup_slack_ns, worst of slow and fast | 13.752 ns | at least 0 |
+| hold_slack_ns, worst of slow and fast | 0.1231 ns | at least 0 |
 | violations (routing DRC plus antenna) | 0 | 0 |
 
-The figures were printed by
-`signoff sim signoff/lpf.toml flow --corner tt --out build/signoff/flow_try`
-and again, identical, by `make flow` (doc/runs/flow.txt). They come from the
-routed layout with extracted parasitics.
+The figures were printed by `make flow` (doc/runs/flow.txt) on the
+controller whose window's second half is a high phase of the clock. The
+signoff run has not been repeated on it. They come from the routed layout
+with extracted parasitics.
 
 | corner | Liberty | R and C | setup slack (ns) | hold slack (ns) |
 |---|---|---|---|---|
-| slow | sg13g2_stdcell_slow_1p08V_125C | nominal +10% | 12.920 | 0.369 |
-| fast | sg13g2_stdcell_fast_1p32V_m40C | nominal -10% | 14.024 | 0.1245 |
+| slow | sg13g2_stdcell_slow_1p08V_125C | nominal +10% | 13.752 | 0.3645 |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | nominal -10% | 14.369 | 0.1231 |
 
-- The worst setup path at both corners runs from COMP to CODE[0], and most of
+- The worst setup path at both corners runs from COMP to CODE[4], and most of
   the period is taken by the 35 ns input budget (below).
-- The worst hold path at both corners is the loop of settle_count[3] through
+- The worst hold path at both corners is the loop of settle_count[5] through
   one XOR gate back to its own D.
 - ORFS's own final report, with both corners in one session and nominal R and
-  C, gave 12.942 ns and 0.123 ns on the same layout.
+  C, gave 13.76 ns and 0.12 ns on the same layout.
 
 ## Layout
 
 | item | value |
 |---|---|
-| cells after synthesis | 144, 2489 um^2 |
-| cells after routing, fillers aside | 172, 2747 um^2 |
-| flip-flops (sg13g2_dfrbpq_1) | 29 |
-| clock tree | 9 sg13g2_buf_4 and 2 inverters for the falling-edge registers |
-| repair buffers | 22, of which 1 hold delay cell (on COMP) |
-| fillers | 1448 |
-| die | 126.09 um x 126.09 um, core 7887 um^2, 35% utilised |
-| routing | 3742 um of wire on Metal2 to Metal4, 1061 vias |
+| cells after synthesis | 134, 2569 um^2 |
+| cells after routing, fillers aside | 160, 2774 um^2 |
+| flip-flops (sg13g2_dfrbpq_1) | 30 |
+| clock tree | 9 sg13g2_buf_4 and 3 inverters for the falling-edge registers |
+| repair buffers | 17, no hold delay cell |
+| fillers | 1570 |
+| die | 127.54 um x 127.54 um, core 8361 um^2, 33% utilised |
+| routing | 3537 um of wire on Metal2 to Metal4, 962 vias |
 
 ## Run time
 
-`make flow` took 136 s of wall time on 2 cores, 134 s of it in ORFS. The
-stages' own logs add up to 80 s, of which detailed routing took 43 s, and the
-rest is spent by make between the stages. The signoff run above took 142 to
-175 s of wall time over three runs on the shared machine.
+`make flow` took 91 s of wall time on 2 cores, 90 s of it in ORFS. The
+stages' own logs add up to 50 s, of which detailed routing took 22 s, and the
+rest is spent by make between the stages. The signoff run of the layout
+before took 142 to 175 s of wall time over three runs on the shared machine.
 
 ## Constraints
 
@@ -74,7 +74,7 @@ register's clock pin is named as the reference.
 |---|---|---|---|
 | COMP | 35 | 0 | launched by the strobe on the falling edge, half a period, plus 10 ns for the StrongARM and its SR latch |
 | RSTN | 10 | 0 | from the bench, in step with the clock |
-| outputs | 10 | 0 | the analog block's buffers and switches get 10 ns before the next rising edge, so CHOP and STROBE, launched on the falling edge, keep 15 ns in the controller |
+| outputs | 10 | 0 | the analog block's buffers and switches get 10 ns before the next rising edge, so RSTI, STROBE and INTEG's falling-edge register keep 15 ns in the controller |
 
 No minimum delay is credited on any port, so every input's hold check stands
 on the controller's own paths.
@@ -104,14 +104,15 @@ or the flow's default.
   delays of the ideal clock. We skip that repair, and flow/post_cts.tcl sets
   `::clock_tree_built`, reads the SDC again (SDC_FILE is unset by then, so
   config.mk passes it on as LPF_SDC), estimates parasitics and runs the
-  flow's own repair_timing_helper and detailed placement. The repair then
-  inserted one hold delay cell on COMP.
+  flow's own repair_timing_helper and detailed placement. The repair found
+  no hold violation in the last run (an earlier one inserted one hold delay
+  cell on COMP).
 - In a first run with pins on all four edges (and with dummy loads and a
   placement density of 0.6), CLK and RSTN landed on the left edge, where the
   Metal1 rails rise to the ring in via stacks. Two Metal3 spacing violations
   between CLK and VDD there took 16 iterations and 168 s of detailed routing
   to clear. With the pins on the top and bottom edges the router is clean
-  after 4 iterations.
+  after 3 iterations.
 - With dummy loads the tree builder left seven cells (clkload0 to clkload6)
   with floating outputs, each reported under Liberty's minimum capacitance.
   The tree has none now.
