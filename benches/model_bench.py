@@ -42,16 +42,16 @@ JOBS = 3                # ngspice runs at once
 
 T_CLK = 50e-9
 F_NODE = 10e6           # frequency of the node and excess-phase runs
-REPLICA_CODES = (14, 22)  # codes of the two replica block runs
-NOMINAL_CODE = 14
+REPLICA_SPAN = 8        # second replica run, codes above the nominal code
 INPUT_STEP = 10e-3      # the model testbench's differential input step
+EXCESS_CORNER = "tt"    # where lpf_top's replica_excess was fitted
 
-# lpf_replica sizes its node as a share of C0 / (1 + excess), and makes its
-# fixed part bank_fixed of that share less the non-MIM capacitance (par), half
-# the cell side's (chop) and half an LSB, moved by trim quarter-LSB steps. The
-# bench builds the replica's MIM the same way from lpf_top's own settings.
+# The replica's share and fixed part are not rebuilt here. The replica bank
+# deck evaluates them from lpf_replica as lpf_top instantiates it.
 REPLICA_SETTINGS = ("replica_c0", "replica_excess", "replica_par", "replica_chop", "replica_trim")
 BANK_SETTINGS = ("bank_fixed", "bank_lsb")
+NODE_SETTINGS = ("ax_share", "ay_share", "bx_share", "by_share", "nominal_code")
+SETTINGS = REPLICA_SETTINGS + BANK_SETTINGS + NODE_SETTINGS
 
 
 # DECKS
@@ -85,8 +85,8 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-def top_params(text):
-    """Every name = value of the .param lines outside any .subckt, in order, values as written."""
+def logical_lines(text):
+    """The netlist's lines without comments, each joined with its continuation lines."""
     lines = []
     for line in text.splitlines():
         line = re.split(r";|\s\$", line)[0].rstrip()
@@ -96,9 +96,13 @@ def top_params(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def top_params(text):
+    """Every name = value of the .param lines outside any .subckt, in order, values as written."""
     found, depth = [], 0
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split(None, 1) or [""]
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -107,6 +111,21 @@ def top_params(text):
             depth = max(depth - 1, 0)
         elif keyword == ".param" and depth == 0 and len(words) > 1:
             found += re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)", words[1])
+    return found
+
+
+def subckt_ports(text):
+    """{name: ports} of every .subckt of a netlist, lower case."""
+    found = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            found[words[1].lower()] = ports
     return found
 
 
@@ -128,7 +147,62 @@ def lpf_top_settings(path=LPF_TOP, names=REPLICA_SETTINGS):
             settings[name] = spice_number(values[name])
         except ValueError:
             raise RuntimeError(f"{Path(path).name} sets {name}={values[name]}, which is not a number")
+    if "nominal_code" in settings and not float(settings["nominal_code"]).is_integer():
+        raise RuntimeError(f"{Path(path).name} sets nominal_code={values['nominal_code']}, which is not a code")
     return settings
+
+
+def replica_codes(settings):
+    """Codes of the two replica block runs."""
+    nominal = int(settings["nominal_code"])
+    return nominal, nominal + REPLICA_SPAN
+
+
+def replica_bank_deck(cells):
+    """lpf_top on bare leaf cells, printing the replica's bank as lpf_replica sizes it, trimmed and untrimmed."""
+    ports = subckt_ports(cells)
+    if "lpf_capbank" not in ports:
+        raise RuntimeError("the netlist has no lpf_capbank")
+    top_ports = subckt_ports(LPF_TOP.read_text()).get("lpf_top")
+    if not top_ports:
+        raise RuntimeError(f"{LPF_TOP.name} has no lpf_top")
+
+    # Every leaf is empty except the bank, whose capacitors carry the share,
+    # fixed part and LSB that it is given.
+    stubs = []
+    for name, pins in ports.items():
+        if name == "lpf_capbank":
+            stubs += [f".subckt {name} {' '.join(pins)} cnode=1 cfix=1 lsb_share=1",
+                      "cnode share 0 {cnode}", "cfix fixed 0 {cfix}", "cstep step 0 {lsb_share*cnode}"]
+        else:
+            stubs.append(f".subckt {name} {' '.join(pins)}")
+        stubs.append(f".ends {name}")
+
+    bank = "c.xtop.xreplica.xbp"
+    levels = [f'.include "{ROOT / "spice" / name}"' for name in ("lpf_biquad.spice", "lpf_replica.spice", "lpf_top.spice")]
+    return ("replica_bank.sp", "\n".join([
+        "* replica bank as lpf_top builds it",
+        *stubs, *levels,
+        f"xtop {' '.join(f'n{index}' for index in range(len(top_ports)))} lpf_top",
+        ".options rshunt=1e12",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+
+        # batch mode wants an analysis; the operating point of the bare
+        # capacitors is only that
+        "op",
+        f"let replica_share_pf = @{bank}.cnode[capacitance] * 1e12",
+        f"let replica_step_pf = @{bank}.cstep[capacitance] * 1e12",
+        f"let trimmed_fixed_pf = @{bank}.cfix[capacitance] * 1e12",
+        "print replica_share_pf", "print replica_step_pf", "print trimmed_fixed_pf",
+        "alterparam replica_trim=0",
+        "reset",
+        "op",
+        f"let untrimmed_fixed_pf = @{bank}.cfix[capacitance] * 1e12",
+        "print untrimmed_fixed_pf",
+        ".endc",
+        ".end", ""]))
 
 
 def require(found, names, block):
@@ -141,15 +215,19 @@ def require(found, names, block):
 # PARAMETERS
 
 def parameters(figures, settings):
-    """Model parameters from the block runs' figures and lpf_top's replica settings (SI units, delays in ns)."""
+    """Model parameters from the block runs' figures and lpf_top's settings (SI units, delays in ns)."""
     gm, excess_delay, gm_imag, a0, v_step, v_ref = require(
         figures["gm"], ("gm", "excess_delay", "gm_imag", "a0", "v_step", "v_ref"), "gm")
     ax, ay, bx, by = require(figures["nodes"], ("ax_pf", "ay_pf", "bx_pf", "by_pf"), "nodes")
     c0, c31, c0_want, cnode = require(figures["bank"], ("c0_pf", "c31_pf", "c0_want_pf", "cnode_pf"), "bank")
+    share, design_step, trimmed, untrimmed = (value * 1e-12 for value in require(
+        figures["replica_bank"], ("replica_share_pf", "replica_step_pf", "trimmed_fixed_pf", "untrimmed_fixed_pf"),
+        "replica bank"))
     ramp, ramp_step = require(figures["replica"], ("ramp", "v_step"), "replica")
     (ramp_high,) = require(figures["replica_high"], ("ramp",), "replica_high")
     vos_mv, delay_ns = require(figures["comparator"], ("vos_mv", "delay_ns"), "comparator")
-    replica_c0, excess, par, chop, trim, fixed_share, design_lsb = (settings[name] for name in REPLICA_SETTINGS + BANK_SETTINGS)
+    trim, nominal = settings["replica_trim"], int(settings["nominal_code"])
+    codes = replica_codes(settings)
 
     # The node run drives each x node with its damping cell in place, and reads
     # that cell's lagging transconductance as a negative capacitance. The model
@@ -157,19 +235,23 @@ def parameters(figures, settings):
     damping_pf = 2 * abs(gm_imag) / (2 * math.pi * F_NODE) * 1e12
 
     # REPLICA BANK
-    # MIM alone, untrimmed, at the nominal code. The fixed part is scaled as
-    # the bank run's own fixed part came out at the corner.
+    # MIM alone, untrimmed, at the nominal code. The fixed part is lpf_replica's
+    # own, scaled as the bank run's fixed part came out at the corner. The
+    # model adds the trim in quarter steps of its LSB, so lpf_replica must trim
+    # the same way.
+    if not math.isclose(trimmed - untrimmed, 0.25 * trim * design_step, rel_tol=1e-6, abs_tol=1e-9 * share):
+        raise RuntimeError(f"replica_trim={trim:g} moves lpf_replica's fixed part by "
+                           f"{(trimmed - untrimmed) / design_step:.4g} LSB, not {0.25 * trim:g}")
     lsb = (c31 - c0) / 31 / cnode
-    share = replica_c0 / (1 + excess)
-    fixed = (fixed_share * share - par - 0.5 * chop - 0.5 * design_lsb * share) * c0 / c0_want
-    c_replica = fixed + NOMINAL_CODE * lsb * share
+    fixed = untrimmed * c0 / c0_want
+    c_replica = fixed + nominal * lsb * share
 
     # The held ramp at two codes gives what stands beside the MIM (C_LOSS)
     # and the gain left after it (RAMP_GAIN).
-    c_low, c_high = (c_replica + (0.25 * trim + code - NOMINAL_CODE) * lsb * share for code in REPLICA_CODES)
+    c_low, c_high = (c_replica + (0.25 * trim + code - nominal) * lsb * share for code in codes)
     ratio = ramp / ramp_high
     if not ratio > 1:
-        raise RuntimeError(f"the held ramp does not fall from code {REPLICA_CODES[0]} to {REPLICA_CODES[1]}")
+        raise RuntimeError(f"the held ramp does not fall from code {codes[0]} to {codes[1]}")
     c_loss = (c_high - ratio * c_low) / (ratio - 1)
     if not c_loss > 0:
         raise RuntimeError(f"the fitted capacitance beside the replica's bank is {c_loss * 1e12:.4g} pF; "
@@ -183,6 +265,11 @@ def parameters(figures, settings):
         "C_AY": ay * 1e-12,
         "C_BX": (bx + damping_pf) * 1e-12,
         "C_BY": by * 1e-12,
+        "SHARE_AX": settings["ax_share"],
+        "SHARE_AY": settings["ay_share"],
+        "SHARE_BX": settings["bx_share"],
+        "SHARE_BY": settings["by_share"],
+        "NOMINAL_CODE": nominal,
         "REPLICA_C0": share,
         "C_REPLICA": c_replica,
         "LSB": lsb,
@@ -194,6 +281,43 @@ def parameters(figures, settings):
         "TRIP": vos_mv * 1e-3,
         "T_DECIDE": delay_ns,
     }
+
+
+# EXCESS CUTOFF
+
+def excess_cutoff(params):
+    """The fraction by which T_EXCESS raises the model's cutoff, in review/fidelity.py's closed form."""
+    if str(ROOT / "review") not in sys.path:
+        sys.path.insert(0, str(ROOT / "review"))
+    try:
+        import fidelity
+        cutoff_terms = fidelity.cutoff_terms
+    except (ImportError, AttributeError, SyntaxError) as error:
+        raise RuntimeError(f"cannot take cutoff_terms from review/fidelity.py: {error}")
+    try:
+        gm, a0, delay = params["GM"], params["A0"], params["T_EXCESS"] * 1e-9
+        caps = [params[name] for name in ("C_AX", "C_AY", "C_BX", "C_BY")]
+    except (KeyError, TypeError) as error:
+        raise RuntimeError(f"no excess cutoff without the model's Gm, A0, T_EXCESS and node capacitances: {error}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (gm, a0, delay, *caps)):
+        raise RuntimeError(f"no excess cutoff from Gm {gm}, A0 {a0}, T_EXCESS {delay}, nodes {caps}")
+    _, _, excess, _ = cutoff_terms(gm, a0, delay, caps)
+    return excess
+
+
+def excess_error(excess, settings):
+    """The cutoff error that replica_excess leaves, and a quarter LSB of a node at the nominal code, as fractions."""
+    left = (1 + excess) / (1 + settings["replica_excess"]) - 1
+    node = settings["bank_fixed"] + settings["nominal_code"] * settings["bank_lsb"]
+    return left, 0.25 * settings["bank_lsb"] / node
+
+
+def check_excess(excess, settings):
+    left, quarter = excess_error(excess, settings)
+    if not abs(left) <= quarter:
+        raise RuntimeError(f"the filter's excess cutoff from the gm run is {excess * 100:.3f}% and lpf_top's "
+                           f"replica_excess is {settings['replica_excess'] * 100:.3f}%; they leave {left * 100:+.3f}% "
+                           f"of the cutoff, more than a quarter LSB ({quarter * 100:.3f}%)")
 
 
 # MODEL
@@ -280,11 +404,11 @@ def simulate(deck, folder):
     return text, wall, usage.ru_utime + usage.ru_stime
 
 
-def block_run(block, folder, header, netlist):
+def block_run(block, folder, header, netlist, codes):
     """The figures of one block run, with its wall and CPU seconds."""
     params = {
-        "replica": f".param code={REPLICA_CODES[0]}",
-        "replica_high": f".param code={REPLICA_CODES[1]}",
+        "replica": f".param code={codes[0]}",
+        "replica_high": f".param code={codes[1]}",
         "nodes": ".options rshunt=1e12",
     }.get(block, "")
 
@@ -296,9 +420,9 @@ def block_run(block, folder, header, netlist):
     return transistors.values(text), wall, cpu
 
 
-def simulate_blocks(pool, folder, header, netlist):
+def simulate_blocks(pool, folder, header, netlist, codes):
     """Every block run, side by side in the pool; their figures, and their times in block_times.txt."""
-    runs = {block: pool.submit(block_run, block, folder, header, netlist) for block in BLOCKS}
+    runs = {block: pool.submit(block_run, block, folder, header, netlist, codes) for block in BLOCKS}
     try:
         results = {block: run.result() for block, run in runs.items()}
     except BaseException:
@@ -329,8 +453,14 @@ def calibrate_transistors(folder, header, netlist, vdd):
 def main(args):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    settings = lpf_top_settings(names=REPLICA_SETTINGS + BANK_SETTINGS)
+    settings = lpf_top_settings(names=SETTINGS)
     transistors_too = "--model-only" not in args
+    checks_excess = os.environ.get("SIGNOFF_CORNER") == EXCESS_CORNER
+    try:
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise RuntimeError(f"cannot read the netlist {netlist}: {error}")
+    replica_bank = transistors.values(simulate(replica_bank_deck(cells), folder)[0])
 
     # One ngspice process per slot. With the transistors, their calibration
     # takes one slot from the start and the block runs share the others.
@@ -338,10 +468,24 @@ def main(args):
     with ThreadPoolExecutor(jobs) as pool:
         if transistors_too:
             calibration = pool.submit(calibrate_transistors, folder, header, netlist, vdd)
-        figures = simulate_blocks(pool, folder, header, netlist)
+        figures = simulate_blocks(pool, folder, header, netlist, replica_codes(settings))
 
         # the model with the blocks' parameters
-        params = parameters(figures, settings)
+        params = parameters({**figures, "replica_bank": replica_bank}, settings)
+
+        # the allowance for the excess cutoff, fitted at tt
+        excess = excess_cutoff(params)
+        left, quarter = excess_error(excess, settings)
+        excess_figures = {"excess_cutoff_pct": excess * 100}
+        if checks_excess:
+            excess_figures.update(excess_diff_pct=left * 100, excess_diff_lsb=0.25 * left / quarter)
+            try:
+                check_excess(excess, settings)
+            except RuntimeError:
+                for name, value in excess_figures.items():
+                    print(f"{name} = {value:.6g}", flush=True)
+                raise
+
         params["VSUPPLY"] = vdd
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         compiled = compile_model(folder, params)
@@ -369,6 +513,7 @@ def main(args):
         "ramp_gain": params["RAMP_GAIN"],
         "c_loss_pf": params["C_LOSS"] * 1e12,
         "trip_mv": params["TRIP"] * 1e3,
+        **excess_figures,
         "code": code,
         "settled_us": settled,
         "fc_mhz": fc,

@@ -62,6 +62,7 @@ def sigmas(runs=RUNS):
 def load_params(path):
     params = json.loads(Path(path).read_text())
     missing = {"GM", "A0", "T_EXCESS", "C_AX", "V_STEP", "V_REF", "RAMP_GAIN", "C_LOSS", "VSUPPLY",
+               "SHARE_AX", "SHARE_AY", "SHARE_BX", "SHARE_BY", "NOMINAL_CODE",
                "REPLICA_C0", "C_REPLICA", "TRIM"} - set(params)
     if missing:
         raise RuntimeError(f"{path} has no {', '.join(sorted(missing))}")
@@ -81,18 +82,28 @@ def draw(params, seed):
                 model_bench.cutoff_from_step(times, untrimmed, model_bench.INPUT_STEP) / 1e6)
 
 
+def nominal_code(corners):
+    """The nominal code that every corner's parameters share."""
+    codes = {int(params["NOMINAL_CODE"]) for params in corners}
+    if len(codes) != 1:
+        raise RuntimeError(f"the parameters hold nominal codes {sorted(codes)}")
+    return codes.pop()
+
+
 def mismatch(paths, draws, jobs):
     spread = sigmas()
-    print("# make model-mismatch: the real-number model, calibrated and at the nominal code 14 (untrimmed),")
+    corners = [load_params(path) for path in paths]
+    code = nominal_code(corners)
+    print(f"# make model-mismatch: the real-number model, calibrated and at the nominal code {code} (untrimmed),")
     print(f"# {draws} fixed-seed mismatch draws at each corner, parameters from the model bench's block runs there")
     print("# (extracted lpf_gm, other blocks schematic); sigmas from the recorded runs at tt:")
     for name, value in spread.items():
         print(f"#   {name} = {value:.4g}")
     print("# corner seed code fc_calibrated_mhz fc_untrimmed_mhz")
     summary = []
-    for path in paths:
+    for path, loaded in zip(paths, corners):
         corner = Path(path).parent.name
-        params = {**load_params(path), **spread}
+        params = {**loaded, **spread}
         with ThreadPoolExecutor(jobs) as pool:
             rows = list(pool.map(lambda seed: draw(params, seed), range(1, draws + 1)))
         for seed, (code, calibrated, untrimmed) in enumerate(rows, 1):
@@ -114,7 +125,7 @@ def spectrum(path):
         times, calibrated, untrimmed = model_bench.read_step(folder / "step.txt")
     print("# make model-spectrum: the real-number model's differential response at tt, from its step response")
     print(f"# (model bench parameters, extracted lpf_gm, other blocks schematic); calibrated code {int(result['code'])},")
-    print("# untrimmed at code 14; fixed step 0.1 ns")
+    print(f"# untrimmed at code {int(result['untrimmed_code'])}; fixed step 0.1 ns")
     print("# frequency_hz gain_calibrated_db gain_untrimmed_db")
     for frequency in np.geomspace(1e4, 2.5e8, 300):
         gains = [20 * math.log10(model_bench.gain(times, response, frequency) / model_bench.INPUT_STEP)

@@ -3,13 +3,21 @@
 
 // The defaults are the tt figures of the model bench (signoff sim
 // signoff/lpf.toml model_cal --corner tt, lpf_gm extracted, other blocks
-// schematic). The replica's bank has no defaults: its settings are lpf_top's
-// own, and the model bench passes them.
+// schematic). The node shares, the nominal code and the replica's bank have
+// no defaults: they are lpf_top's own settings, and the model bench passes
+// them.
 module lpf_top #(
     // TRANSCONDUCTOR
     parameter real GM = 128.1e-6,         // S, short-circuit output current over differential input
     parameter real A0 = 138.5,            // Gm over the output conductance
     parameter real T_EXCESS = 0.354,      // ns, excess phase at 10 MHz taken as a lag
+
+    // NODE SHARES PER SIDE (F) AND THE CODE AT WHICH THEY HOLD
+    parameter real SHARE_AX,
+    parameter real SHARE_AY,
+    parameter real SHARE_BX,
+    parameter real SHARE_BY,
+    parameter int  NOMINAL_CODE,
 
     // NODE CAPACITANCE PER SIDE AT THE NOMINAL CODE (F)
     parameter real C_AX = 2.252e-12,
@@ -60,12 +68,6 @@ module lpf_top #(
     output logic       COMP
 );
 
-    // NODE SHARES (F PER SIDE)
-    localparam real SHARE_AX = 2.165e-12;
-    localparam real SHARE_AY = 7.391e-12;
-    localparam real SHARE_BX = 5.226e-12;
-    localparam real SHARE_BY = 3.062e-12;
-    localparam int  NOMINAL_CODE = 14;
     localparam real IREF_NOMINAL = 10e-6;
 
     // MISMATCH DRAW

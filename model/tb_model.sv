@@ -5,6 +5,11 @@ module tb_model #(
     parameter real GM = 128.1e-6,
     parameter real A0 = 138.5,
     parameter real T_EXCESS = 0.354,
+    parameter real SHARE_AX,
+    parameter real SHARE_AY,
+    parameter real SHARE_BX,
+    parameter real SHARE_BY,
+    parameter int  NOMINAL_CODE,
     parameter real C_AX = 2.252e-12,
     parameter real C_AY = 7.380e-12,
     parameter real C_BX = 5.308e-12,
@@ -27,7 +32,7 @@ module tb_model #(
     parameter real DT = 0.5,
     parameter real VSUPPLY = 1.2,
     parameter bit  UNTRIMMED = 1'b1,          // run the uncalibrated copy beside it
-    parameter int  UNTRIMMED_CODE = 14,
+    parameter int  UNTRIMMED_CODE = NOMINAL_CODE,
     parameter real STEP_NS = 3000.0           // length of the recorded step response
 );
 
@@ -46,7 +51,9 @@ module tb_model #(
 
     // FILTER UNDER CALIBRATION
     lpf_top #(
-        .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
+        .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .SHARE_AX(SHARE_AX), .SHARE_AY(SHARE_AY),
+        .SHARE_BX(SHARE_BX), .SHARE_BY(SHARE_BY), .NOMINAL_CODE(NOMINAL_CODE),
+        .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
         .REPLICA_C0(REPLICA_C0), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP),
         .V_REF(V_REF), .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
         .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),
@@ -66,7 +73,9 @@ module tb_model #(
     generate
         if (UNTRIMMED) begin : copy
             lpf_top #(
-                .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
+                .GM(GM), .A0(A0), .T_EXCESS(T_EXCESS), .SHARE_AX(SHARE_AX), .SHARE_AY(SHARE_AY),
+                .SHARE_BX(SHARE_BX), .SHARE_BY(SHARE_BY), .NOMINAL_CODE(NOMINAL_CODE),
+                .C_AX(C_AX), .C_AY(C_AY), .C_BX(C_BX), .C_BY(C_BY),
                 .REPLICA_C0(REPLICA_C0), .C_REPLICA(C_REPLICA), .LSB(LSB), .TRIM(TRIM), .V_STEP(V_STEP),
                 .V_REF(V_REF), .RAMP_GAIN(RAMP_GAIN), .C_LOSS(C_LOSS), .TRIP(TRIP), .T_DECIDE(T_DECIDE), .SEED(SEED),
                 .SIGMA_FILTER(SIGMA_FILTER), .SIGMA_RAMP(SIGMA_RAMP), .SIGMA_LADDER(SIGMA_LADDER),

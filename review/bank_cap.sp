@@ -5,7 +5,8 @@ lpf_capbank capacitance at TOP, codes 0, 14 and 31
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
-.param vdd=1.2 cnode=4p cfix=2.8p freq=1e6 iac=1u
+* A bank of the replica's C0 with the fixed part of every node's bank
+.param vdd=1.2 cnode={replica_c0} cfix={bank_fixed*cnode} freq=1e6 iac=1u
 .param omega={6.283185307*freq}
 .options method=gear reltol=1e-4
 

@@ -30,7 +30,6 @@ LPF_TOP = ROOT / "spice" / "lpf_top.spice"
 
 JOBS = 2                # ngspice runs at once
 F_NODE = 10e6           # frequency of the node and cell runs
-NOMINAL_CODE = 14
 SHIFT = 0.4e-9          # the window's edges moved against CHOP
 FIT_SKIP = 3e-9         # ramp samples left out after the window opens
 FIT_END = 1e-9          # and before it closes
@@ -351,7 +350,7 @@ def drop_elements(text, names):
 
 def trimmed_replicas(text):
     """The node deck with its replicas at lpf_top's trim, as the ramp runs have them, instead of untrimmed."""
-    edited, count = re.subn(r"(?im)^(xreph?\s.*\blpf_replica\b.*\s)trim=0\s*$", r"\1trim={replica_trim}", text)
+    edited, count = re.subn(r"(?im)^(xreph?\s.*\blpf_replica\b.*\s)trim=\{untrimmed\}\s*$", r"\1trim={replica_trim}", text)
     if count != 2:
         raise RuntimeError(f"the node deck has {count} untrimmed replicas, not 2")
     return edited
@@ -366,22 +365,10 @@ def deck_params(path, names):
         raise RuntimeError(f"{Path(path).name} sets no numeric {', '.join(names)}")
 
 
-def section_shares(text):
-    """Node shares per side (cx, cy) of each section instance of lpf_top, in farads."""
-    shares = {}
-    for group in _logical_lines(text):
-        words = " ".join(line.lstrip("+") for line in group).split()
-        if not words or words[0].lower() not in SECTIONS:
-            continue
-        found = dict(re.findall(r"(cx|cy)=(\S+)", " ".join(words[1:]).lower()))
-        try:
-            shares[words[0].lower()] = (model_bench.spice_number(found["cx"]), model_bench.spice_number(found["cy"]))
-        except (KeyError, ValueError):
-            raise RuntimeError(f"{words[0]} sets no numeric cx and cy")
-    missing = [name for name in SECTIONS if name not in shares]
-    if missing:
-        raise RuntimeError(f"lpf_top has no section {', '.join(missing)}")
-    return [shares["xsecta"][0], shares["xsecta"][1], shares["xsectb"][0], shares["xsectb"][1]]
+def node_settings(path=LPF_TOP):
+    """Node shares per side (ax, ay, bx, by, in farads) and the nominal code, from lpf_top's .param lines."""
+    settings = model_bench.lpf_top_settings(path, names=model_bench.NODE_SETTINGS)
+    return [settings[name] for name in ("ax_share", "ay_share", "bx_share", "by_share")], int(settings["nominal_code"])
 
 
 # DECKS AND RUNS
@@ -391,9 +378,10 @@ def code_lines(code):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, nominal_code):
         self.folder, self.header, self.netlist = folder, header, Path(netlist)
         self.cells = self.netlist.read_text()
+        self.nominal_code = nominal_code
 
     def variant(self, name, text):
         path = self.folder / f"cells_{name}.spice"
@@ -409,7 +397,8 @@ class Bench:
             text = edit(text)
         return transistors.values(transistors.simulate((f"{name}.sp", text), self.folder))
 
-    def nodes(self, name, code=NOMINAL_CODE, netlist=None, comparator=False, extra="", drop=()):
+    def nodes(self, name, code=None, netlist=None, comparator=False, extra="", drop=()):
+        code = self.nominal_code if code is None else code
         params = "\n".join([".options rshunt=1e12", *code_lines(code), extra])
         found = self.run(f"nodes_{name}", NODE, netlist, params, CODE_SOURCES + (() if comparator else COMPARATOR) + tuple(drop),
                          edit=trimmed_replicas)
@@ -420,8 +409,8 @@ class Bench:
 REPLICA_MEASURES = """
 .meas tran stepp_straight avg v(vstepp) from={topen} to={topen+tclk/2}
 .meas tran stepn_straight avg v(vstepn) from={topen} to={topen+tclk/2}
-.meas tran stepp_crossed avg v(vstepp) from={topen+tclk} to={topen+3*tclk/2}
-.meas tran stepn_crossed avg v(vstepn) from={topen+tclk} to={topen+3*tclk/2}
+.meas tran stepp_crossed avg v(vstepp) from={topen+3*tclk/2} to={topen+2*tclk}
+.meas tran stepn_crossed avg v(vstepn) from={topen+3*tclk/2} to={topen+2*tclk}
 .meas tran v_step_window param='(stepp_straight-stepn_straight+stepp_crossed-stepn_crossed)/2'
 """
 
@@ -431,8 +420,8 @@ vchop chop 0 0
 .meas tran stepp_window avg v(vstepp) from={topen} to={topen+tclk}
 .meas tran stepn_window avg v(vstepn) from={topen} to={topen+tclk}
 .meas tran v_step_window param='stepp_window-stepn_window'
-.meas tran heldp find v(rampp) at={topen+3*tclk/2-2n}
-.meas tran heldn find v(rampn) at={topen+3*tclk/2-2n}
+.meas tran heldp find v(rampp) at={topen+2*tclk-2n}
+.meas tran heldn find v(rampn) at={topen+2*tclk-2n}
 .meas tran held param='heldp-heldn'
 .control
 set num_threads=1
@@ -446,7 +435,7 @@ SHIFTED = """
 .param shift={shift}
 vrsti rsti 0 pwl(0 {{vdd}} {{topen+shift}} {{vdd}} {{topen+shift+100p}} 0)
 vinteg integ 0 pwl(0 0 {{topen+shift}} 0 {{topen+shift+100p}} {{vdd}} {{topen+shift+tclk/2}} {{vdd}} {{topen+shift+tclk/2+100p}} 0
-+ {{topen+shift+tclk}} 0 {{topen+shift+tclk+100p}} {{vdd}} {{topen+shift+3*tclk/2}} {{vdd}} {{topen+shift+3*tclk/2+100p}} 0)
++ {{topen+shift+3*tclk/2}} 0 {{topen+shift+3*tclk/2+100p}} {{vdd}} {{topen+shift+2*tclk}} {{vdd}} {{topen+shift+2*tclk+100p}} 0)
 """
 
 
@@ -475,14 +464,14 @@ def node_parts(bench, pool):
     cells = bench.cells
     bare = bench.variant("bare", strip_extracted_wiring(cells))
     no_loads = strip_wire_loads(cells)
-    mim_only = strip_node_switches(strip_load_gates(strip_off_bits(no_loads, NOMINAL_CODE)), short=False)
+    mim_only = strip_node_switches(strip_load_gates(strip_off_bits(no_loads, bench.nominal_code)), short=False)
     runs = {
         "full": pool.submit(bench.nodes, "full"),
         "comparator": pool.submit(bench.nodes, "comparator", comparator=True),
         "no_wiring": pool.submit(bench.nodes, "no_wiring", netlist=bare),
         "no_wire_loads": pool.submit(bench.nodes, "no_wire_loads", netlist=bench.variant("no_wire_loads", no_loads)),
         "no_residue": pool.submit(bench.nodes, "no_residue", netlist=bench.variant(
-            "no_residue", strip_off_bits(no_loads, NOMINAL_CODE))),
+            "no_residue", strip_off_bits(no_loads, bench.nominal_code))),
         "no_gates_load": pool.submit(bench.nodes, "no_gates_load", netlist=bench.variant(
             "no_gates", strip_load_gates(cells)), drop=("cloadp", "cloadn")),
         "no_switches": pool.submit(bench.nodes, "no_switches", netlist=bench.variant(
@@ -549,11 +538,11 @@ def non_mim_shares(table, weights):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    shares, nominal_code = node_settings()
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], nominal_code)
     settings = model_bench.lpf_top_settings(names=model_bench.REPLICA_SETTINGS + model_bench.BANK_SETTINGS)
     c0, trim_steps, excess = settings["replica_c0"], settings["replica_trim"], settings["replica_excess"]
     fixed, lsb = settings["bank_fixed"], settings["bank_lsb"]
-    shares = section_shares(LPF_TOP.read_text())
     topen, t_clk = deck_params(REPLICA, ("topen", "tclk"))
     printed = {}
 

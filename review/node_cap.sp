@@ -16,14 +16,16 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcm}
-vb4 b4 0 0
-vb3 b3 0 {vdd}
-vb2 b2 0 {vdd}
-vb1 b1 0 {vdd}
-vb0 b0 0 0
+
+* NOMINAL CODE
+vb4 b4 0 {vdd*(floor(nominal_code/16)-2*floor(nominal_code/32))}
+vb3 b3 0 {vdd*(floor(nominal_code/8)-2*floor(nominal_code/16))}
+vb2 b2 0 {vdd*(floor(nominal_code/4)-2*floor(nominal_code/8))}
+vb1 b1 0 {vdd*(floor(nominal_code/2)-2*floor(nominal_code/4))}
+vb0 b0 0 {vdd*(nominal_code-2*floor(nominal_code/2))}
 
 * NODE X OF SECTION A: input, feedback and damping outputs; damping and forward inputs
-.subckt xnode VDD VSS VCM XP XN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p parx=0.12p
+.subckt xnode VDD VSS VCM XP XN B4 B3 B2 B1 B0 cx={ax_share} parx={ax_par}
 ii1 VDD i1 10u
 ii2 VDD i2 10u
 ii3 VDD i3 10u
@@ -37,7 +39,7 @@ xbxn VSS XN B4 B3 B2 B1 B0 lpf_capbank cnode={cx} cfix={bank_fixed*cx-parx} lsb_
 .ends xnode
 
 * NODE Y: forward output; feedback input and the next stage's input
-.subckt ynode VDD VSS VCM YP YN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p pary=0.06p
+.subckt ynode VDD VSS VCM YP YN B4 B3 B2 B1 B0 cy={ay_share} pary={ay_par}
 ii1 VDD i1 10u
 ii2 VDD i2 10u
 ii3 VDD i3 10u
@@ -49,7 +51,7 @@ xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_
 .ends ynode
 
 * NODE Y OF SECTION B: forward output and feedback input; the output load is outside
-.subckt ylast VDD VSS VCM YP YN B4 B3 B2 B1 B0 cx=2.165p cy=7.391p pary=0.06p
+.subckt ylast VDD VSS VCM YP YN B4 B3 B2 B1 B0 cy={by_share} pary={by_par}
 ii1 VDD i1 10u
 ii2 VDD i2 10u
 xfwd  VDD VSS VCM VCM YP YN VCM i1 lpf_gm
@@ -59,19 +61,21 @@ xbyn VSS YN B4 B3 B2 B1 B0 lpf_capbank cnode={cy} cfix={bank_fixed*cy-pary} lsb_
 .ends ylast
 
 
-xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx=2.165p cy=7.391p parx={ax_par}
-xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cx=5.226p cy=7.391p pary={ay_par}
-xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx=5.226p cy=3.062p parx={bx_par}
-xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cx=5.226p cy=3.062p pary={by_par}
+xax vdd vss vcm axp axn b4 b3 b2 b1 b0 xnode cx={ax_share} parx={ax_par}
+xay vdd vss vcm ayp ayn b4 b3 b2 b1 b0 ynode cy={ay_share} pary={ay_par}
+xbx vdd vss vcm bxp bxn b4 b3 b2 b1 b0 xnode cx={bx_share} parx={bx_par}
+xby vdd vss vcm byp byn b4 b3 b2 b1 b0 ylast cy={by_share} pary={by_par}
 * The output load of 0.5 pF per side, part of the share of node y of section B
 cloadp byp 0 0.5p
 cloadn byn 0 0.5p
 
 * REPLICA NODE
 * Window open with the step sources at VCM, as the cell and the comparator
-* load the bank while it integrates.
+* load the bank while it integrates. Both replicas are left untrimmed, because
+* the share error below compares the node with the design before its trim.
+.param untrimmed=0
 iir vdd ir 10u
-xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim=0
+xrep vdd vss vcm ir vcm vcm rp rn b4 b3 b2 b1 b0 vss vdd vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim={untrimmed}
 iicmp vdd icmp 10u
 xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 
@@ -81,7 +85,7 @@ xcmp vdd vss rp rn vcm vcm vss q vcm vss vdd icmp lpf_strongarm
 * DC level and adds only a real part to its admittance. With 1 GOhm the load
 * gates' and switches' leakage held the bank at 0.57 V instead of VCM at tt.
 iirh vdd irh 10u
-xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim=0
+xreph vdd vss vcm irh vcm vcm rhp rhn b4 b3 b2 b1 b0 vss vss vss lpf_replica c0={replica_c0} excess={replica_excess} par={replica_par} chop={replica_chop} trim={untrimmed}
 iicmph vdd icmph 10u
 xcmph vdd vss rhp rhn vcm vcm vss qh vcm vss vdd icmph lpf_strongarm
 rhbp rhp vcm 1meg
@@ -112,7 +116,11 @@ irh rhn rhp dc 0 ac 1
 .options method=gear reltol=1e-4
 .csparam replica_c0_pf={replica_c0/(1+replica_excess)*1e12}
 .csparam replica_chop_pf={replica_chop*1e12}
-.csparam bank_share={bank_fixed+14*bank_lsb}
+.csparam bank_share={bank_fixed+nominal_code*bank_lsb}
+.csparam ax_share_pf={ax_share*1e12}
+.csparam ay_share_pf={ay_share*1e12}
+.csparam bx_share_pf={bx_share*1e12}
+.csparam by_share_pf={by_share*1e12}
 .csparam bank_lsb_share={bank_lsb}
 .control
 ac lin 1 10meg 10meg
@@ -128,10 +136,10 @@ print ax_pf ay_pf bx_pf by_pf replica_pf replica_bank_pf replica_cell_side_pf
 
 * shares at the nominal code
 let share = bank_share
-let ax_share_err_pct = (ax_pf/(2.165*share)-1)*100
-let ay_share_err_pct = (ay_pf/(7.391*share)-1)*100
-let bx_share_err_pct = (bx_pf/(5.226*share)-1)*100
-let by_share_err_pct = (by_pf/(3.062*share)-1)*100
+let ax_share_err_pct = (ax_pf/(ax_share_pf*share)-1)*100
+let ay_share_err_pct = (ay_pf/(ay_share_pf*share)-1)*100
+let bx_share_err_pct = (bx_pf/(bx_share_pf*share)-1)*100
+let by_share_err_pct = (by_pf/(by_share_pf*share)-1)*100
 let replica_share_err_pct = ((replica_pf+replica_chop_pf/2)/(replica_c0_pf*(share-0.5*bank_lsb_share))-1)*100
 print ax_share_err_pct ay_share_err_pct bx_share_err_pct by_share_err_pct replica_share_err_pct
 .endc

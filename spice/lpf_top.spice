@@ -1,12 +1,17 @@
 * Channel-select filter: two biquads, replica, ladder, comparator, bias and control drivers
 
 * NODE SETTINGS
-* The non-MIM capacitance per side of each node at the nominal code, which its
-* fixed part leaves room for, and the replica's own: its node in the window
-* and its cell side, both from the node run at tt. replica_excess is the
-* filter's excess cutoff from its cells' excess phase at tt (fidelity run),
-* which the replica cannot see. Benches that build a node or the replica alone
-* take these names and keep no numbers of their own.
+* Each node's share is its capacitance per side for the cutoff with ideal
+* cells, from C0 and the section's Q, and its par is the non-MIM capacitance
+* per side at the nominal code, which its fixed part leaves room for. The
+* replica's par and chop are its node in the window and its cell side, both
+* from the node run at tt. replica_excess is a correction fitted at tt, worth
+* -6.45 quarter-LSB steps of trim: the filter's excess cutoff from its cells'
+* excess phase (fidelity run), which the replica cannot see. The model bench
+* at tt stops when the gm run puts that excess more than a quarter LSB away.
+* Benches that build a node or the replica alone take these names and keep no
+* numbers of their own.
+.param ax_share=2.165p ay_share=7.391p bx_share=5.226p by_share=3.062p nominal_code=14
 .param ax_par=0.616p ay_par=0.492p bx_par=0.613p by_par=0.804p
 .param replica_c0=4p replica_excess=0.0395 replica_par=0.573p replica_chop=0.167p replica_trim=0
 
@@ -27,9 +32,9 @@ xladder VSS ILP ILN VCM VSTEPP VSTEPN VREFP VREFN lpf_ladder
 * Section A has the low Q and comes first. Section B's output node carries the
 * 0.5 pF per side of the ADC driver, which is part of its 3.062 pF share.
 xsecta VDD VSS INP INN MIDP MIDN VCM IB[8] IB[7] IB[6] IB[5] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=2.165p cy=7.391p parx={ax_par} pary={ay_par}
++ cx={ax_share} cy={ay_share} parx={ax_par} pary={ay_par}
 xsectb VDD VSS MIDP MIDN OUTP OUTN VCM IB[4] IB[3] IB[2] IB[1] B[4] B[3] B[2] B[1] B[0] lpf_biquad
-+ cx=5.226p cy=3.062p parx={bx_par} pary={by_par}
++ cx={bx_share} cy={by_share} parx={bx_par} pary={by_par}
 
 * CALIBRATION
 xreplica VDD VSS VCM IB[0] VSTEPP VSTEPN RAMPP RAMPN B[4] B[3] B[2] B[1] B[0] RSTI_B INTEG_B CHOP_B lpf_replica

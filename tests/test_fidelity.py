@@ -144,18 +144,27 @@ def test_node_deck_replicas_take_the_trim():
 
 def test_node_deck_without_untrimmed_replicas_fails():
     with pytest.raises(RuntimeError, match="1 untrimmed"):
-        fidelity.trimmed_replicas("xrep a b lpf_replica c0=4p trim=0\nxreph a b lpf_replica c0=4p trim=-1\n")
+        fidelity.trimmed_replicas("xrep a b lpf_replica c0=4p trim={untrimmed}\nxreph a b lpf_replica c0=4p trim=-1\n")
 
 
-def test_section_shares_from_lpf_top():
-    shares = fidelity.section_shares((ROOT / "spice" / "lpf_top.spice").read_text())
+def test_node_settings_from_lpf_top():
+    shares, code = fidelity.node_settings()
     assert shares == pytest.approx(SHARES)
+    assert code == 14
 
 
-def test_section_without_cy_fails():
-    text = "xsecta a b c lpf_biquad\n+ cx=2.165p\nxsectb a b c lpf_biquad cx=1p cy=2p\n"
-    with pytest.raises(RuntimeError, match="xsecta"):
-        fidelity.section_shares(text)
+def test_node_settings_without_a_share_fail(tmp_path):
+    deck = tmp_path / "lpf_top.spice"
+    deck.write_text(".param ax_share=2.165p ay_share=7.391p bx_share=5.226p nominal_code=14\n")
+    with pytest.raises(RuntimeError, match="by_share"):
+        fidelity.node_settings(deck)
+
+
+def test_node_settings_with_a_fractional_code_fail(tmp_path):
+    deck = tmp_path / "lpf_top.spice"
+    deck.write_text(".param ax_share=2.165p ay_share=7.391p bx_share=5.226p by_share=3.062p nominal_code=14.5\n")
+    with pytest.raises(RuntimeError, match="not a code"):
+        fidelity.node_settings(deck)
 
 
 def test_deck_params_of_the_replica_deck():

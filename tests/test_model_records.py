@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -43,3 +44,21 @@ def test_params_file_without_a_parameter_fails(tmp_path):
     path.write_text('{"GM": 1.28e-4}\n')
     with pytest.raises(RuntimeError, match="has no"):
         model_records.load_params(path)
+
+
+def test_params_file_without_the_shares_or_nominal_code_fails(tmp_path):
+    path = tmp_path / "params.json"
+    params = {name: 1.0 for name in ("GM", "A0", "T_EXCESS", "C_AX", "V_STEP", "V_REF", "RAMP_GAIN", "C_LOSS",
+                                     "VSUPPLY", "REPLICA_C0", "C_REPLICA", "TRIM", "SHARE_AX", "SHARE_AY",
+                                     "SHARE_BX")}
+    path.write_text(json.dumps(params))
+    with pytest.raises(RuntimeError, match="has no NOMINAL_CODE, SHARE_BY"):
+        model_records.load_params(path)
+    path.write_text(json.dumps({**params, "SHARE_BY": 3.062e-12, "NOMINAL_CODE": 14}))
+    assert model_records.load_params(path)["NOMINAL_CODE"] == 14
+
+
+def test_every_corner_has_the_same_nominal_code():
+    assert model_records.nominal_code([{"NOMINAL_CODE": 14}, {"NOMINAL_CODE": 14}]) == 14
+    with pytest.raises(RuntimeError, match=r"nominal codes \[12, 14\]"):
+        model_records.nominal_code([{"NOMINAL_CODE": 14}, {"NOMINAL_CODE": 12}])

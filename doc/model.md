@@ -19,15 +19,17 @@ would need a C++ build for each set of parameters.
 Every quantity is differential. Each integrating node obeys
 
     (C(code) / 2) dv/dt = sum of Gm v_in(t - T_EXCESS) - v Gm / A0 for each cell on the node
-    C(code) = C_node + (code - 14) LSB share
+    C(code) = C_node + (code - NOMINAL_CODE) LSB share
 
-where C_node is the node's capacitance per side at the nominal code 14 and
-share is its nominal share (2.165, 7.391, 5.226 and 3.062 pF for nodes x and
-y of sections A and B). Section A's node x takes the input, feedback (-Gm
-v_y) and damping (-Gm v_x) cells and node y the forward cell, so
-w0 = 2 Gm / sqrt(Cx Cy) and Q = sqrt(Cx / Cy) as in lpf_biquad. Section B
-is the same, driven from section A's node y. The outputs are
-VCM +- v_y / 2 of section B, and VCM = 0.66 VDD.
+where C_node is the node's capacitance per side at the nominal code and
+share is the node's share (SHARE_AX, SHARE_AY, SHARE_BX and SHARE_BY for
+nodes x and y of sections A and B). The shares and NOMINAL_CODE are
+lpf_top's ax_share, ay_share, bx_share, by_share and nominal_code, which the
+model bench passes, so the model has no defaults for them. Section A's node
+x takes the input, feedback (-Gm v_y) and damping (-Gm v_x) cells and node y
+the forward cell, so w0 = 2 Gm / sqrt(Cx Cy) and Q = sqrt(Cx / Cy) as in
+lpf_biquad. Section B is the same, driven from section A's node y. The
+outputs are VCM +- v_y / 2 of section B, and VCM = 0.66 VDD.
 
 The cells' excess phase is a delay T_EXCESS, taken on the line through each
 node's last two values. A first version had no delay and took Gm from a
@@ -52,7 +54,7 @@ where T_pulse is the length of the INTEG pulse that ends, so the two halves
 add up to one period. C_replica(code) is the MIM capacitance per side of the
 replica's bank,
 
-    C_replica(code) = C_REPLICA + (TRIM / 4 + code - 14) LSB REPLICA_C0
+    C_replica(code) = C_REPLICA + (TRIM / 4 + code - NOMINAL_CODE) LSB REPLICA_C0
 
 where REPLICA_C0 is the replica's share, replica_c0 / (1 + replica_excess)
 of lpf_top, TRIM is lpf_top's replica_trim, and C_REPLICA is the bank's MIM
@@ -67,11 +69,22 @@ The model bench (benches/model_bench.py) simulates the blocks at the corner
 through the corner's models and netlists, lpf_gm extracted and every other
 block from its schematic, and takes the parameters from them. It reads the
 replica's settings (replica_c0, replica_excess, replica_par, replica_chop and
-replica_trim) and the bank's (bank_fixed and bank_lsb) by name from the
-.param lines of spice/lpf_top.spice, which the block decks also take, and
-stops if a name is missing, set twice or not a number. Bench `model_cal` of
-signoff/lpf.toml runs the block runs and the model's calibration, and bench
-`model` adds the transistors' calibration (see Agreement).
+replica_trim), the bank's (bank_fixed and bank_lsb) and the nodes' (ax_share,
+ay_share, bx_share, by_share and nominal_code) by name from the .param lines
+of spice/lpf_top.spice, which the block decks also take, and stops if a name
+is missing, set twice or not a number, or if nominal_code is not a whole
+number. Bench `model_cal` of signoff/lpf.toml runs the block runs and the
+model's calibration, and bench `model` adds the transistors' calibration (see
+Agreement).
+
+The bench does not size the replica's bank itself. Before the block runs it
+has ngspice build lpf_top on bare leaf cells, with the ports of the corner's
+netlist and a bank that holds only capacitors of the cnode, cfix and LSB that
+it is given, and reads the share and fixed part of the replica's bank as
+lpf_replica evaluates them. It reads the fixed part twice, at lpf_top's
+replica_trim and again after `alterparam replica_trim=0`. The model takes
+the untrimmed one, and the bench stops unless the trim moves the fixed part
+by replica_trim quarter LSBs, as TRIM does in the model.
 
 | parameter | default | source |
 |---|---|---|
@@ -79,44 +92,75 @@ signoff/lpf.toml runs the block runs and the model's calibration, and bench
 | T_EXCESS | 0.354 ns | the same cell's phase lag at 10 MHz |
 | A0 | 138.5 | open-loop cell on 2 pF per side, 10 Hz |
 | V_STEP, V_REF | 47.25, 148.49 mV | lpf_bias and lpf_ladder at their operating point, in the same run |
-| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF, previous bank | review/node_cap.sp at code 14, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
-| LSB | 2.401% of the share | review/bank_cap.sp, codes 0 and 31, over the node size that the run prints |
-| REPLICA_C0, TRIM | none | replica_c0 / (1 + replica_excess) and replica_trim of lpf_top, 3.848 pF and 0 |
-| C_REPLICA | none | lpf_replica's fixed part (bank_fixed of REPLICA_C0 less replica_par, half of replica_chop and half a design LSB), scaled as the bank run's own fixed part came out at the corner, plus 14 LSB |
-| RAMP_GAIN, C_LOSS | 0.958, 0.403 pF, previous replica | benches/model/replica.sp at codes 14 and 22: one trial of the replica with its ladder, bias, comparator and drivers |
+| SHARE_AX, SHARE_AY, SHARE_BX, SHARE_BY, NOMINAL_CODE | none | ax_share, ay_share, bx_share, by_share and nominal_code of lpf_top |
+| C_AX, C_AY, C_BX, C_BY | 2.252, 7.380, 5.308, 3.057 pF, previous bank | review/node_cap.sp at the nominal code, with the damping cell's lag taken out of nodes x; the run leaves the comparator out, because its operating point did not converge at cold corners |
+| LSB | 2.401% of the share | review/bank_cap.sp, a bank of replica_c0 with a fixed part of bank_fixed, codes 0 and 31, over the node size that the run prints |
+| REPLICA_C0, TRIM | none | the replica bank's share as lpf_replica evaluates it, and replica_trim of lpf_top, 3.848 pF and 0 |
+| C_REPLICA | none | lpf_replica's untrimmed fixed part as ngspice evaluates it, scaled as the bank run's own fixed part came out at the corner, plus NOMINAL_CODE LSB |
+| RAMP_GAIN, C_LOSS | 0.958, 0.403 pF, previous replica | benches/model/replica.sp at the nominal code and 8 codes above it: one trial of the replica with its ladder, bias, comparator and drivers |
 | TRIP, T_DECIDE | 1.2 uV, 0.487 ns | review/comparator_trip.sp, 14 trials |
 | TAU_LATCH | 50 ps | not measured; it only matters for an overdrive near zero |
 
 The defaults in model/lpf_top.sv and model/tb_model.sv, except TAU_LATCH,
 are figures of the block runs at tt as the model_cal bench takes them
 (`signoff sim signoff/lpf.toml model_cal --corner tt`), not copies of
-settings. GM,
-T_EXCESS, A0, V_STEP and V_REF are those of the present circuit, which the
-fidelity run's gm run, the same deck, also gives (doc/runs/fidelity.txt).
-LSB is the bank run's at tt, 2.4006% (doc/runs/bank.txt, the same deck and
-arithmetic as the model bench's bank run), and TRIP and T_DECIDE are the trip
-run's (doc/runs/comparator.txt). The node capacitances, RAMP_GAIN and C_LOSS
-are still the previous release's tt figures, from the bank of 0.70 plus
-0.0213 of the share and the one-period window, because no model_cal run on
-the present replica and bank has been recorded. The model bench passes every
-parameter that it measures, so only a simulation that keeps the defaults
-sees them. REPLICA_C0, C_REPLICA and TRIM have no defaults, because each
-would repeat lpf_top's replica settings, and Icarus will not elaborate the
-model without them. The bench compiles tb_model with `-s tb_model`, because
-Icarus never takes a module with an unset parameter as a top.
+settings. GM, T_EXCESS, A0, V_STEP and V_REF are those of the present
+circuit, which the fidelity run's gm run, the same deck, also gives
+(doc/runs/fidelity.txt). LSB is the bank run's at tt, 2.4006%
+(doc/runs/bank.txt, the same deck and arithmetic as the model bench's bank
+run), and TRIP and T_DECIDE are the trip run's (doc/runs/comparator.txt).
+The node capacitances, RAMP_GAIN and C_LOSS are still the previous release's
+tt figures, from the bank of 0.70 plus 0.0213 of the share and the
+one-period window, because no model_cal run on the present replica and bank
+has been recorded. The model bench passes every parameter that it measures,
+so only a simulation that keeps the defaults sees them. The shares,
+NOMINAL_CODE, REPLICA_C0, C_REPLICA and TRIM have no defaults, because each
+would repeat lpf_top's settings, and Icarus will not elaborate the model
+without them. The bench compiles tb_model with `-s tb_model`, because Icarus
+never takes a module with an unset parameter as a top.
 
 Note that node_cap.sp reads each x node with its damping cell in place, and
 that cell's lagging transconductance looks like a negative capacitance of
 2 Gm T_EXCESS (about 90 fF per side). The bench adds it back, because the
 model gives the damping cell its own lag.
 
+### The excess allowance
+
+lpf_top's replica_excess shrinks the replica's share by the filter's excess
+cutoff at tt, which the cells' excess phase gives the filter and not the
+replica. The bench computes that excess cutoff at every corner from the
+model's own parameters: the fraction by which T_EXCESS raises the cutoff of
+the two sections with GM, A0 and C_AX to C_BY, in the closed form of
+review/fidelity.py (cutoff_terms, imported). It prints it as
+excess_cutoff_pct.
+
+At tt it also prints what replica_excess leaves of it as a cutoff error,
+excess_diff_pct = ((1 + excess) / (1 + replica_excess) - 1) x 100, and the
+same in LSB as excess_diff_lsb. The bench stops when the error exceeds a
+quarter LSB. A quarter LSB is 0.25 bank_lsb of a node's share, and the node
+holds bank_fixed + nominal_code bank_lsb of its share at the nominal code.
+Because the cutoff goes as 1/C, the limit is 0.25 x 0.024 / 1.031 = 0.582%
+of the cutoff. The other corners are not checked, because replica_excess is
+a tt figure.
+
+| corner | excess_cutoff_pct | excess_diff_pct |
+|---|---|---|
+| tt | 3.949 | -0.0005 |
+| ss_cold | 3.314 | not checked |
+| ff_hot | 4.655 | not checked |
+
+At tt the bench gives the fidelity run's 3.949% (doc/runs/fidelity.txt).
+At ss_cold and ff_hot the fidelity run reads 3.476% and 4.459%, because it
+takes the nodes at the filter's own 10 MHz code (12 and 16) and the bench at
+the nominal code.
+
 ### The replica's fit
 
-The replica block run holds the ramp after the window's two halves at codes
-14 and 22, and the bench fits RAMP_GAIN and C_LOSS so that the model gives
-both ramps exactly. Between the two codes the model's ramp follows
-1/(C_replica + C_LOSS). The fit absorbs every loss of the real replica into
-these two:
+The replica block run holds the ramp after the window's two halves at the
+nominal code and 8 codes above it (14 and 22), and the bench fits RAMP_GAIN
+and C_LOSS so that the model gives both ramps exactly. Between the two codes
+the model's ramp follows 1/(C_replica + C_LOSS). The fit absorbs every loss
+of the real replica into these two:
 
 - C_LOSS takes what acts as capacitance beside the MIM, whose share of the
   charge falls as the bank grows: the non-MIM capacitance on the bank's
@@ -133,8 +177,9 @@ these two:
 The fit cannot tell which effect goes to which parameter. At tt and code 14
 the fidelity run reads 597 fF per side of non-MIM capacitance on the
 replica's node in the window with the comparator, 390 fF of it the load
-gates, and half the cell side adds 82 fF (doc/runs/fidelity.txt). C_LOSS has
-not been recorded on the present replica.
+gates, and half the cell side adds 82 fF (doc/runs/fidelity.txt). The hand
+runs of model_cal on the present replica fit a C_LOSS of 0.757 pF at tt (see
+The model alone), which has not been recorded in doc/runs/.
 
 Of the replica's parameters, the model's crossing of V_REF depends only on
 the two held ramps and the bank's step (LSB times REPLICA_C0). An error in
@@ -162,15 +207,19 @@ finds its -3 dB cutoff from its response to a 10 mV input step (the
 transform of the step's increments). Row model_cutoff holds that cutoff to
 9.5 to 10.5 MHz at every corner, so that a planted circuit fault moves a
 figure of the model. Hand runs of `signoff sim signoff/lpf.toml model_cal`
-at each corner (model, from block runs with lpf_gm extracted) on the previous
-replica and bank gave the figures below. They have not been recorded again
-on the present design.
+at each corner (model, from block runs with lpf_gm extracted) gave the
+figures below, first on the previous replica and bank and then on the present
+ones (the window with a one-period gap, a fixed part of 0.695 and an LSB of
+0.024). Neither set is recorded in doc/runs/.
 
-| corner | code | cutoff (MHz) | untrimmed at code 14 (MHz) | C_LOSS (pF) |
-|---|---|---|---|---|
-| tt | 16 | 9.984 | 10.428 | 0.403 |
-| ss_cold | 13 | 10.229 | 9.998 | 0.443 |
-| ff_hot | 19 | 9.968 | 11.056 | 0.490 |
+| design | corner | code | cutoff (MHz) | untrimmed at code 14 (MHz) | C_LOSS (pF) |
+|---|---|---|---|---|---|
+| previous | tt | 16 | 9.984 | 10.428 | 0.403 |
+| previous | ss_cold | 13 | 10.229 | 9.998 | 0.443 |
+| previous | ff_hot | 19 | 9.968 | 11.056 | 0.490 |
+| present | tt | 14 | 10.084 | 10.084 | 0.757 |
+| present | ss_cold | 12 | 10.163 | 9.663 | 0.778 |
+| present | ff_hot | 16 | 10.210 | 10.696 | 0.917 |
 
 With the planted ladder fault (tests/faults/ladder_unit_length.patch, applied
 to a copy of the tree by hand) the same bench at tt gave V_STEP 75.9 mV and
@@ -235,9 +284,9 @@ These run outside CI and are recorded in doc/runs/.
 
 | target | record |
 |---|---|
-| `make model-corners` | the model_cal bench at the three sign-off corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at code 14 |
+| `make model-corners` | the model_cal bench at the three sign-off corners and the nine crossings: parameters, calibrated code and cutoff, untrimmed cutoff at the nominal code |
 | `make model-mismatch` | 1000 fixed-seed mismatch draws at each sign-off corner, from that corner's parameters, calibrated and untrimmed cutoff of each |
-| `make model-spectrum` | the response at tt from 10 kHz to 250 MHz, calibrated and at code 14, with a 0.1 ns step |
+| `make model-spectrum` | the response at tt from 10 kHz to 250 MHz, calibrated and at the nominal code, with a 0.1 ns step |
 | `make model-speed` | the model bench at tt with both calibrations timed side by side |
 
 The mismatch and spectrum records take the parameters at each sign-off
