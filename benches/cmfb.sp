@@ -50,6 +50,12 @@ xczn zn 0 cap_cmim w=17.27u l=17.27u m=1
 * benches/loop_margin.py reads the three loop gains from loop_gain.txt and
 * prints each one's DC gain with its sign, crossing and phase margin. The sweep
 * starts at 1 Hz, where the cells' capacitance no longer hides the DC gain.
+* A loop with a DC gain under 2 is given 0 deg. The loop must hold the output
+* common mode well inside the 100 mV of saturation margin of the loads and
+* tails at the hot crossings, against up to 100 mV of shift from the cells'
+* own current imbalance open loop, and a gain of 2 holds that to a third. The
+* weakest working loop is 3.7 (node x at ss_hot_plow), and a dead sense tail
+* or bias leaves less than 0.01.
 .control
 ac dec 100 1 1g
 

@@ -37,16 +37,25 @@ def read_loops(path):
     return frequency, loops
 
 
-def margin(frequency, gain):
+# DC FLOOR
+# The loop must hold the output common mode well inside the 100 mV of
+# saturation margin that the loads and tails keep at the hot crossings, against
+# up to 100 mV by which the cells' own current imbalance would move it open
+# loop, and a DC gain of 2 holds that to a third. A loop with a dead sense tail
+# or bias is below 0.01, and the weakest working one is 3.7 (node x of section
+# A at ss_hot_plow).
+DC_FLOOR = 2.0
+
+
+def margin(frequency, gain, floor=DC_FLOOR):
     """DC gain, unity-gain crossing (Hz, or None) and phase margin (deg) of a loop gain T, in which negative feedback is T > 0.
 
     The margin is 180 deg plus the phase of T where |T| falls through one. The
     phase is taken from 0 at DC for a loop of the right sign, and from -180 deg
-    for a DC gain of the wrong sign (zero or below), which is positive feedback:
-    such a loop starts on the -180 deg line and can only fall below it. A loop
-    whose gain never reaches one has no crossing, so its margin is taken at DC,
-    where its gain comes closest to one: 180 deg with the right sign and 0 deg
-    with the wrong one.
+    for a DC gain of the wrong sign (zero or below), which is positive feedback
+    and can only give a margin of zero or below. A loop without a crossing, or
+    with a DC gain under the floor, gets 0 deg, and a negative margin is kept
+    as measured.
     """
     dc = gain[0].real
     start = 0.0 if dc > 0 else -math.pi
@@ -58,13 +67,16 @@ def margin(frequency, gain):
     if falling.size == 0:
         if size.max() >= 1:
             raise RuntimeError("the loop gain is still above one at the top of the sweep")
-        return dc, None, math.degrees(math.pi + start)
+        return dc, None, 0.0
 
     # linear in frequency between the two points, as ngspice's meas
     k = falling[0]
     share = (size[k] - 1) / (size[k] - size[k + 1])
     crossing = frequency[k] + share * (frequency[k + 1] - frequency[k])
-    return dc, crossing, math.degrees(math.pi + phase[k] + share * (phase[k + 1] - phase[k]))
+    measured = math.degrees(math.pi + phase[k] + share * (phase[k + 1] - phase[k]))
+    if dc < floor:
+        measured = min(measured, 0.0)
+    return dc, crossing, measured
 
 
 def main():

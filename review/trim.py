@@ -17,6 +17,7 @@ import model_bench  # noqa: E402
 REPLICA = ROOT / "benches" / "model" / "replica.sp"
 FIRST_CODES = (10, 22)
 TARGET_HZ = 10e6
+TOP_SETTINGS = ("replica_excess", "bank_fixed", "bank_lsb", "nominal_code")
 
 
 def crossing(points, level):
@@ -34,6 +35,23 @@ def bracket(estimate):
     """The two codes on either side of an estimate, within 0 to 31."""
     low = min(max(int(estimate // 1), 0), 30)
     return low, low + 1
+
+
+def top_settings(path=model_bench.LPF_TOP):
+    """replica_excess, bank_fixed, bank_lsb and nominal_code from lpf_top's .param lines."""
+    settings = model_bench.lpf_top_settings(path, TOP_SETTINGS)
+    if settings["bank_lsb"] <= 0 or settings["replica_excess"] <= -1:
+        raise RuntimeError(f"{Path(path).name} sets bank_lsb={settings['bank_lsb']:g} "
+                           f"and replica_excess={settings['replica_excess']:g}, which size no replica")
+    return settings
+
+
+def excess_trim_steps(excess, fixed, lsb, code):
+    """The trim, in quarter-LSB steps, that shrinks a replica on a share of c0 as much as excess does at the code."""
+    # With par and chop added back, lpf_replica's node is share*(fixed +
+    # lsb*(code - 0.5 + trim/4)). A node on c0 at trim t equals one on
+    # c0/(1+excess) at trim 0 when t = -4*excess/(1+excess)*(fixed + lsb*(code - 0.5))/lsb.
+    return -4 * excess / (1 + excess) * (fixed + lsb * (code - 0.5)) / lsb
 
 
 def replica_run(folder, header, netlist, code):
@@ -63,6 +81,7 @@ def search(run, level, codes):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    settings = top_settings()
 
     replica = {}
 
@@ -86,6 +105,9 @@ def main():
     print(f"decision_code = {decision:.4f}")
     print(f"ideal_code = {ideal:.4f}")
     print(f"tracking_lsb = {decision - ideal:.4f}")
+    print(f"replica_excess = {settings['replica_excess']:.6g}")
+    steps = excess_trim_steps(settings["replica_excess"], settings["bank_fixed"], settings["bank_lsb"], settings["nominal_code"])
+    print(f"excess_trim_steps = {steps:.4f}")
 
 
 if __name__ == "__main__":

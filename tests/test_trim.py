@@ -55,3 +55,91 @@ def test_search_refines_around_the_first_estimate():
     assert found == pytest.approx(17.6)
     assert runs == [10, 22, 17, 18]
     assert set(points) == {10, 17, 18, 22}
+
+
+# REPLICA EXCESS AS A TRIM
+
+TOP = """* top
+.param nominal_code=14 replica_c0=4p
++ replica_excess=0.0395 replica_trim=0
+.param bank_fixed=0.695 bank_lsb=0.024
+.subckt lpf_top VDD VSS
+.param bank_lsb=0.5
+.ends lpf_top
+"""
+
+
+def write_top(tmp_path, text=TOP):
+    path = tmp_path / "lpf_top.spice"
+    path.write_text(text)
+    return path
+
+
+def replica_node(c0, excess, trim_steps, code, fixed=0.695, lsb=0.024, par=0.573, chop=0.167):
+    """lpf_replica's bank at a code in pF, with the par and half the chop that it leaves room for."""
+    share = c0 / (1 + excess)
+    cfix = fixed * share - par - 0.5 * chop - 0.5 * lsb * share + 0.25 * lsb * share * trim_steps
+    return cfix + code * lsb * share + par + 0.5 * chop
+
+
+def test_top_settings_of_the_design():
+    settings = trim.top_settings()
+    assert set(settings) == set(trim.TOP_SETTINGS)
+    assert settings["bank_lsb"] > 0
+
+
+def test_top_settings_skip_a_subcircuit(tmp_path):
+    settings = trim.top_settings(write_top(tmp_path))
+    assert settings["bank_lsb"] == 0.024
+    assert settings["replica_excess"] == 0.0395
+
+
+def test_excess_trim_steps_known_answer():
+    # 0.695 + 0.024 * 13.5 = 1.019 of the share, 0.0395 / 1.0395 = 0.038 of it
+    # gone, 1.019 * 0.038 / 0.024 = 1.6134 LSB, so -6.4535 quarter steps
+    assert trim.excess_trim_steps(0.0395, 0.695, 0.024, 14) == pytest.approx(-6.4535, abs=1e-3)
+
+
+def test_excess_trim_steps_match_the_replica_node():
+    steps = trim.excess_trim_steps(0.0395, 0.695, 0.024, 14)
+    assert replica_node(4.0, 0.0, steps, 14) == pytest.approx(replica_node(4.0, 0.0395, 0, 14), rel=1e-12)
+    assert replica_node(4.0, 0.0, steps / 2, 14) != pytest.approx(replica_node(4.0, 0.0395, 0, 14), rel=1e-3)
+    assert replica_node(4.0, 0.0, -steps, 14) != pytest.approx(replica_node(4.0, 0.0395, 0, 14), rel=1e-3)
+
+
+def test_zero_excess_is_zero_steps():
+    assert trim.excess_trim_steps(0.0, 0.695, 0.024, 14) == 0.0
+
+
+@pytest.mark.parametrize("excess", [0.0395, 0.01])
+def test_excess_shrinks_so_its_steps_are_negative(excess):
+    assert trim.excess_trim_steps(excess, 0.695, 0.024, 14) < 0
+    assert trim.excess_trim_steps(-excess, 0.695, 0.024, 14) > 0
+
+
+def test_excess_trim_steps_grow_with_the_code():
+    assert trim.excess_trim_steps(0.0395, 0.695, 0.024, 22) < trim.excess_trim_steps(0.0395, 0.695, 0.024, 14)
+
+
+@pytest.mark.parametrize("name", trim.TOP_SETTINGS)
+def test_missing_setting_fails(tmp_path, name):
+    text = TOP.replace(f" {name}=", " unused_setting=")
+    with pytest.raises(RuntimeError, match=f"sets no {name}"):
+        trim.top_settings(write_top(tmp_path, text))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("replica_excess=0.0395", "replica_excess=0.03.95", "not a number"),
+    ("bank_lsb=0.024", "bank_lsb={0.024}", "not a number"),
+    ("bank_lsb=0.024", "bank_lsb=0", "size no replica"),
+    ("replica_excess=0.0395", "replica_excess=-1", "size no replica"),
+    ("nominal_code=14", "nominal_code=14 nominal_code=15", "2 times"),
+])
+def test_garbled_setting_fails(tmp_path, old, new, message):
+    with pytest.raises(RuntimeError, match=message):
+        trim.top_settings(write_top(tmp_path, TOP.replace(old, new)))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot read"):
+        trim.top_settings(tmp_path / "lpf_top.spice")
