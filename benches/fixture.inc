@@ -4,7 +4,8 @@
 * the reset release trst.
 
 .param vcmin={0.66*vdd}
-.param tclk=50n
+.param tclk=50n duty=0.5
+.param thigh={duty*tclk}
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -25,49 +26,50 @@ rsn inn_s inn 500
 * CLOCK AND RESET
 * 100 ps edges wherever the controller acts on the clock: the first five
 * periods, in which the reset is released, and periods 48 to 78, the search up
-* to DONE. While the controller only counts the settling time (periods 6 to 47)
-* the clock is a triangle without corners, which costs the solver no extra
-* time steps, and after DONE it stops. The edges (for tclk = 50 ns) are listed
-* one by one, because a PULSE source drops some of its ramps' end breakpoints
-* (rounding in its period arithmetic), and the bridge then sees such an edge up
-* to a step late.
+* to DONE. The clock is high for duty of each of those periods. While the
+* controller only counts the settling time (periods 6 to 47) the clock is a
+* triangle without corners, which costs the solver no extra time steps, and
+* after DONE it stops. The edges (for tclk = 50 ns) are listed one by one,
+* because a PULSE source drops some of its ramps' end breakpoints (rounding in
+* its period arithmetic), and the bridge then sees such an edge up to a step
+* late.
 vclk clk clkb pwl(
-+ 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0
-+ 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0
-+ 110n 0 110.1n {vdd} 135n {vdd} 135.1n 0
-+ 160n 0 160.1n {vdd} 185n {vdd} 185.1n 0
-+ 210n 0 210.1n {vdd} 235n {vdd} 235.1n 0
-+ 2360n 0 2360.1n {vdd} 2385n {vdd} 2385.1n 0
-+ 2410n 0 2410.1n {vdd} 2435n {vdd} 2435.1n 0
-+ 2460n 0 2460.1n {vdd} 2485n {vdd} 2485.1n 0
-+ 2510n 0 2510.1n {vdd} 2535n {vdd} 2535.1n 0
-+ 2560n 0 2560.1n {vdd} 2585n {vdd} 2585.1n 0
-+ 2610n 0 2610.1n {vdd} 2635n {vdd} 2635.1n 0
-+ 2660n 0 2660.1n {vdd} 2685n {vdd} 2685.1n 0
-+ 2710n 0 2710.1n {vdd} 2735n {vdd} 2735.1n 0
-+ 2760n 0 2760.1n {vdd} 2785n {vdd} 2785.1n 0
-+ 2810n 0 2810.1n {vdd} 2835n {vdd} 2835.1n 0
-+ 2860n 0 2860.1n {vdd} 2885n {vdd} 2885.1n 0
-+ 2910n 0 2910.1n {vdd} 2935n {vdd} 2935.1n 0
-+ 2960n 0 2960.1n {vdd} 2985n {vdd} 2985.1n 0
-+ 3010n 0 3010.1n {vdd} 3035n {vdd} 3035.1n 0
-+ 3060n 0 3060.1n {vdd} 3085n {vdd} 3085.1n 0
-+ 3110n 0 3110.1n {vdd} 3135n {vdd} 3135.1n 0
-+ 3160n 0 3160.1n {vdd} 3185n {vdd} 3185.1n 0
-+ 3210n 0 3210.1n {vdd} 3235n {vdd} 3235.1n 0
-+ 3260n 0 3260.1n {vdd} 3285n {vdd} 3285.1n 0
-+ 3310n 0 3310.1n {vdd} 3335n {vdd} 3335.1n 0
-+ 3360n 0 3360.1n {vdd} 3385n {vdd} 3385.1n 0
-+ 3410n 0 3410.1n {vdd} 3435n {vdd} 3435.1n 0
-+ 3460n 0 3460.1n {vdd} 3485n {vdd} 3485.1n 0
-+ 3510n 0 3510.1n {vdd} 3535n {vdd} 3535.1n 0
-+ 3560n 0 3560.1n {vdd} 3585n {vdd} 3585.1n 0
-+ 3610n 0 3610.1n {vdd} 3635n {vdd} 3635.1n 0
-+ 3660n 0 3660.1n {vdd} 3685n {vdd} 3685.1n 0
-+ 3710n 0 3710.1n {vdd} 3735n {vdd} 3735.1n 0
-+ 3760n 0 3760.1n {vdd} 3785n {vdd} 3785.1n 0
-+ 3810n 0 3810.1n {vdd} 3835n {vdd} 3835.1n 0
-+ 3860n 0 3860.1n {vdd} 3885n {vdd} 3885.1n 0)
++ 10n 0 10.1n {vdd} {10n+thigh} {vdd} {10.1n+thigh} 0
++ 60n 0 60.1n {vdd} {60n+thigh} {vdd} {60.1n+thigh} 0
++ 110n 0 110.1n {vdd} {110n+thigh} {vdd} {110.1n+thigh} 0
++ 160n 0 160.1n {vdd} {160n+thigh} {vdd} {160.1n+thigh} 0
++ 210n 0 210.1n {vdd} {210n+thigh} {vdd} {210.1n+thigh} 0
++ 2360n 0 2360.1n {vdd} {2360n+thigh} {vdd} {2360.1n+thigh} 0
++ 2410n 0 2410.1n {vdd} {2410n+thigh} {vdd} {2410.1n+thigh} 0
++ 2460n 0 2460.1n {vdd} {2460n+thigh} {vdd} {2460.1n+thigh} 0
++ 2510n 0 2510.1n {vdd} {2510n+thigh} {vdd} {2510.1n+thigh} 0
++ 2560n 0 2560.1n {vdd} {2560n+thigh} {vdd} {2560.1n+thigh} 0
++ 2610n 0 2610.1n {vdd} {2610n+thigh} {vdd} {2610.1n+thigh} 0
++ 2660n 0 2660.1n {vdd} {2660n+thigh} {vdd} {2660.1n+thigh} 0
++ 2710n 0 2710.1n {vdd} {2710n+thigh} {vdd} {2710.1n+thigh} 0
++ 2760n 0 2760.1n {vdd} {2760n+thigh} {vdd} {2760.1n+thigh} 0
++ 2810n 0 2810.1n {vdd} {2810n+thigh} {vdd} {2810.1n+thigh} 0
++ 2860n 0 2860.1n {vdd} {2860n+thigh} {vdd} {2860.1n+thigh} 0
++ 2910n 0 2910.1n {vdd} {2910n+thigh} {vdd} {2910.1n+thigh} 0
++ 2960n 0 2960.1n {vdd} {2960n+thigh} {vdd} {2960.1n+thigh} 0
++ 3010n 0 3010.1n {vdd} {3010n+thigh} {vdd} {3010.1n+thigh} 0
++ 3060n 0 3060.1n {vdd} {3060n+thigh} {vdd} {3060.1n+thigh} 0
++ 3110n 0 3110.1n {vdd} {3110n+thigh} {vdd} {3110.1n+thigh} 0
++ 3160n 0 3160.1n {vdd} {3160n+thigh} {vdd} {3160.1n+thigh} 0
++ 3210n 0 3210.1n {vdd} {3210n+thigh} {vdd} {3210.1n+thigh} 0
++ 3260n 0 3260.1n {vdd} {3260n+thigh} {vdd} {3260.1n+thigh} 0
++ 3310n 0 3310.1n {vdd} {3310n+thigh} {vdd} {3310.1n+thigh} 0
++ 3360n 0 3360.1n {vdd} {3360n+thigh} {vdd} {3360.1n+thigh} 0
++ 3410n 0 3410.1n {vdd} {3410n+thigh} {vdd} {3410.1n+thigh} 0
++ 3460n 0 3460.1n {vdd} {3460n+thigh} {vdd} {3460.1n+thigh} 0
++ 3510n 0 3510.1n {vdd} {3510n+thigh} {vdd} {3510.1n+thigh} 0
++ 3560n 0 3560.1n {vdd} {3560n+thigh} {vdd} {3560.1n+thigh} 0
++ 3610n 0 3610.1n {vdd} {3610n+thigh} {vdd} {3610.1n+thigh} 0
++ 3660n 0 3660.1n {vdd} {3660n+thigh} {vdd} {3660.1n+thigh} 0
++ 3710n 0 3710.1n {vdd} {3710n+thigh} {vdd} {3710.1n+thigh} 0
++ 3760n 0 3760.1n {vdd} {3760n+thigh} {vdd} {3760.1n+thigh} 0
++ 3810n 0 3810.1n {vdd} {3810n+thigh} {vdd} {3810.1n+thigh} 0
++ 3860n 0 3860.1n {vdd} {3860n+thigh} {vdd} {3860.1n+thigh} 0)
 bclkb clkb 0 v=(time >= 5*tclk && time < 47*tclk) ? vdd*(1 - abs(2*(time/tclk - floor(time/tclk)) - 1)) : 0
 vrstn rstn 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 

@@ -91,8 +91,26 @@ def common(header, netlist):
                       *(f'.include "{BENCHES.parent / "spice" / name}"' for name in ("lpf_biquad.spice", "lpf_replica.spice", "lpf_top.spice"))])
 
 
-def calibration_deck(header, netlist, controller):
+CLOCK_LINE = ".param tclk=50n duty=0.5\n"
+
+
+def clock_duty():
+    """The fixture clock's duty cycle: SIGNOFF_DUTY (a --at parameter) or 0.5."""
+    word = os.environ.get("SIGNOFF_DUTY", "0.5")
+    try:
+        duty = float(word)
+    except ValueError:
+        raise RuntimeError(f"SIGNOFF_DUTY is {word!r}, not a number") from None
+    if not 0.3 <= duty <= 0.7:
+        raise RuntimeError(f"a duty cycle of {duty:g} is outside 0.3 to 0.7")
+    return duty
+
+
+def calibration_deck(header, netlist, controller, duty=0.5):
     fixture = (BENCHES / "fixture.inc").read_text().replace("$ROOT/build/rtl/lpf_cal_ctrl.vvp", controller)
+    if CLOCK_LINE not in fixture:
+        raise RuntimeError("the fixture has no clock line to set the duty cycle on")
+    fixture = fixture.replace(CLOCK_LINE, f".param tclk=50n duty={duty:g}\n")
     measures = "\n".join(f".meas tran code{bit} find v(code{bit}) at={CAL_END:g}" for bit in range(5))
     return ("cal.sp", f"""* calibration from reset
 {common(header, netlist)}
@@ -129,7 +147,7 @@ def main(kind):
     controller.unlink(missing_ok=True)
     controller.symlink_to(BENCHES.parent / "build" / "rtl" / "lpf_cal_ctrl.vvp")
 
-    calibrated = values(simulate(calibration_deck(header, netlist, "./ctrl.vvp"), folder))
+    calibrated = values(simulate(calibration_deck(header, netlist, "./ctrl.vvp", clock_duty()), folder))
     if "tdone" not in calibrated:
         raise RuntimeError("the calibration did not finish")
     code = code_of(calibrated, vdd)

@@ -6,7 +6,7 @@
 .param code=16
 .param vcmin={0.66*vdd}
 .param topen=0.3u tclk=50n
-.param dwin=0 chopfall=1.5 integdelay=0  ; window trim, CHOP's falling edge in periods, INTEG's lag
+.param dwin=0 chopfall=2.5 integdelay=0  ; window trim, CHOP's falling edge in periods, INTEG's lag
 .include ../benches/cells.inc
 .include ../benches/levels.inc
 
@@ -24,22 +24,22 @@ rsn in_s inn 500
 
 * ONE TRIAL
 * The controller's edges, 100 ps each: the window opens as RSTI falls, INTEG
-* falls and CHOP rises half a period later, INTEG rises again half a period
-* after that, and INTEG and CHOP fall together as the window closes. The
-* strobe rises half a period after the close, and RSTI rises a period after
-* that. dwin moves the ramp by about 3 uV per ps without moving any other
-* edge. With integdelay above zero the bank is off the cell from the opening
-* edge until INTEG rises.
+* falls and CHOP rises half a period later, INTEG rises again a period after
+* that and falls half a period later as the window closes. CHOP falls half a
+* period after the close, the strobe rises half a period after that, and RSTI
+* rises a period after the strobe. dwin moves the ramp by about 3 uV per ps
+* without moving any other edge. With integdelay above zero the bank is off
+* the cell from the opening edge until INTEG rises.
 vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0 0 {vdd*(code-2*floor(code/2))}
-vrsti rsti 0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0 {topen+3*tclk} 0 {topen+3*tclk+100p} {vdd})
+vrsti rsti 0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0 {topen+4*tclk} 0 {topen+4*tclk+100p} {vdd})
 vinteg integ 0 pwl(0 0 {topen+integdelay} 0 {topen+integdelay+100p} {vdd} {topen+tclk/2} {vdd} {topen+tclk/2+100p} 0
-+ {topen+tclk} 0 {topen+tclk+100p} {vdd} {topen+3*tclk/2+dwin} {vdd} {topen+3*tclk/2+dwin+100p} 0)
++ {topen+3*tclk/2} 0 {topen+3*tclk/2+100p} {vdd} {topen+2*tclk+dwin} {vdd} {topen+2*tclk+dwin+100p} 0)
 vchop chop 0 pwl(0 0 {topen+tclk/2} 0 {topen+tclk/2+100p} {vdd} {topen+chopfall*tclk} {vdd} {topen+chopfall*tclk+100p} 0)
-vstrobe strobe 0 pwl(0 0 {topen+2*tclk} 0 {topen+2*tclk+100p} {vdd} {topen+5*tclk/2} {vdd} {topen+5*tclk/2+100p} 0)
+vstrobe strobe 0 pwl(0 0 {topen+3*tclk} 0 {topen+3*tclk+100p} {vdd} {topen+7*tclk/2} {vdd} {topen+7*tclk/2+100p} 0)
 
 xdut vdd vss inp inn outp outn vcm iref code4 code3 code2 code1 code0 rsti integ chop strobe comp lpf_top
 cloadp outp 0 0.5p
@@ -52,7 +52,7 @@ cloadn outn 0 0.5p
 
 .control
 set num_threads=1
-let tstop = topen + 3.5 * tclk
+let tstop = topen + 4.5 * tclk
 tran 0.05n $&tstop 0 0.2n
 
 let ramp = v(xdut.rampp) - v(xdut.rampn)
@@ -62,8 +62,8 @@ let plate = v(xdut.xcomp.platep) - v(xdut.xcomp.platen)
 
 * V_REF AND THE HELD RAMP
 let t_before = topen - 1n
-let t_strobe = topen + 2 * tclk + 50p
-let t_window = topen + 1.5 * tclk - 2n
+let t_strobe = topen + 3 * tclk + 50p
+let t_window = topen + 2 * tclk - 2n
 let t_hold = t_strobe - 1n
 let t_decide = t_strobe + 0.3n
 let t_read = t_strobe + 70n

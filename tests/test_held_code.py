@@ -82,3 +82,69 @@ def test_simulate_refuses_a_broken_deck(tmp_path):
 def test_main_refuses_an_unknown_analysis():
     with pytest.raises(SystemExit):
         held_code.main("tran")
+
+
+# CLOCK DUTY
+
+def test_duty_defaults_to_half(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DUTY", raising=False)
+    assert held_code.clock_duty() == 0.5
+
+
+@pytest.mark.parametrize("word, duty", [("0.3", 0.3), ("0.45", 0.45), ("7e-1", 0.7)])
+def test_duty_from_the_environment(monkeypatch, word, duty):
+    monkeypatch.setenv("SIGNOFF_DUTY", word)
+    assert held_code.clock_duty() == duty
+
+
+@pytest.mark.parametrize("word", ["0.4x", "half", "", "0,45"])
+def test_duty_refuses_a_garbled_number(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_DUTY", word)
+    with pytest.raises(RuntimeError, match="not a number"):
+        held_code.clock_duty()
+
+
+@pytest.mark.parametrize("word", ["0.299", "0.701", "0", "1", "-0.5"])
+def test_duty_refuses_a_value_outside_the_range(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_DUTY", word)
+    with pytest.raises(RuntimeError, match="outside 0.3 to 0.7"):
+        held_code.clock_duty()
+
+
+def test_deck_carries_the_duty():
+    name, text = held_code.calibration_deck("header.lib", "netlist.spice", "./ctrl.vvp", 0.45)
+    assert name == "cal.sp"
+    assert ".param tclk=50n duty=0.45\n" in text
+    assert held_code.CLOCK_LINE not in text
+    assert "./ctrl.vvp" in text
+
+
+def test_deck_keeps_the_default_duty():
+    name, text = held_code.calibration_deck("header.lib", "netlist.spice", "./ctrl.vvp")
+    assert text.count(held_code.CLOCK_LINE) == 1
+
+
+def test_deck_takes_the_duty_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DUTY", "0.62")
+    name, text = held_code.calibration_deck("header.lib", "netlist.spice", "./ctrl.vvp", held_code.clock_duty())
+    assert ".param tclk=50n duty=0.62\n" in text
+    assert "duty=0.5\n" not in text
+
+
+@pytest.mark.parametrize("fixture", [
+    "* fixture\n.param thigh={duty*tclk}\n",
+    "* fixture\n.param tclk=40n duty=0.5\n",
+    "* fixture\n.param tclk=50n duty=0.4\n",
+])
+def test_deck_refuses_a_fixture_without_the_clock_line(tmp_path, monkeypatch, fixture):
+    (tmp_path / "fixture.inc").write_text(fixture)
+    monkeypatch.setattr(held_code, "BENCHES", tmp_path)
+    with pytest.raises(RuntimeError, match="no clock line"):
+        held_code.calibration_deck("header.lib", "netlist.spice", "./ctrl.vvp", 0.45)
+
+
+def test_deck_sets_the_duty_on_a_fixture_of_its_own(tmp_path, monkeypatch):
+    (tmp_path / "fixture.inc").write_text("* fixture\n.param tclk=50n duty=0.5\n.param thigh={duty*tclk}\n")
+    monkeypatch.setattr(held_code, "BENCHES", tmp_path)
+    name, text = held_code.calibration_deck("header.lib", "netlist.spice", "./ctrl.vvp", 0.35)
+    assert ".param tclk=50n duty=0.35\n.param thigh={duty*tclk}\n" in text

@@ -28,9 +28,10 @@ xg1 ib1 vss gmbias
 
 * ONE TRIAL
 * Reset until the window opens, the cell on the bank straight for half a
-* period, a half-period gap in which the input and the bank orientation cross
-* over, the cell on the bank crossed for half a period, and the strobe half a
-* period after the window closes, as the controller runs it, through the
+* period, a one-period gap in which the input and the bank orientation cross
+* over, the cell on the bank crossed for half a period, CHOP falling half a
+* period after the window closes and the strobe half a period after that, as
+* the controller runs it, through the
 * drivers of lpf_top. Edges of 100 ps.
 vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -39,9 +40,9 @@ vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0 0 {vdd*(code-2*floor(code/2))}
 vrsti rsti 0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0)
 vinteg integ 0 pwl(0 0 {topen} 0 {topen+100p} {vdd} {topen+tclk/2} {vdd} {topen+tclk/2+100p} 0
-+ {topen+tclk} 0 {topen+tclk+100p} {vdd} {topen+3*tclk/2} {vdd} {topen+3*tclk/2+100p} 0)
-vchop chop 0 pwl(0 0 {topen+tclk/2} 0 {topen+tclk/2+100p} {vdd} {topen+3*tclk/2} {vdd} {topen+3*tclk/2+100p} 0)
-vstrobe strobe 0 pwl(0 0 {topen+2*tclk} 0 {topen+2*tclk+100p} {vdd} {topen+5*tclk/2} {vdd} {topen+5*tclk/2+100p} 0)
++ {topen+3*tclk/2} 0 {topen+3*tclk/2+100p} {vdd} {topen+2*tclk} {vdd} {topen+2*tclk+100p} 0)
+vchop chop 0 pwl(0 0 {topen+tclk/2} 0 {topen+tclk/2+100p} {vdd} {topen+5*tclk/2} {vdd} {topen+5*tclk/2+100p} 0)
+vstrobe strobe 0 pwl(0 0 {topen+3*tclk} 0 {topen+3*tclk+100p} {vdd} {topen+7*tclk/2} {vdd} {topen+7*tclk/2+100p} 0)
 xdrv4 b4 code4 vdd vss sg13g2_buf_4
 xdrv3 b3 code3 vdd vss sg13g2_buf_4
 xdrv2 b2 code2 vdd vss sg13g2_buf_4
@@ -62,14 +63,14 @@ xcomp vdd vss rampp rampn vrefp vrefn strobe_b comp_l vcm rsti_b window_b icmp l
 * time; with 1 ns the held ramp moved by 0.003%.
 .options method=gear reltol=1e-4
 .save v(vstepp) v(vstepn) v(vrefp) v(vrefn) v(rampp) v(rampn)
-.tran 1n {topen+5*tclk/2}
+.tran 1n {topen+7*tclk/2}
 
 * HELD RAMP, JUST BEFORE THE STROBE
 * V_REF is taken before the window opens, as the comparator stores it.
 .meas tran vstepp find v(vstepp) at={topen-10n}
 .meas tran vstepn find v(vstepn) at={topen-10n}
-.meas tran rampp find v(rampp) at={topen+2*tclk-2n}
-.meas tran rampn find v(rampn) at={topen+2*tclk-2n}
+.meas tran rampp find v(rampp) at={topen+3*tclk-2n}
+.meas tran rampn find v(rampn) at={topen+3*tclk-2n}
 .meas tran vrefp find v(vrefp) at={topen-10n}
 .meas tran vrefn find v(vrefn) at={topen-10n}
 .meas tran v_step param='vstepp-vstepn'
