@@ -70,14 +70,16 @@ calibrate: all
 
 # The controller through OpenROAD-flow-scripts to a routed layout in
 # build/flow, timed at the slow and fast corners, recorded in doc/runs/flow.txt
+RECORD := bash review/record.sh
 .PHONY: flow
 flow:
-	@mkdir -p doc/runs
-	bash -o pipefail -c '{ echo "# bash flow/run.sh"; bash flow/run.sh 2>&1; } | tee doc/runs/flow.txt'
+	$(RECORD) flow "bash flow/run.sh"
 
 # REVIEW RUNS
-# Recorded at tt, each to doc/runs/NAME.txt, failures too. lpf_gm is extracted
-# except in the gm run, which probes its devices by name.
+# Each record target runs through review/record.sh, which writes
+# doc/runs/NAME.txt only once the run has ended, failures too. Recorded at
+# tt; lpf_gm is extracted except in the gm run, which probes its devices by
+# name.
 REVIEW_RUNS := gm nodes comparator replica bank
 REVIEW_FLAGS_replica := --samples 0
 REVIEW_FLAGS_gm := --schematic
@@ -85,55 +87,36 @@ REVIEW_FLAGS_gm := --schematic
 review: $(REVIEW_RUNS:%=review-%)
 
 $(REVIEW_RUNS:%=review-%): review-%: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*)"; \
-	  signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) 2>&1; } | tee doc/runs/$*.txt
+	$(RECORD) $* "signoff sim review/review.toml $* --corner tt $(REVIEW_FLAGS_$*) --out build/signoff/review_$*"
 
 # One trial of lpf_top at code 16 and tt: the reference that the comparator
 # stores against V_REF on the taps, with the held ramp moved across it by the
-# window (dwin), with CHOP falling as RSTI rises instead of with the strobe,
-# and with INTEG rising 5 ns after RSTI falls
+# window (dwin), with CHOP falling as the window closes instead of half a
+# period later, and with INTEG rising 5 ns after RSTI falls
 COMPARATOR_REFERENCE_AT := dwin=0,-20e-12,-85e-12 chopfall=2 integdelay=5e-9
 .PHONY: review-comparator-reference
 review-comparator-reference: all
-	@mkdir -p doc/runs
-	{ for at in $(COMPARATOR_REFERENCE_AT); do \
-	    echo "# signoff sim review/review.toml comparator_reference --corner tt --samples 0 --at $$at -j 2"; \
-	    signoff sim review/review.toml comparator_reference --corner tt --samples 0 --at $$at -j 2 --out build/signoff/comparator_reference 2>&1; \
-	  done; } | tee doc/runs/comparator_reference.txt
+	$(RECORD) comparator_reference $(foreach at,$(COMPARATOR_REFERENCE_AT),\
+	  "signoff sim review/review.toml comparator_reference --corner tt --samples 0 --at $(at) -j 2 --out build/signoff/comparator_reference")
 
 # The comparator's trip bench over 30 mismatch samples at tt
 .PHONY: review-comparator-mismatch
 review-comparator-mismatch: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml comparator --corner tt --samples 30 -j 2"; \
-	  signoff sim review/review.toml comparator --corner tt --samples 30 -j 2 2>&1; } | tee doc/runs/comparator_mismatch.txt
+	$(RECORD) comparator_mismatch "signoff sim review/review.toml comparator --corner tt --samples 30 -j 2 --out build/signoff/comparator_mismatch"
 
 # The code found by the tt calibration, held while the temperature moves
 .PHONY: recal-temperature
 recal-temperature: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85"; \
-	  signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85 2>&1; } | tee doc/runs/recal_temperature.txt
+	$(RECORD) recal_temperature "signoff sim review/review.toml held_ac --corner tt --samples 0 --at temp=-40,0,27,55,85 --out build/signoff/recal_temperature"
 
 # The calibration from reset at the three locked corners, with each trial's
 # overdrive against V_REF as the comparator stored it, its decision and the
 # count of wrong decisions, taken from each corner's run.log
 .PHONY: cal-wave-corners
 cal-wave-corners: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml cal_wave --corner tt,ss_cold,ff_hot --samples 0 -j 2"; \
-	  signoff sim review/review.toml cal_wave --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/cal_wave_corners 2>&1; \
-	  echo "# each trial's overdrive (mV) and decision (1 high), then the wrong decisions and the code, from each run.log"; \
-	  for corner in tt ss_cold ff_hot; do \
-	    log=build/signoff/cal_wave_corners/spec/cal_wave/$$corner/run.log; \
-	    test -s $$log || { echo "$$corner: no run.log"; continue; }; \
-	    awk -v corner=$$corner '$$2 == "=" { value[$$1] = $$3 } \
-	      function get(name) { if (!(name in value)) { printf "%s: no %s in run.log\n", corner, name; exit 1 } return value[name] } \
-	      END { for (trial = 1; trial <= 5; trial++) \
-	              printf "%s trial %d: overdrive_mv %.4f decision %d\n", corner, trial, get("overdrive" trial "_mv"), get("decision" trial); \
-	            printf "%s: wrong_trials %d code %d\n", corner, get("wrong_trials"), get("code") }' $$log; \
-	  done; } | tee doc/runs/cal_wave_corners.txt
+	$(RECORD) cal_wave_corners \
+	  "signoff sim review/review.toml cal_wave --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/cal_wave_corners" \
+	  "python3 review/cal_wave_summary.py build/signoff/cal_wave_corners tt ss_cold ff_hot"
 
 # Each systematic difference between the replica and a filter node at the
 # three locked corners, with trim.py's tracking beside their sum, and each
@@ -141,14 +124,20 @@ cal-wave-corners: all
 # itself, so the corners go one at a time.
 .PHONY: fidelity
 fidelity: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml fidelity --corner tt,ss_cold,ff_hot --samples 0 -j 1"; \
-	  signoff sim review/review.toml fidelity --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/fidelity 2>&1; \
-	  for corner in tt ss_cold ff_hot; do \
-	    log=build/signoff/fidelity/spec/fidelity/$$corner/command.log; \
-	    echo "# $$corner, from its command.log"; \
-	    if test -s $$log; then cat $$log; else echo "$$corner: no command.log"; fi; \
-	  done; } | tee doc/runs/fidelity.txt
+	$(RECORD) fidelity \
+	  "signoff sim review/review.toml fidelity --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/fidelity" \
+	  "for corner in tt ss_cold ff_hot; do echo \"# \$$corner, from its command.log\"; cat build/signoff/fidelity/spec/fidelity/\$$corner/command.log || exit 1; done"
+
+# The ac bench at tt with the fixture's clock 45%, 50% and 55% high
+.PHONY: duty-cycle
+duty-cycle: all
+	$(RECORD) duty_cycle "signoff sim signoff/lpf.toml ac --corner tt --samples 0 --at duty=0.45,0.5,0.55 -j 3 --out build/signoff/duty_cycle"
+
+# The replica's input crossing over inside the gap, with its held ramp, at
+# ss_cold and the cold crossings
+.PHONY: crossover
+crossover: all
+	$(RECORD) crossover "signoff sim review/crossings.toml replica --corner ss_cold,ss_cold_plow,ff_cold_plow,ff_cold_phigh,ff_cold_plow_lowv,sf_cold,fs_cold --samples 0 -j 7 --out build/signoff/crossover"
 
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.
@@ -162,74 +151,58 @@ JOBS ?= 6
 # repeats the ac bench's calibration transient (ac prints the code and the
 # settling time too), and CI runs them at the locked corners.
 crossings: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings 2>&1; \
-	  echo "# signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings_gm 2>&1; } | tee doc/runs/crossings.txt
+	$(RECORD) crossings \
+	  "signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings" \
+	  "signoff sim review/crossings.toml gm --schematic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings_gm"
 
 # The replica's decision point against the filter's ideal code at the three
 # locked corners and every crossing, the replica's trim held as lpf_top sets it
 TRIM_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
 .PHONY: trim
 trim: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/crossings.toml trim --corner $(TRIM_CORNERS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml trim --corner $(TRIM_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/trim 2>&1; } | tee doc/runs/trim.txt
+	$(RECORD) trim "signoff sim review/crossings.toml trim --corner $(TRIM_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/trim"
 
 # The ac bench over 30 fixed-seed mismatch samples at each locked corner,
 # each sample's code and cutoff listed with the spread at each corner
 MISMATCH_CORNERS := tt,ss_cold,ff_hot
 cal-mismatch: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim signoff/lpf.toml ac --corner $(MISMATCH_CORNERS) --samples 30 -j $(JOBS)"; \
-	  signoff sim signoff/lpf.toml ac --corner $(MISMATCH_CORNERS) --samples 30 -j $(JOBS) --out build/signoff/cal_mismatch 2>&1; \
-	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread at each corner"; \
-	  python3 review/mismatch_summary.py build/signoff/cal_mismatch; } | tee doc/runs/cal_mismatch.txt
+	$(RECORD) cal_mismatch \
+	  "signoff sim signoff/lpf.toml ac --corner $(MISMATCH_CORNERS) --samples 30 -j $(JOBS) --out build/signoff/cal_mismatch" \
+	  "python3 review/mismatch_summary.py build/signoff/cal_mismatch"
 
 # The cal bench at the three locked corners: DONE, supply power after the
 # calibration and the output at each strobe, the record of the power figures
 .PHONY: power
 power: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3"; \
-	  signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/power 2>&1; } | tee doc/runs/power.txt
+	$(RECORD) power "signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/power"
 
 # The filter's cutoff at the nominal code 14, untrimmed, at the three locked
 # corners and every crossing
 .PHONY: untrimmed
 untrimmed: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/crossings.toml held_ac --corner $(TRIM_CORNERS) --samples 0 --at code=14 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml held_ac --corner $(TRIM_CORNERS) --samples 0 --at code=14 -j $(JOBS) --out build/signoff/untrimmed 2>&1; } | tee doc/runs/untrimmed.txt
+	$(RECORD) untrimmed "signoff sim review/crossings.toml held_ac --corner $(TRIM_CORNERS) --samples 0 --at code=14 -j $(JOBS) --out build/signoff/untrimmed"
 
 # The ac bench over the 16 fixed-seed samples at ss_cold that the third
 # release's review drew (seed 31), each sample's code and cutoff listed
 .PHONY: review-ss-cold-seed-31
 review-ss-cold-seed-31: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31 -j $(JOBS)"; \
-	  signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31 -j $(JOBS) --out build/signoff/ss_cold_seed_31 2>&1; \
-	  echo "# each sample's code and cutoff (MHz) from its command.log, and the spread"; \
-	  python3 review/mismatch_summary.py build/signoff/ss_cold_seed_31; } | tee doc/runs/ss_cold_seed_31.txt
+	$(RECORD) ss_cold_seed_31 \
+	  "signoff sim signoff/lpf.toml ac --corner ss_cold --samples 16 --seed 31 -j $(JOBS) --out build/signoff/ss_cold_seed_31" \
+	  "python3 review/mismatch_summary.py build/signoff/ss_cold_seed_31"
 
 # Each random source of the calibrated cutoff alone, 30 samples at tt: the
 # replica's held ramp over V_STEP, the ladder's V_REF over V_STEP and the
 # filter's cutoff at a held code (the comparator's offset is review-comparator-mismatch)
 mismatch-sources: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS)"; \
-	  signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS) 2>&1; } | tee doc/runs/mismatch_sources.txt
+	$(RECORD) mismatch_sources "signoff sim review/review.toml replica held_ac --corner tt --samples 30 -j $(JOBS) --out build/signoff/mismatch_sources"
 
 # lpf_gm characterisation, comparator trip, replica ramp, node capacitances and
 # bank at the three locked corners. The characterisation probes lpf_gm's own devices, which the
 # extracted netlist renumbers, so it runs on the schematic (without wire loads).
 review-corners: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml comparator replica nodes bank --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS)"; \
-	  signoff sim review/review.toml comparator replica nodes bank --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) 2>&1; \
-	  echo "# signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS)"; \
-	  signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) 2>&1; } | tee doc/runs/review_corners.txt
+	$(RECORD) review_corners \
+	  "signoff sim review/review.toml comparator replica nodes bank --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/signoff/review_corners" \
+	  "signoff sim review/review.toml gm --schematic --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/review_corners_gm"
 
 # MODEL RECORDS
 # The model_cal bench (the model bench's blocks and the model's calibration,
@@ -244,14 +217,13 @@ MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/model_params/$(corner)/
 MODEL_INPUTS := $(NETLISTS) build/layout/lpf_gm.gds $(wildcard spice/*.spice) \
 	$(wildcard model/*.sv) rtl/lpf_cal_ctrl.sv \
 	benches/model_bench.py benches/held_code.py $(wildcard benches/model/*.sp) \
+	review/fidelity.py review/trim.py \
 	review/node_cap.sp review/bank_cap.sp review/comparator_trip.sp \
 	signoff/lpf.toml signoff/lpf.limits.toml
 .PHONY: model-corners model-mismatch model-spectrum model-speed
 
 model-corners: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/crossings.toml model_cal --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS)"; \
-	  signoff sim review/crossings.toml model_cal --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_corners 2>&1; } | tee doc/runs/model_corners.txt
+	$(RECORD) model_corners "signoff sim review/crossings.toml model_cal --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_corners"
 
 # The bench prints its figures only once every run has finished, so a log
 # without fc_mhz is a failed run, and no parameters are kept from it.
@@ -264,18 +236,13 @@ build/model_params/%/params.json: $(MODEL_INPUTS)
 	cp $(@D)/run/spec/model_cal/$*/params.json $@
 
 model-mismatch: $(MODEL_PARAMS)
-	python3 benches/model_records.py mismatch $(MODEL_PARAMS) --draws 1000 --jobs $(JOBS) > build/model_mismatch.txt
-	mv build/model_mismatch.txt doc/runs/model_mismatch.txt
-	tail -3 doc/runs/model_mismatch.txt
+	$(RECORD) model_mismatch "python3 benches/model_records.py mismatch $(MODEL_PARAMS) --draws 1000 --jobs $(JOBS)"
 
 model-spectrum: $(word 1,$(MODEL_PARAMS))
-	python3 benches/model_records.py spectrum $< > build/model_response.txt
-	mv build/model_response.txt doc/runs/model_response.txt
+	$(RECORD) model_response "python3 benches/model_records.py spectrum $<"
 
 model-speed: all
-	@mkdir -p doc/runs
-	{ echo "# signoff sim review/review.toml model_speed --corner tt --samples 0"; \
-	  signoff sim review/review.toml model_speed --corner tt --samples 0 --out build/signoff/model_speed 2>&1; } | tee doc/runs/model_speed.txt
+	$(RECORD) model_speed "signoff sim review/review.toml model_speed --corner tt --samples 0 --out build/signoff/model_speed"
 
 # DATASHEET
 # Each run's console goes to build/signoff/datasheet_NAME.log, with its exit
