@@ -137,7 +137,7 @@ duty-cycle: all
 # ss_cold and the cold crossings
 .PHONY: crossover
 crossover: all
-	$(RECORD) crossover "signoff sim review/crossings.toml replica --corner ss_cold,ss_cold_plow,ff_cold_plow,ff_cold_phigh,ff_cold_plow_lowv,sf_cold,fs_cold --samples 0 -j 7 --out build/signoff/crossover"
+	$(RECORD) crossover "signoff sim review/crossings.toml replica --corner ss_cold,ss_cold_plow,ff_cold_plow,ff_cold_phigh,ff_cold_plow_lowv,sf_cold,fs_cold --samples 0 -j $(JOBS) --out build/signoff/crossover"
 
 # CORNERS AND MISMATCH
 # Recorded outside CI, failures too. Each writes doc/runs/NAME.txt.

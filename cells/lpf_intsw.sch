@@ -435,7 +435,7 @@ C {lab_pin.sym} 1120 1210 0 1 {name=l531 sig_type=std_logic lab=GON}
 C {lab_pin.sym} 1080 1180 0 0 {name=l532 sig_type=std_logic lab=IDLE_B}
 C {lab_pin.sym} 1120 1150 0 1 {name=l533 sig_type=std_logic lab=GOP}
 C {lab_pin.sym} 1120 1180 0 1 {name=l534 sig_type=std_logic lab=VDD}
-T {short: 6 uA under 1 mV at ss_cold} 1090 1222 0 0 0.16 0.16 {}
+T {short: 1.7 mV idle at ss_cold (review-corners replica run)} 1090 1222 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1050 0 0 {name=M71 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 1020 0 1 {name=l537 sig_type=std_logic lab=GOP}
 C {lab_pin.sym} 1330 1050 0 0 {name=l538 sig_type=std_logic lab=IDLE}

@@ -2,6 +2,7 @@
 """Writes the datasheet's data files in doc/runs/ from the runs that `make datasheet-runs` leaves in build/signoff/."""
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -118,6 +119,14 @@ def decimate(data):
 
 # DATA FILES
 
+def keep(name, lines):
+    """doc/runs/NAME.txt, written aside and moved in whole."""
+    partial = ROOT / "build" / "records" / f"{name}.txt"
+    partial.parent.mkdir(parents=True, exist_ok=True)
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, RUNS / f"{name}.txt")
+
+
 def write(name, command, what, lines, status, body):
     """doc/runs/NAME.txt: command, description and signoff's lines as comments, then the data; a failure leaves no data."""
     head = [f"# make datasheet-runs: {command}", f"# {what}; {NETLIST}."]
@@ -130,10 +139,10 @@ def write(name, command, what, lines, status, body):
             raise RunFailed(f"signoff sim exited {status}")
         text = body()
     except RunFailed as failure:
-        (RUNS / f"{name}.txt").write_text("\n".join(head + [f"# run failed: {failure}"]) + "\n")
+        keep(name, head + [f"# run failed: {failure}"])
         print(f"doc/runs/{name}.txt: {failure}", file=sys.stderr)
         return False
-    (RUNS / f"{name}.txt").write_text("\n".join(head + text) + "\n")
+    keep(name, head + text)
     print(f"doc/runs/{name}.txt written")
     return True
 
