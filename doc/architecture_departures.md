@@ -31,36 +31,53 @@ I Ron drop all entered the ramp at the swap. With a trim of -22 quarter-LSB
 steps found at tt, the decision point sat 1.5 LSB below the filter's ideal
 code at ss_cold.
 
-The window is now two half-periods of charging around a half-period gap:
+The window is now a low phase and a high phase of the clock around a gap of
+one whole period:
 
 | edge | clock | INTEG | CHOP | replica |
 |---|---|---|---|---|
-| open | falling, middle of the third period of a trial | rises | low | RSTI falls, cell on the bank straight |
+| open | falling, middle of the second period of a trial | rises | low | RSTI falls after two periods of reset, cell on the bank straight |
 | gap | rising | falls | rises | cell side off the bank and shorted, input crosses over |
-| second half | falling | rises | high | cell on the bank crossed |
-| close | rising | falls | falls | bank holds, strobe half a period later |
+| second half | rising, one period later | rises | high | cell on the bank crossed |
+| close | falling | falls | high | bank holds |
+| cross back | rising | low | falls | input and bank cross back, comparator's plates move onto the held ramp |
+| strobe | falling | low | low | comparator decides, one period after the close |
 
 The input rests on the straight step between trials, and the input and the
 bank orientation follow CHOP through a delay chain of about 7 ns in
-lpf_intsw, so no input edge lies inside a charging half and the replica does
-not see the cell's excess delay. Both halves are low halves of the clock, so
-their lengths match whatever the duty cycle. The comparator holds its
-reference through the gap, because lpf_top gives it INTEG or CHOP as its
-window line (an sg13g2_or2_2). The controller keeps its ports. INTEG is the
-exclusive OR of a register on the falling edge and CHOP, which change on
-opposite edges.
+lpf_intsw, so the input crosses inside the gap, no input edge lies inside a
+charging half and the replica does not see the cell's excess delay. The two
+halves add up to exactly one period at any duty cycle. With both halves on
+low phases, as first built, the window lasted 2(1 - D) periods at a duty
+cycle D and the code followed the duty cycle (design failures, section
+Window of two low phases). `make duty-cycle` runs the ac bench at tt with
+the clock 45%, 50% and 55% high (doc/runs/duty_cycle.txt).
+
+The comparator holds its reference through the gap, because lpf_top gives
+it INTEG or CHOP as its window line (an sg13g2_or2_2). The controller keeps
+its ports. INTEG is the window's span AND (the second half OR NOT CHOP), so
+it falls for the gap a gate delay after CHOP rises and the window line does
+not drop (controller note, section Sequence).
 
 At the second half's start the shorted cell side joins the bank, which loses
 half the cell side's capacitance worth of charge. lpf_replica's fixed part
 leaves room for it (replica_chop, half of it counted), beside the node's own
 non-MIM capacitance in the window (replica_par), both from the node run at
-tt. The replica cannot see the filter's excess cutoff from its cells' excess
-phase (3.95% at tt, from the fidelity run), so its node is sized as a filter
-node whose share is C0 / (1 + replica_excess). Its trim is then zero, and the
-decision point lies within -0.19 to +0.26 LSB of the filter's ideal code at
-the three locked corners and the twelve crossings (`make trim`,
-doc/runs/trim.txt). The replica fidelity note has the terms at the three
-corners.
+tt.
+
+The replica cannot see the filter's excess cutoff from its cells' excess
+phase, so its node is sized as a filter node whose share is
+C0 / (1 + replica_excess). replica_excess = 0.0395 is a correction fitted at
+tt (3.95% in the fidelity run), worth -6.45 quarter-LSB steps of trim
+(1.61 LSB) at the nominal code, which the trim run prints as
+excess_trim_steps. The trim reads 0 only because this correction is carried
+in the share. The model bench at tt stops when the excess cutoff it computes
+from the gm run's excess delay differs from replica_excess by more than a
+quarter LSB (0.58% of the cutoff, model note). With it, the decision point
+lies +0.179, -0.117 and -0.177 LSB from the filter's ideal code at tt,
+ss_cold and ff_hot, and within -0.272 to +0.312 LSB at the twelve crossings
+(`make trim`, doc/runs/trim.txt). The replica fidelity note has the terms at
+the three corners.
 
 ## Replica's output conductance
 The architecture gives the replica's node the filter's output conductance per
@@ -70,7 +87,7 @@ the filter's cutoff loss from finite A0. We built it and ran the trim bench at
 the three corners and the crossings (doc/runs/trim_load_cell.txt, with the
 window already split as above). The decision point then spread over 1.87 LSB,
 from -1.16 LSB at ss, 1.08 V, 85 C with high passives to +0.71 LSB at ff,
-1.32 V, -40 C with low passives, against 0.62 LSB with one cell. The replica's
+1.32 V, -40 C with low passives, against 0.58 LSB with one cell on the present window (doc/runs/trim.txt). The replica's
 droop follows the cells' output conductance at the ramp's full swing, which
 at 1.08 V and 85 C is up to twice the small-signal conductance that sets the
 filter's loss, so the second cell overcompensated where A0 is lowest. With

@@ -2,9 +2,13 @@
 
 The calibration trusts the replica integrator to see the same gm/C as the
 filter. One lpf_gm charges the replica's bank from the ladder's V_STEP for
-two half-periods, straight and then crossed, with a half-period gap between
-them in which the cell side is cut off from the bank and shorted. The search
-keeps a bit while the held ramp passes V_REF. The filter's cutoff, on the
+a low phase of the clock, straight, and after a gap of one whole period for
+a high phase, crossed. In the gap the cell side is cut off from the bank and
+shorted, and the input crosses over. The two halves add up to one period at
+any duty cycle. The comparator judges the held ramp one
+period after the close, and the search keeps a bit while the ramp passes
+V_REF. The benches below drive the window's lines from sources with a 50 ns
+period and 100 ps edges, so each half lasts 25 ns. The filter's cutoff, on the
 other hand, is set by its four integrating nodes and by how its cells behave
 at 10 MHz. Every difference between the two moves the code that the search
 finds away from the filter's ideal code. The differences below are all
@@ -12,19 +16,30 @@ systematic, and at each locked corner they add up to the tracking that the
 trim search finds.
 
 The replica's node is sized as a filter node whose share is
-replica_c0 / (1 + replica_excess), 3.85 pF per side. replica_excess = 0.0395
-is the filter's excess cutoff from its cells' excess phase at tt, which the
-replica cannot see. lpf_replica's fixed part is bank_fixed of that share less
-replica_par (0.573 pF, the node's non-MIM capacitance in the window), half of
-replica_chop (0.167 pF, the cell side) and half an LSB, with replica_par and
-replica_chop taken from the node run at tt. replica_trim is 0. The load gates
-MLP and MLN on the bank nodes are NMOS gates of 16u/2u.
+replica_c0 / (1 + replica_excess), 3.85 pF per side. lpf_replica's fixed part
+is bank_fixed of that share less replica_par (0.573 pF, the node's non-MIM
+capacitance in the window), half of replica_chop (0.167 pF, the cell side)
+and half an LSB, with replica_par and replica_chop taken from the node run at
+tt. The load gates MLP and MLN on the bank nodes are NMOS gates of 16u/2u.
+
+replica_excess = 0.0395 is a correction fitted at tt. It stands for the
+filter's excess cutoff from its cells' excess phase at tt, which the replica
+cannot see. Shrinking the share by it moves the replica's node as much as a
+trim of -6.45 quarter-LSB steps (1.61 LSB) would at the nominal code
+(excess_trim_steps in the trim run, the same at every corner). replica_trim
+reads 0 only because this correction is carried in the share, not because
+the replica needs none. The model bench at tt computes the excess cutoff
+from the gm run's excess delay and stops when it differs from replica_excess
+by more than a quarter LSB, 0.58% of the cutoff (model note, section The
+excess allowance). At tt the fidelity run gives 3.95% (next sections).
 
 Every figure below comes from one recorded run, `make fidelity`
 (doc/runs/fidelity.txt), of the command bench review/fidelity.py at tt,
-ss_cold and ff_hot. lpf_gm is simulated from its extracted layout
+ss_cold and ff_hot, except the tracking at the twelve crossings and
+excess_trim_steps, which come from the trim run (`make trim`,
+doc/runs/trim.txt). Both runs simulate lpf_gm from its extracted layout
 (capacitance only) and every other block from its schematic. Nothing was run
-over mismatch or at the crossings.
+over mismatch, and the fidelity bench was not run at the crossings.
 
 ## Method
 
@@ -55,9 +70,10 @@ The bench runs these, two ngspice processes at a time:
   code, each the code next to its crossing.
 - Three more runs of the replica at the code next to its crossing: one
   straight window of the same charging time (INTEG high for one period from
-  the window's opening, CHOP low), whose ramp is also written out, and the
-  window as built with RSTI's fall and INTEG's four edges moved 0.4 ns late
-  and 0.4 ns early against CHOP.
+  the window's opening, CHOP low, the ramp held for one period as in the
+  window as built), whose ramp is also written out, and the window as built
+  with RSTI's fall and INTEG's four edges moved 0.4 ns late and 0.4 ns early
+  against CHOP.
 
 The filter's cutoff is computed from the biquad equations of the model note:
 each cell is Gm e^(-s T_EXCESS) with Gm/A0 at its output, three cells on
@@ -109,7 +125,7 @@ ss_cold:
 | comparator | | | | | 1.3 (0.03) |
 | load gates | | | | | 374.7 (9.04) |
 | output load | | | | 500.0 (14.85) | |
-| sum of the parts | 2354.2 | 8289.8 | 5823.3 | 3367.6 | 4139.1 |
+| sum of the parts | 2354.2 | 8289.8 | 5823.3 | 3367.6 | 4139.0 |
 | node run | 2354.2 | 8289.8 | 5823.3 | 3367.6 | 4144.1 |
 
 ff_hot:
@@ -121,13 +137,13 @@ ff_hot:
 | cell inputs | 397.5 (18.81) | 397.5 (5.71) | 397.5 (8.02) | 198.8 (6.74) | |
 | damping lag | -117.3 (-5.55) | | -117.3 (-2.37) | | |
 | bank residue | 6.6 (0.31) | 22.2 (0.32) | 15.8 (0.32) | 9.3 (0.31) | 11.6 (0.33) |
-| extracted wiring | 130.6 (6.18) | 58.2 (0.84) | 130.7 (2.64) | 46.7 (1.58) | 35.3 (1.00) |
+| extracted wiring | 130.6 (6.18) | 58.2 (0.84) | 130.6 (2.64) | 46.7 (1.58) | 35.3 (1.00) |
 | wire loads | 5.6 (0.27) | 15.0 (0.22) | 11.1 (0.22) | 7.2 (0.25) | 8.7 (0.24) |
 | replica switches | | | | | 70.8 (2.00) |
 | comparator | | | | | 1.2 (0.03) |
 | load gates | | | | | 405.3 (11.46) |
 | output load | | | | 500.0 (16.96) | |
-| sum of the parts | 2113.3 | 6956.2 | 4956.8 | 2947.9 | 3535.7 |
+| sum of the parts | 2113.4 | 6956.2 | 4956.8 | 2947.9 | 3535.7 |
 | node run | 2113.4 | 6956.2 | 4956.8 | 2947.9 | 3537.0 |
 
 The bench fails if the parts of any node miss its node run by more than 0.2%.
@@ -169,30 +185,31 @@ rows.
 | difference | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | replica's code (next to its crossing) | 15 | 13 | 17 |
-| held ramp as built (mV) | 147.38 | 157.01 | 138.51 |
-| held ramp of one straight window (mV) | 151.21 | 161.10 | 142.38 |
-| charge lost at the chop (% of the ramp) | 2.53 | 2.54 | 2.72 |
+| held ramp as built (mV) | 147.52 | 157.16 | 138.21 |
+| held ramp of one straight window (mV) | 151.19 | 161.09 | 142.00 |
+| charge lost at the chop (% of the ramp) | 2.43 | 2.44 | 2.67 |
 | cell side per side (fF) | 164.8 | 162.2 | 169.9 |
 | half the cell side (% of the node with it) | 2.05 | 1.97 | 2.19 |
-| ladder's step over the two halves as built, against the straight window (%) | -0.26 | -0.27 | -0.25 |
+| ladder's step over the two halves as built, against the straight window (%) | -0.15 | -0.17 | -0.13 |
 | replica's droop at the window's end (%) | 1.55 | 2.05 | 2.02 |
 | the part of it that A0 explains, ramp/(2 A0 V_STEP) (%) | 1.13 | 0.94 | 1.37 |
-| filter's cutoff from finite A0 (%) | -2.13 | -1.81 | -2.53 |
+| filter's cutoff from finite A0 (%) | -2.13 | -1.81 | -2.52 |
 | the same times A0 | -2.95 | -3.01 | -2.88 |
 | T_EXCESS (ns) | 0.354 | 0.303 | 0.403 |
 | filter's excess cutoff from T_EXCESS (%) | +3.95 | +3.48 | +4.46 |
-| held ramp with the window 0.4 ns late (%) | +0.002 | -0.001 | +0.006 |
-| held ramp with the window 0.4 ns early (%) | +0.14 | +0.07 | +0.16 |
+| held ramp with the window 0.4 ns late (%) | +0.001 | 0.000 | +0.004 |
+| held ramp with the window 0.4 ns early (%) | +0.16 | +0.07 | +0.18 |
 | ladder's step in the straight window against before it (%) | -0.18 | -0.21 | -0.17 |
-| window's edges: what is left of the ramp (%) | -0.08 | -0.20 | -0.17 |
+| window's edges: what is left of the ramp (%) | -0.09 | -0.20 | -0.44 |
 | filter at the held code against its equations (%) | -0.68 | -0.61 | -0.92 |
 
 Charge lost at the chop. Compared with one straight window of the same
-charging time, the window as built loses 2.5 to 2.7% of the ramp. At
+charging time, the window as built loses 2.4 to 2.7% of the ramp. At
 reconnection the cell side joins the bank at zero difference, which accounts
-for 1.97 to 2.19% (half the cell side over the node), and the ladder's step
-sags 0.25 to 0.27% more while the input crosses, because the cell's inputs
-draw their charge from the taps. 0.22 to 0.30% is left, which the bench does
+for 1.97 to 2.19% (half the cell side over the node). The ladder's step,
+averaged over the two halves, lies 0.13 to 0.17% lower than in the straight
+window, because the cell's inputs draw their charge from the taps when the
+input crosses inside the gap. 0.23 to 0.35% is left, which the bench does
 not split further. The cell side is 162 to 170 fF per side: the cell's
 outputs with their wiring (about 112 fF at tt) and the inner side of the
 window, idle and hold switches, among them the idle short's NMOS of 8u and
@@ -213,20 +230,28 @@ delay (biquad equations), 3.5 to 4.5% at the measured T_EXCESS. The replica
 does not see the cell's delay, because no input edge lies inside a charging
 half and a delay only moves the current's edges inside the gap. Moving the
 window's edges 0.4 ns late against CHOP, as a 0.4 ns shorter cell delay
-would, changes the held ramp by at most 0.006% (0.016% per ns). Moving them
-0.4 ns early changes it by 0.07 to 0.16%, but for another reason. INTEG then
+would, changes the held ramp by at most 0.004% (0.011% per ns). Moving them
+0.4 ns early changes it by 0.07 to 0.18%, but for another reason. INTEG then
 falls 0.4 ns before CHOP rises, so WINDOW (INTEG or CHOP) drops for about
 0.35 ns at the start of the gap. The comparator's window line toggles, and in
-a hand run at tt with the window line written out the held ramp at the end of
-the first half came out 0.27 mV higher, at that glitch. A delay of the cell
-cannot do this.
+a hand run at tt with the window line written out (on the previous window,
+whose first half was the same) the held ramp at the end of the first half
+came out 0.27 mV higher, at that glitch. A delay of the cell cannot do this,
+and in the design INTEG falls for the gap a gate delay after CHOP rises
+(controller note, section Sequence), so the window line does not drop.
 
 Window's edges. What is left of the ramp against Gm V_STEP T / (C/2) after
-the chop, the droop and the ladder's sag is -0.08% at tt and -0.20 and
--0.17% at ss_cold and ff_hot, with C the node run's replica node at the
-replica's code. In the hand run at tt the bank's switches opened and closed
-about 0.4 ns after each INTEG edge, through the drivers and lpf_intsw, so
-each half kept its 25 ns.
+the chop, the droop and the ladder's sag is -0.09% at tt, -0.20% at ss_cold
+and -0.44% at ff_hot, with C the node run's replica node at the replica's
+code. The row also holds what the ramp loses in the hold of one period
+before it is read, which is largest at ff_hot, where the off bits' switches
+leak (design failures, section Bank plates leaking at ff_hot). Against the
+previous fidelity record, in which the hold was half a period, the straight
+window's held ramp came out 0.38 mV lower at ff_hot and within 0.02 mV at tt
+and ss_cold, which moved this row by -0.26 points at ff_hot. In the hand run
+at tt (previous window) the bank's switches opened and closed about 0.4 ns
+after each INTEG edge, through the drivers and lpf_intsw, so each half kept
+its 25 ns.
 
 The held-code filter sits 0.6 to 0.9% below its biquad equations. That
 residue holds what the equations leave out, for example the cells' coupling
@@ -240,13 +265,15 @@ code, which puts the calibrated cutoff below 10 MHz. The bench interpolates
 both codes as trim.py does: the decision is
 code - 0.5 + N_r (ramp / V_REF - 1) and the ideal code
 code + N_f (fc / 10 MHz - 1), with N the node's size in codes from the
-search's two runs around each crossing (N_r 42.9 to 49.5, N_f 39.0 to 44.8).
+search's two runs around each crossing (N_r 42.9 to 50.1, N_f 39.0 to 44.8).
 Each starts from ideal cells on the measured nodes, and the terms below it
 are taken in turn, each as the difference that its factor makes. The trim row
 is replica_trim, 0 in this design. Beside it the bench prints
-excess_allowance_lsb, which is how far sizing the replica's share for the
-filter's excess cutoff at tt (replica_c0 / (1 + replica_excess) instead of
-replica_c0) moves the decision at the corner's Gm and ladder. The two node
+excess_allowance_lsb, the replica_excess correction, which is how far sizing
+the replica's share for the filter's excess cutoff at tt
+(replica_c0 / (1 + replica_excess) instead of replica_c0) moves the decision
+at the corner's Gm and ladder. Taken there it comes to 1.64 to 1.74 LSB,
+against the 1.61 LSB that the trim run books at the nominal code. The two node
 rows measure the nodes against the design: lpf_replica's sizing of the
 replica's node, and each filter node's share of the bank. The window's edges
 and the filter's rest are what is left, so the terms add up to trim.py's
@@ -257,41 +284,44 @@ tracking exactly. The last row checks the arithmetic.
 | replica_trim (0) | 0.000 | 0.000 | 0.000 |
 | allowance for the filter's excess cutoff at tt | +1.677 | +1.737 | +1.636 |
 | ladder's 22/7 and the Butterworth constants | -0.014 | -0.014 | -0.013 |
-| replica's node against lpf_replica's sizing | +0.035 | -3.231 | +3.720 |
+| replica's node against lpf_replica's sizing | +0.035 | -3.231 | +3.737 |
 | filter's nodes against their shares | +0.000 | +3.120 | -3.439 |
-| (the two node rows together, not added again) | (+0.035) | (-0.112) | (+0.281) |
-| chop: the ladder's sag while the input crosses | -0.120 | -0.120 | -0.127 |
-| chop: the rest against half the cell side | -0.105 | -0.135 | -0.147 |
-| replica's droop | -0.709 | -0.894 | -1.019 |
-| ladder's sag in the window | -0.080 | -0.091 | -0.085 |
-| window's edges | -0.034 | -0.086 | -0.085 |
+| (the two node rows together, not added again) | (+0.036) | (-0.112) | (+0.298) |
+| chop: the ladder's sag from the crossing | -0.068 | -0.076 | -0.066 |
+| chop: the rest against half the cell side | -0.108 | -0.136 | -0.185 |
+| replica's droop | -0.711 | -0.895 | -1.033 |
+| ladder's sag in the window | -0.080 | -0.091 | -0.086 |
+| window's edges | -0.039 | -0.087 | -0.218 |
 | filter's loss from A0 | +0.878 | +0.703 | +1.128 |
 | filter's excess phase | -1.594 | -1.328 | -1.942 |
 | A0 and excess phase together | -0.082 | -0.058 | -0.118 |
 | filter at the held code against its equations | +0.284 | +0.240 | +0.420 |
-| sum of the terms | +0.136 | -0.159 | -0.069 |
-| tracking as trim.py finds it | +0.136 | -0.159 | -0.069 |
+| sum of the terms | +0.179 | -0.117 | -0.177 |
+| tracking as trim.py finds it | +0.179 | -0.117 | -0.177 |
 | difference | 0.000 | 0.000 | 0.000 |
 
 At tt the replica's node row is +0.035 LSB, so the node run's replica node
 lies within 0.1% of what lpf_replica counts on with replica_par and half of
 replica_chop. The two node rows are large at ss_cold and ff_hot because each
 counts the MIM corner, about 10% of the node. The MIM moves both nodes alike,
-and together they move by only -0.15 and +0.25 LSB from tt. Relative to its
-size the replica's node moves 0.2 to 0.4 points less than the filter's, as
+and together they move by only -0.15 and +0.26 LSB from tt. Relative to its
+size the replica's node moves 0.3 to 0.4 points less than the filter's, as
 its larger non-MIM share gives, but it spans more codes than the filter's
 nodes (N_r against N_f), so the same relative move is worth more LSB on the
 replica's side, and that wins at both corners.
 
 The allowance stands against the largest difference that the replica cannot
 see, the filter's excess phase (-1.33 to -1.94 LSB), and at tt the two leave
-+0.08 LSB. Droop and A0 nearly cancel (+0.17, -0.19 and +0.11 LSB), because
++0.08 LSB. Droop and A0 nearly cancel (+0.17, -0.19 and +0.10 LSB), because
 the replica's droop is larger than A0 alone predicts. The chop, the ladder's
-sag and the window's edges add -0.34 to -0.44 LSB, and the filter at the held
+sag and the window's edges add -0.30 to -0.55 LSB, and the filter at the held
 code +0.24 to +0.42 LSB. The corner-dependent part of the tracking comes
 mostly from the excess phase against its allowance (0.71 LSB between ss_cold
-and ff_hot), the two nodes (0.39 LSB) and the droop against A0 (0.30 LSB),
-which partly cancel. With a trim of 0 the tracking is +0.14 LSB at tt,
--0.16 LSB at ss_cold and -0.07 LSB at ff_hot, as the trim run also gives it
-at those corners, and the trim run puts it within -0.19 to +0.26 LSB at the
-twelve crossings (`make trim`, doc/runs/trim.txt).
+and ff_hot), the two nodes (0.41 LSB), the droop against A0 (0.29 LSB) and
+the window's edges (0.13 LSB), which partly cancel. With a trim of 0 the
+tracking is +0.179 LSB at tt, -0.117 LSB at ss_cold and -0.177 LSB at
+ff_hot, as the trim run also gives it at those corners. At the twelve
+crossings the trim run puts it within -0.272 LSB (ff_hot_lowv) to +0.312 LSB
+(ff_cold_plow_lowv) (`make trim`, doc/runs/trim.txt). All of this is with
+the replica_excess correction in the share, and without it the decision
+would sit lower by the allowance row.
