@@ -174,7 +174,8 @@ cal-mismatch: all
 # calibration and the output at each strobe, the record of the power figures
 .PHONY: power
 power: all
-	$(RECORD) power "signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/power"
+	$(RECORD) power "signoff sim signoff/lpf.toml cal --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/power" \
+	  "for corner in tt ss_cold ff_hot; do echo \"# \$$corner, from its run.log\"; grep -E '^(settled_us|power_mw|code|out_(diff|cm)[1-5]_mv) +=' build/signoff/power/spec/cal/\$$corner/run.log || exit 1; done"
 
 # The filter's cutoff at the nominal code 14, untrimmed, at the three locked
 # corners and every crossing

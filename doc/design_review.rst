@@ -290,15 +290,17 @@ loop.
      - The plan's second cell on the replica's cell side was built and taken
        out: the replica's droop follows the output conductance at the
        ramp's full swing, up to twice the small-signal one at 1.08 V and
-       85 C, and the decision point spread over 1.87 LSB instead of 0.45.
+       85 C, and the decision point spread over 1.87 LSB instead of 0.45
+       with one cell on the window of that time.
        With one cell the droop and the filter's loss differ by -0.19 to
        +0.17 LSB at the locked corners, and what is left of A0 and the
        cells' excess phase, which both move with temperature, pull in
        opposite directions (architecture departures, section Replica's
        output conductance).
      - ``make trim`` (the decision point against the filter's ideal code at
-       the locked corners and twelve crossings, -0.19 to +0.26 LSB);
-       doc/runs/trim_load_cell.txt (the run with the second cell); ``make
+       the locked corners and twelve crossings, -0.27 to +0.31 LSB);
+       doc/runs/trim_load_cell.txt (the run with the second cell, marked
+       superseded); ``make
        fidelity`` (each term at the three corners)
    * - P5
      - Centred at tt, the fast cold crossing needs code 30.5 and the slow hot
@@ -368,3 +370,73 @@ with the release that draws the calibration core.
        prints each DC gain with its sign and a margin measured from -180
        degrees for a loop of the wrong sign, 0 degrees under the fault.
      - The fault check of signoff/lpf.toml; tests of loop_margin.py
+
+Review of the fourth release
+----------------------------
+
+The first part of the accuracy release was read as landed, CI was run again
+on a clean clone, six crossings and 32 mismatch samples at ss_cold and ff_hot
+that no project run had used were simulated, and the ac bench was run at tt
+with the fixture's clock off its 50% duty cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Both halves of the replica's window were low phases of the clock, so
+       the window lasted 2(1 - D) periods. With the clock 52% high the ac
+       bench at tt calibrated to code 12 and 10.514 MHz, with it 48% high to
+       code 16 and 9.537 MHz.
+     - Breaks the cutoff row for a clock 2 points off 50%
+     - The first half is a low phase, the gap one whole period, the second
+       half a high phase, so the window is one period at any duty cycle
+       (controller note, section Sequence).
+     - ``make duty-cycle``: code 14 and 10.006 MHz at tt with the clock 45%,
+       50% and 55% high; the controller's bench checks both halves and the
+       gap in every trial at the three duty cycles; ``make crossover``: the
+       input swaps inside the gap at ss_cold and the cold crossings
+   * - F2
+     - replica_excess (0.0395) sizes the replica's node for the filter's
+       excess cutoff at tt, worth about 1.6 LSB, while the trim reads 0, and
+       nothing tied it to a run.
+     - Hides a correction beyond the 4-step budget; a redrawn lpf_gm would
+       leave it stale
+     - Booked as a correction fitted at tt, -6.45 quarter-LSB steps, in the
+       replica fidelity note, the architecture departures and trim.py's
+       output. The model bench at tt stops when the excess cutoff from the
+       gm run's excess delay leaves replica_excess by more than a quarter
+       LSB (0.58% of the cutoff).
+     - model and model_cal benches at tt (3.949% against 3.95%); ``make
+       trim`` (excess_trim_steps); tests of the check in both directions
+   * - F3
+     - The README and the datasheet gave the previous design's codes,
+       cutoffs, mismatch spread, code-to-cutoff table and ss_cold tail.
+     - An integrator reads figures that no run of the design made
+     - Every figure rebuilt from the records of the design as built, each
+       naming its run.
+     - The records in doc/runs that the README and the datasheet cite
+   * - F4
+     - The record targets piped through tee into doc/runs, so stopped runs
+       left crossings.txt, model_corners.txt and ss_cold_seed_31.txt with
+       their command line alone, and they were committed.
+     - Requests of the release had no evidence
+     - Every record target runs through review/record.sh, which writes
+       aside and moves the record in when the run ends, with the failure or
+       the stop written in.
+     - Every record target; the records of the design as built
+   * - F5
+     - loop_margin.py gave a loop of the right sign that never reaches unity
+       gain 180 degrees, so a CMFB loop with a dead sense tail (DC gain
+       3.4e-5) passed cmfb_stability at its best value.
+     - A dead common-mode loop passes a binding row
+     - A margin only for a loop that crosses unity gain with a DC gain of at
+       least 2 (design failures, section CMFB loop without gain given the
+       best margin), 0 degrees otherwise with the DC gain printed.
+     - Tests of loop_margin.py (a gain of 0.3, loops just under and over the
+       floor); cmfb bench at every corner; the CMFB fault check

@@ -422,8 +422,10 @@ replica's bank nodes brought the pairs within 0.2 LSB. Once the chop term
 was taken from the node run at its true size (next notes), the replica's MIM
 grew again, and the decision point spread over 0.78 LSB from -0.36 LSB at ss,
 85 C, 1.08 V with high passives to +0.42 LSB at ff, -40 C, 1.08 V with low
-passives. Gate capacitors of 16u/2u brought it to 0.45 LSB (trim bench,
-doc/runs/trim.txt).
+passives. Gate capacitors of 16u/2u brought it to 0.45 LSB on the window of
+two low phases. On the present window the decision point lies within -0.27
+to +0.31 LSB of the filter's ideal code at the locked corners and the
+crossings (trim bench, doc/runs/trim.txt).
 
 ## Idle short at ss_cold
 With the input resting on the step, the cell's signal current flows through
@@ -468,9 +470,52 @@ WINDOW, which holds the comparator's reference across the gap, is INTEG or
 CHOP, and the controller switches both on the same clock edge. In the
 fidelity bench's run with the window's edges 0.4 ns early, INTEG fell before
 CHOP rose, WINDOW dropped for about 0.35 ns, and the held ramp came out 0.07
-to 0.16% higher at the three locked corners (about 0.07 LSB at most). The
-controller makes INTEG as the exclusive OR of CHOP and a register on the
-falling edge, so INTEG falls a gate delay after CHOP rises and WINDOW does not
-drop in the whole-circuit runs. A skew between the two lines in layout that
+to 0.18% higher at the three locked corners (about 0.07 LSB at most). The
+controller takes INTEG low for the gap through CHOP itself (INTEG is the
+window's span and, while CHOP is high, the second half's register), so INTEG
+falls a gate delay after CHOP rises and WINDOW does not drop in the
+whole-circuit runs. A skew between the two lines in layout that
 lets INTEG fall first would kick the ramp in the same way; the layout of the
 control lines is left for the release that draws the calibration core.
+
+## Window of two low phases
+The window with a gap charged the replica's bank in two half-periods that
+were both low phases of the clock: INTEG was the exclusive OR of a register
+on the falling edge and CHOP, so each half ran from a falling edge to the
+next rising one. The two add up to 2(1 - D) periods at a duty cycle D, and
+the code followed the clock's duty at about 2% of cutoff per point. With the
+fixture's clock 52% high the ac bench at tt calibrated to code 12 and
+10.514 MHz, and with it 48% high to code 16 and 9.537 MHz (hand runs of the
+review of the fourth release). The note that the halves match whatever the
+duty cycle was true of each half and not of their sum.
+
+The first half is now the low phase in the middle of the open period, the
+gap the whole next period, and the second half the high phase that follows,
+so the window lasts exactly one period at any duty cycle (controller note,
+section Sequence). The strobe, the decision and the comparator's hold keep
+their edges, and the bank reset is two periods instead of three. The ac
+bench at tt calibrated to code 14 and 10.006 MHz with the clock 45%, 50%
+and 55% high (`make duty-cycle`, doc/runs/duty_cycle.txt), and the
+controller's bench checks both halves and the gap in every trial at all
+three duty cycles.
+
+## Records emptied by stopped runs
+The record targets piped their runs through tee into doc/runs, so a run that
+was stopped left only its command line in crossings.txt, model_corners.txt
+and ss_cold_seed_31.txt, and those were committed. Every record target now
+runs through review/record.sh, which writes to build/records and moves the
+file into doc/runs only when the run ends. A failed command leaves its exit
+status in the record, and a run stopped by a signal is recorded as stopped.
+
+## CMFB loop without gain given the best margin
+benches/loop_margin.py took the margin of a loop of the right sign that never
+reaches unity gain at DC, 180 deg, so a common-mode loop that had lost its
+sense tail or its bias (DC gain 3.4e-5 in a hand run on a copy of the cmfb
+deck with the tails dead) passed cmfb_stability at its best value. The
+script now gives a margin only to a loop that crosses unity gain with a DC
+gain of at least 2, and prints 0 deg with the DC gain otherwise. Without the
+loop the cells' current imbalance would move the output common mode by up to
+about 100 mV at the hot crossings, as much as the saturation margin that the
+loads and tails keep there, and a gain of 2 holds it to a third of that. The
+weakest working loop has a DC gain of 3.7 (node x of section A at ss, 85 C,
+1.08 V, passives low), and the three locked corners have 16 or more.
