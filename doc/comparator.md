@@ -71,13 +71,20 @@ gap included.
 
 | half periods | RSTI | INTEG | CHOP | WINDOW_B | STROBE | comparator |
 |---|---|---|---|---|---|---|
-| 11 of the previous trial to 4 | high | low | low | low | low | offsets stored, plates on the reference, bank in reset |
-| 5 | low | high | low | high | low | gates float, plates on the reference, bank charged straight |
-| 6 | low | low | high | high | low | gap, plates on the reference, cell side shorted, input crosses over |
-| 7 | low | high | high | high | low | plates on the reference, bank charged crossed |
+| 11 of the previous trial to 2 | high | low | low | low | low | offsets stored, plates on the reference, bank in reset |
+| 3 | low | high | low | high | low | gates float, plates on the reference, bank charged straight |
+| 4, 5 | low | low | high | high | low | gap, plates on the reference, cell side shorted, input crosses over |
+| 6 | low | high | high | high | low | plates on the reference, bank charged crossed |
+| 7 | low | low | high | high | low | window closed, plates still on the reference |
 | 8 | low | low | low | low | low | hold, plates on the ramp, the stages settle for 25 ns |
 | 9, 10 | low | low | low | low | high | the latch decides |
 | 11 | high | low | low | low | low | storage starts again, the SR latch holds Q |
+
+The window's first half is a low phase of the clock and its second half a
+high phase, so the two add up to one period at any duty cycle. WINDOW_B
+falls with CHOP, half a period after the close, so the plates move onto the
+held ramp on the edge on which the input crosses back, while the cell is
+off the bank.
 
 The controller reads COMP at the rising edge that ends half period 11, which
 starts the next trial, 75 ns after the strobe rose. The strobe falls and RSTI
@@ -93,7 +100,7 @@ a window line high for one period from the falling RSTI edge, the strobe
 from the middle of the hold for one period, and RSTI rising 25 ns after the
 strobe while the latch is still clocked. It checks that Q at the controller's
 read equals Q during the strobe for that timing. The present order, with RSTI
-rising as the strobe falls and the gates floating for 150 ns instead of
+rising as the strobe falls and the gates floating for 200 ns instead of
 100 ns, has not been run in it.
 
 The INTEG port is used so that the plates move only after the window has
@@ -102,7 +109,7 @@ the replica's bank reset, and a plate that reached the bank before the reset
 switches opened would lose its reference charge to VCM. The error would be up
 to the ratio of the hold capacitance to the bank's, 0.35% of V_REF. INTEG
 alone falls for the gap, so WINDOW_B keeps the plates on the reference until
-the close. If INTEG fell before CHOP rose, WINDOW_B would drop for a moment at
+CHOP falls, half a period after the close. If INTEG fell before CHOP rose, WINDOW_B would drop for a moment at
 the start of the gap. The controller makes INTEG fall a gate delay after CHOP
 rises (design failures, section Window line glitch when INTEG leads CHOP).
 
@@ -126,44 +133,39 @@ before the window.
 With the present window no input switch moves at the opening edge, because
 the input already rests on the straight step between trials. It crosses
 over in the gap, about 7 ns after CHOP rises, while the plates are still on
-the taps, and crosses back about 7 ns after the close, when they have left
-them. How far V_REF moves in a trial of the present window, and what the
-comparator stores, have not been measured.
+the taps, and crosses back about 7 ns after CHOP falls, half a period after
+the close, when they have left them.
 
 The one-trial bench comparator_reference (`make review-comparator-reference`,
 tt, code 16, extracted lpf_gm) drives lpf_top with the controller's edges and
 finds the stored reference from the gate and plate nodes, with k taken from
 the window and the hold. The held ramp is moved by closing the window a few
-tens of picoseconds early. The bench has been changed to the present window,
-but the table below and the figures of the whole calibration after it were
-recorded on the previous window. `make review-comparator-reference` and
-`make cal-wave-corners` must be run again on the present window, and their
-records will replace them.
+tens of picoseconds early. At tt code 16 is now two codes above the
+calibrated one, so its ramp lies well below V_REF and every variant decides
+low.
 
-Previous window, tt:
-
-| run | ramp less stored reference (mV) | ramp less V_REF at the strobe (mV) | stored reference less V_REF before the window (mV) | gate difference as the latch decides (uV) | decision |
+| run | ramp less stored reference (mV) | ramp less V_REF at the strobe (mV) | stored reference less V_REF before the window (mV) | V_REF's largest dip in the trial (mV) | decision |
 |---|---|---|---|---|---|
-| controller's edges | +0.155 | +0.520 | -0.021 | 146.8 | high |
-| window 20 ps shorter | +0.092 | +0.458 | -0.021 | 98.2 | high |
-| window 85 ps shorter | -0.114 | +0.252 | -0.021 | -59.6 | low |
-| CHOP falls as RSTI rises | +0.155 | +0.520 | -0.021 | 151.2 | high |
-| INTEG rises 5 ns after RSTI falls | | | +0.001 | | |
+| controller's edges | -4.315 | -3.513 | -0.027 | -1.441 | low |
+| window 20 ps shorter | -4.373 | -3.571 | -0.027 | -1.441 | low |
+| window 85 ps shorter | -4.560 | -3.758 | -0.027 | -1.441 | low |
+| CHOP falls with the close | -4.316 | -3.992 | -0.027 | -1.468 | low |
+| INTEG rises 5 ns after RSTI falls | | | +0.003 | -1.673 | low |
 
-The decision followed the stored reference, also where V_REF at the strobe
-lay 0.25 mV below the ramp. Moving CHOP's fall from the strobe's edge, where
-the previous controller placed it, to RSTI's rise moved the gate difference
-by 4.4 uV (about 6 uV at the input). The replica's switches moving on the
-edge at which the gates are released moved the stored reference by 0.02 mV,
-as the late INTEG shows. In that run the plates sat on the bank until INTEG
-rose, so its ramp is not a trial's and only its stored reference is given.
+V_REF on the taps dips by 1.44 mV in the trial and is still 0.83 mV low at
+the strobe, while the reference that the comparator stored lies 0.027 mV
+below V_REF just before the window. k is 0.785 in every run. Closing the
+window 20 or 85 ps early moves the ramp by about 2.9 uV per ps. Letting
+CHOP fall with the close, as the previous controller did, moves the ramp
+against the stored reference by 1 uV. In the run with INTEG late the plates
+sat on the bank until INTEG rose, so its ramp is not a trial's and only its
+stored reference is given.
 
-In the whole calibration from reset on the previous window
-(`make cal-wave-corners`, extracted lpf_gm) every trial at tt, ss_cold and
-ff_hot was decided right against V_REF at the opening edge. The smallest
-overdrives were -0.010 mV at tt (trial 1, low), +0.30 mV at ss_cold and
-+0.14 mV at ff_hot (trial 5, both high). At tt the first trial's ramp lay
-0.38 mV above V_REF at the strobe, which had been taken for a wrong decision.
+In the whole calibration from reset (`make cal-wave-corners`, extracted
+lpf_gm) every trial at tt, ss_cold and ff_hot was decided right against
+V_REF at the opening edge, and the smallest overdrives were -0.93 mV at tt,
+-1.03 mV at ss_cold and -0.64 mV at ff_hot (trial 5 at each, all low). The
+searches ended on codes 14, 12 and 16.
 
 ## Sizes that matter
 
@@ -249,8 +251,8 @@ settling to 0.89, 1.05 and 0.78 us at tt, ss_cold and ff_hot (hand run, limit
 - Noise is not simulated, because trnoise cannot be seeded. By hand, the kT/C
   sampled on the two gate nodes (about 100 fF each) gives about 0.4 mV rms at
   the input per decision, 0.3% of V_REF, and the stages add less.
-- The gate and coupling nodes float from the falling RSTI edge for 150 ns,
-  100 ns of it before the strobe. Their switches see almost no voltage across
+- The gate and coupling nodes float from the falling RSTI edge for 200 ns,
+  150 ns of it before the strobe. Their switches see almost no voltage across
   them near the trip point, so leakage has not been a concern in the runs up
   to 85 C.
 - The bench drives the held input from ideal switches and a 4 pF MIM node,
