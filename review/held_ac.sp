@@ -4,7 +4,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
 * The code that the ac bench's calibration finds at tt
-.param code=15
+.param code=14
 .include ../benches/cells.inc
 .include ../benches/levels.inc
 .include ../benches/held.inc
