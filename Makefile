@@ -131,7 +131,8 @@ fidelity: all
 # The ac bench at tt with the fixture's clock 45%, 50% and 55% high
 .PHONY: duty-cycle
 duty-cycle: all
-	$(RECORD) duty_cycle "signoff sim signoff/lpf.toml ac --corner tt --samples 0 --at duty=0.45,0.5,0.55 -j 3 --out build/signoff/duty_cycle"
+	$(RECORD) duty_cycle "signoff sim signoff/lpf.toml ac --corner tt --samples 0 --at duty=0.45,0.5,0.55 -j 3 --out build/signoff/duty_cycle" \
+	  "grep -H 'duty=' build/signoff/duty_cycle/spec/ac/*/cal.sp"
 
 # The replica's input crossing over inside the gap, with its held ramp, at
 # ss_cold and the cold crossings
