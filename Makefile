@@ -244,7 +244,8 @@ model-spectrum: $(word 1,$(MODEL_PARAMS))
 	$(RECORD) model_response "python3 benches/model_records.py spectrum $<"
 
 model-speed: all
-	$(RECORD) model_speed "signoff sim review/review.toml model_speed --corner tt --samples 0 --out build/signoff/model_speed"
+	$(RECORD) model_speed "signoff sim review/review.toml model_speed --corner tt --samples 0 --out build/signoff/model_speed" \
+	  "grep -E '^(fc_mhz|tr_code|tr_fc_mhz|fc_diff_pct|model_cal_s|transistor_cal_s|speed_ratio) =' build/signoff/model_speed/spec/model_speed/tt/command.log"
 
 # DATASHEET
 # Each run's console goes to build/signoff/datasheet_NAME.log, with its exit

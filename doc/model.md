@@ -149,10 +149,12 @@ a tt figure.
 | ss_cold | 3.314 | not checked |
 | ff_hot | 4.655 | not checked |
 
-At tt the bench gives the fidelity run's 3.949% (doc/runs/fidelity.txt).
-At ss_cold and ff_hot the fidelity run reads 3.476% and 4.459%, because it
-takes the nodes at the filter's own 10 MHz code (12 and 16) and the bench at
-the nominal code.
+These are from `make model-corners` (doc/runs/model_corners.txt, model, from
+block runs with lpf_gm extracted), which also gives 3.48 to 4.58% at the
+twelve crossings. At tt the bench gives the fidelity run's 3.949%
+(doc/runs/fidelity.txt). At ss_cold and ff_hot the fidelity run reads
+3.476% and 4.459%, because it takes the nodes at the filter's own 10 MHz
+code (12 and 16) and the bench at the nominal code.
 
 ### The replica's fit
 
@@ -208,9 +210,10 @@ transform of the step's increments). Row model_cutoff holds that cutoff to
 9.5 to 10.5 MHz at every corner, so that a planted circuit fault moves a
 figure of the model. Hand runs of `signoff sim signoff/lpf.toml model_cal`
 at each corner (model, from block runs with lpf_gm extracted) gave the
-figures below, first on the previous replica and bank and then on the present
-ones (the window with a one-period gap, a fixed part of 0.695 and an LSB of
-0.024). Neither set is recorded in doc/runs/.
+figures below on the previous replica and bank, and `make model-corners`
+(doc/runs/model_corners.txt) gave them on the present ones (the window of
+one low and one high phase around a one-period gap, a fixed part of 0.695
+and an LSB of 0.024).
 
 | design | corner | code | cutoff (MHz) | untrimmed at code 14 (MHz) | C_LOSS (pF) |
 |---|---|---|---|---|---|
@@ -296,10 +299,10 @@ of lpf_gm, the model, the controller, the model bench and its decks or the
 filter's configuration is newer, and never takes parameters from an earlier
 `make model-corners`.
 
-`make model-speed` gave 0.14 s for the model's calibration from reset (one
-copy with the controller, Icarus) and 365 s for the transistors' (ngspice
-with the controller in d_cosim), a ratio of 2600, with a CI run sharing the
-machine.
+`make model-speed` gave 0.098 s for the model's calibration from reset (one
+copy with the controller, Icarus) and 244 s for the transistors' (ngspice
+with the controller in d_cosim), a ratio of 2500, with recorded runs sharing
+the machine.
 
 The mismatch draws scale four quantities by unit normals: the filter's
 gm/C (0.553%, the cutoff at a held code), the replica's held ramp (0.494%),
