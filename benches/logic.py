@@ -4,10 +4,13 @@ import os
 import re
 import subprocess
 import sys
-from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench  # noqa: E402
+
 CONTROLLER = ROOT / "rtl" / "lpf_cal_ctrl.sv"
 MODEL = ROOT / "model" / "lpf_top.sv"
 TESTBENCHES = ROOT / "benches" / "logic"
@@ -27,62 +30,13 @@ SHOWN = 20  # explaining lines printed for each run; the rest stay in its log
 
 # LPF_TOP'S SETTINGS
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (4p, 0.0395, 10meg, -22); letters after the suffix are ignored, as SPICE does."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text, re.I)
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
-
-
-def top_params(text):
-    """Every (name, value) of the .param lines outside any .subckt, in order, values as written."""
-    lines = []
-    for line in text.splitlines():
-        line = re.split(r";|\s\$", line)[0].rstrip()
-        if line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    found, depth = [], 0
-    for line in lines:
-        words = line.split(None, 1) or [""]
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth = max(depth - 1, 0)
-        elif keyword == ".param" and depth == 0 and len(words) > 1:
-            found += re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)", words[1])
-    return found
-
-
 def netlist_settings(text, source="lpf_top.spice", names=SETTINGS):
     """The named settings as numbers; a missing, repeated or unreadable one is an error."""
-    assigned = top_params(text)
-    counts = Counter(name.lower() for name, _ in assigned)
-    values = {name.lower(): value for name, value in assigned}
-    settings = {}
-    for name in names:
-        if counts[name] == 0:
-            raise RuntimeError(f"{source} sets no {name} on a .param line")
-        if counts[name] > 1:
-            raise RuntimeError(f"{source} sets {name} {counts[name]} times")
-        try:
-            settings[name] = spice_number(values[name])
-        except ValueError:
-            raise RuntimeError(f"{source} sets {name}={values[name]}, which is not a number")
-    if not settings["nominal_code"].is_integer() or not 0 <= settings["nominal_code"] <= 31:
-        raise RuntimeError(f"{source} sets nominal_code={values['nominal_code']}, which is not a code from 0 to 31")
+    settings = model_bench.settings_of(text, source, names)
+    if not 0 <= settings["nominal_code"] <= 31:
+        raise RuntimeError(f"{source} sets nominal_code={settings['nominal_code']:g}, which is not a code from 0 to 31")
     if settings["replica_excess"] <= -1:
-        raise RuntimeError(f"{source} sets replica_excess={values['replica_excess']}, which leaves no share")
+        raise RuntimeError(f"{source} sets replica_excess={settings['replica_excess']:g}, which leaves no share")
     return settings
 
 

@@ -132,23 +132,29 @@ def subckt_ports(text):
 def lpf_top_settings(path=LPF_TOP, names=REPLICA_SETTINGS):
     """The named settings that lpf_top's .param lines give, as numbers; each must be set exactly once."""
     try:
-        assigned = top_params(Path(path).read_text())
+        text = Path(path).read_text()
     except OSError as error:
         raise RuntimeError(f"cannot read {path}: {error}")
+    return settings_of(text, Path(path).name, names)
+
+
+def settings_of(text, source, names):
+    """The named settings of a netlist's top-level .param lines, as numbers; a missing, repeated or garbled one is an error."""
+    assigned = top_params(text)
     counts = Counter(name.lower() for name, _ in assigned)
     values = {name.lower(): value for name, value in assigned}
     settings = {}
     for name in names:
         if counts[name] == 0:
-            raise RuntimeError(f"{Path(path).name} sets no {name} on a .param line")
+            raise RuntimeError(f"{source} sets no {name} on a .param line")
         if counts[name] > 1:
-            raise RuntimeError(f"{Path(path).name} sets {name} {counts[name]} times")
+            raise RuntimeError(f"{source} sets {name} {counts[name]} times")
         try:
             settings[name] = spice_number(values[name])
         except ValueError:
-            raise RuntimeError(f"{Path(path).name} sets {name}={values[name]}, which is not a number")
+            raise RuntimeError(f"{source} sets {name}={values[name]}, which is not a number")
     if "nominal_code" in settings and not float(settings["nominal_code"]).is_integer():
-        raise RuntimeError(f"{Path(path).name} sets nominal_code={values['nominal_code']}, which is not a code")
+        raise RuntimeError(f"{source} sets nominal_code={values['nominal_code']}, which is not a code")
     return settings
 
 

@@ -27,7 +27,8 @@ First review
      - The replica is chopped: input and output are swapped together on the
        falling clock edge in mid-window.
      - ``make cal-mismatch``: the ac bench over 30 fixed-seed mismatch
-       samples at tt, listing each calibrated cutoff (9.83 to 10.22 MHz);
+       samples at tt, ss_cold and ff_hot, listing each calibrated cutoff
+       (9.84 to 10.20 MHz);
        row cutoff_mismatch in CI
    * - R2
      - Three common-mode loops share each x node, so each sees 0.45 pF at

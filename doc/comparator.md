@@ -222,12 +222,13 @@ point, as above.
 The first cut's comparator put about 70 fF per side of gates on the bank, and
 the new one 1.2 fF in the window. With the replica's fixed part and trim
 unchanged, a hand run of the ac bench at tt (schematic lpf_gm) calibrated to
-code 16 and 9.89 MHz, against 15 and 10.12 MHz with the first cut. The fixed
-part was then found again from the node run and the trim from the trim run
-(architecture departures, section Replica window with a gap), on the
-extracted core. Over 30 mismatch samples (`make cal-mismatch`) the calibrated
-cutoff now has a sigma of 1.13%, mostly the code's quantisation, where the
-plain StrongARM gave 9.1% over 8 samples (mismatch budget note).
+code 16 and 9.89 MHz, against 15 and 10.12 MHz with the first cut. The
+replica's node was then sized again on the extracted core (architecture
+departures, section Replica window with a gap). Over 30 mismatch samples at
+each sign-off corner (`make cal-mismatch`) the calibrated cutoff of the
+design as built has a sigma of 0.61%, 0.74% and 0.80% at tt, ss_cold and
+ff_hot, mostly the code's quantisation, where the plain StrongARM gave 9.1%
+over 8 samples (mismatch budget note).
 
 ## Departures from the architecture
 

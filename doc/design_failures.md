@@ -74,9 +74,12 @@ tt with an ideal transconductor.
 An off bit's lower plate sits at VSS through the switch's junction. When TOP
 falls, the plate goes below ground and the off switch leaks (44 nA in bit 4 at
 -70 mV, at ff_hot). The replica run prints the held ramp's droop from the
-window's end to the strobe (`make review-corners`, droop_pct): -0.004% at tt,
-0.000% at ss_cold and -0.23% at ff_hot, about a tenth of an LSB, and `make
-crossings` gives the hot crossings. We did not fix it. A PMOS pull-up on each
+window's end to the strobe (`make review-corners`, droop_pct). With the
+window of one low and one high phase the strobe comes a period after the
+close instead of half a period, and the droop is -0.05% at tt, +0.01% at
+ss_cold and -0.60% at ff_hot (-0.23% at ff_hot before), about a quarter of an
+LSB at ff_hot; `make crossings` gives the hot crossings, down to -0.57% at
+ff, 1.08 V, 85 C. We did not fix it. A PMOS pull-up on each
 plate, the fix first proposed, would keep only the bits that were never set
 away from ground: a bit rejected by the search leaves its plate at VSS, and a
 keeper's leakage cannot lift it within a trial. Precharging the off plates to

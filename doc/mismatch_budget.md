@@ -12,10 +12,10 @@ over the same 30 seeds.
 | source | run | sigma | in cutoff | budget |
 |---|---|---|---|---|
 | comparator's input-referred offset | `make review-comparator-mismatch` | 0.105 mV on 148.5 mV | 0.07% | 0.7% |
-| replica's held ramp over pi V_STEP | `make mismatch-sources` (replica, ratio) | 0.00517 on 1.047 | 0.49% | 0.1% chopped replica, 0.3% against the filter |
-| ladder's V_REF over V_STEP | `make mismatch-sources` (replica, ladder_ratio) | 0.00266 on 3.144 | 0.08% | 0.3% |
-| filter's cutoff at a held code (15) | `make mismatch-sources` (held_ac, fc_mhz) | 0.056 MHz on 10.12 MHz | 0.55% | |
-| root sum of squares | | | 0.75% | 0.8% |
+| replica's held ramp over pi V_STEP | `make mismatch-sources` (replica, ratio) | 0.00496 on 1.016 | 0.49% | 0.1% chopped replica, 0.3% against the filter |
+| ladder's V_REF over V_STEP | `make mismatch-sources` (replica, ladder_ratio) | 0.00266 on 3.143 | 0.08% | 0.3% |
+| filter's cutoff at a held code (14) | `make mismatch-sources` (held_ac, fc_mhz) | 0.0553 MHz on 10.00 MHz | 0.55% | |
+| root sum of squares | | | 0.74% | 0.8% |
 
 The comparator's run drives the trip bench alone (schematic). The other three
 come from one run of the replica and held-code benches, whose replica ramp
@@ -24,13 +24,23 @@ switches.
 
 ## Whole calibration
 
-`make cal-mismatch` ran the ac bench over the same 30 seeds. The search ended
-on code 15 or 16 in every sample, and the cutoff had a sigma of 0.113 MHz
-(1.13%) about a mean of 10.03 MHz, with its worst samples at -1.67% and +2.15%
-from 10 MHz. One code step moves the cutoff by about 2.2% at code 15, so the
-quantisation alone is a uniform error of 0.64% sigma. Added to the sources'
-0.75% it predicts 0.98%, within the scatter of a 30-sample sigma (about 13%)
-of the measured 1.13%.
+`make cal-mismatch` ran the ac bench over the same 30 seeds at tt, and over
+30 seeds at ss_cold and at ff_hot.
+
+| corner | codes (samples) | mean (MHz) | sigma | worst against 10 MHz |
+|---|---|---|---|---|
+| tt | 14 (29), 15 (1) | 9.998 | 0.61% | -1.56% |
+| ss_cold | 12 (28), 13 (2) | 10.077 | 0.74% | +1.95% |
+| ff_hot | 16 (26), 17 (4) | 10.068 | 0.80% | +1.79% |
+
+Every sample lies within 9.5 to 10.5 MHz. One code step moves the cutoff by
+about 2.3% near code 14, and the nominal decision point sits within 0.18 LSB
+of the filter's ideal code at each corner (trim run). The replica, ladder and
+comparator together move the decision point by about 0.5% sigma, a fifth of a
+code, so most samples keep the nominal code and their cutoff spreads as the
+filter's own at that code (0.55%). Only the samples that step to the next
+code add the step, which is why the measured sigma lies below the 1.0% that
+the sources and a uniform quantisation error of 0.68% would give together.
 
 ## Reading
 
@@ -41,5 +51,7 @@ of the measured 1.13%.
   seen by the other, so they add. The architecture had booked 0.4% for the two
   together.
 - The row cutoff_mismatch holds every one of 10 samples at tt within 9.5 to
-  10.5 MHz. At 1.13% sigma with the mean at +0.3%, a sample leaves 5% only
-  beyond four sigma.
+  10.5 MHz. At 0.61% sigma with the mean at 0.0%, a sample leaves 5% only
+  beyond eight sigma. At ss_cold the 16 samples of another seed (`make
+  review-ss-cold-seed-31`) also stayed inside, at 1.10% sigma and -2.21% at
+  worst.
