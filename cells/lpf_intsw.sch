@@ -19,7 +19,7 @@ C {ipin.sym} -600 40 0 0 {name=p12 lab=RSTI sim_pinnumber=12}
 C {ipin.sym} -600 80 0 0 {name=p13 lab=INTEG sim_pinnumber=13}
 C {ipin.sym} -600 120 0 0 {name=p14 lab=CHOP sim_pinnumber=14}
 T {CONTROL} 0 -520 0 0 0.4 0.4 {}
-T {The input and the bank orientation follow CHOP through a delay chain of about 2 ns, so they change only after INTEG has opened the bank switches. The input never returns to VCM.} 0 -470 0 0 0.25 0.25 {}
+T {The input and the bank orientation follow CHOP through a delay chain of about 7 ns (5 to 10 ns over the corners and crossings), so they change only after INTEG has opened the bank switches. The input never returns to VCM.} 0 -470 0 0 0.25 0.25 {}
 T {Cross-coupled NAND3 keep the straight and cross paths apart. The idle NAND3 closes the idle switches only after both bank paths are open.} 0 -440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l18 sig_type=std_logic lab=INTEG_B}

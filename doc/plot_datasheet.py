@@ -238,10 +238,12 @@ def shown(path):
 
 
 def run_line(path):
-    first = path.read_text().splitlines()[:1]
-    if not first or not first[0].startswith("# make "):
+    # review/record.sh puts the command line first, and the make target's own header follows it
+    head = path.read_text().splitlines()[:2]
+    named = [line for line in head if line.startswith("# make ")]
+    if not named:
         raise Garbled(f"{shown(path)} does not begin with the make target that wrote it")
-    return first[0].lstrip("# ").split(":")[0] + " (model)"
+    return named[0].lstrip("# ").split(":")[0] + " (model)"
 
 
 def plot_model_response():

@@ -51,8 +51,8 @@ xdrv0 B[0] CODE[0] VDD VSS sg13g2_buf_4
 xdrvr RSTI_B RSTI VDD VSS sg13g2_buf_2
 xdrvi INTEG_B INTEG VDD VSS sg13g2_buf_2
 xdrvc CHOP_B CHOP VDD VSS sg13g2_buf_2
-* The comparator holds its reference from the window's first half to the end
-* of its second, across the gap in which INTEG is low.
+* The comparator holds its reference from the window's opening until CHOP
+* falls, half a period after the close, across the gap in which INTEG is low.
 xdrvw WINDOW_B INTEG CHOP VDD VSS sg13g2_or2_2
 xdrvs STROBE_B STROBE VDD VSS sg13g2_buf_2
 xdrvq COMP COMP_L VDD VSS sg13g2_buf_1
