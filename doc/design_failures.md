@@ -79,7 +79,9 @@ window of one low and one high phase the strobe comes a period after the
 close instead of half a period, and the droop is -0.05% at tt, +0.01% at
 ss_cold and -0.60% at ff_hot (-0.23% at ff_hot before), about a quarter of an
 LSB at ff_hot; `make crossings` gives the hot crossings, down to -0.57% at
-ff, 1.08 V, 85 C. We did not fix it. A PMOS pull-up on each
+ff, 1.08 V, 85 C. The figure now also holds the charge that the
+comparator's plates share with the bank as they leave the reference, half a
+period after the close, which is zero at the trip point (corners note). We did not fix it. A PMOS pull-up on each
 plate, the fix first proposed, would keep only the bits that were never set
 away from ground: a bit rejected by the search leaves its plate at VSS, and a
 keeper's leakage cannot lift it within a trial. Precharging the off plates to
