@@ -60,36 +60,38 @@ conditions, power-up sequence and curves.
 
 | figure | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| calibrated code | ac | 15 | 13 | 19 | |
-| calibrated -3 dB cutoff (MHz) | ac | 10.12 | 10.16 | 9.86 | 9.5 to 10.5 |
-| cutoff error (%) | ac | +1.24 | +1.61 | -1.35 | +-3 (stretch) |
-| calibrated cutoff over 10 mismatch samples (MHz) | ac | 9.87 to 10.17 | | | 9.5 to 10.5 at tt |
-| calibrated cutoff over 30 mismatch samples: mean, sigma, worst | `make cal-mismatch` | 10.03 MHz, 1.13%, +2.15% | | | |
+| calibrated code | ac | 14 | 12 | 16 | |
+| calibrated -3 dB cutoff (MHz) | ac | 10.01 | 10.09 | 10.10 | 9.5 to 10.5 |
+| cutoff error (%) | ac | +0.06 | +0.92 | +0.96 | +-3 (stretch) |
+| calibrated cutoff over 10 mismatch samples (MHz) | ac | 9.94 to 10.05 | | | 9.5 to 10.5 at tt |
+| calibrated cutoff over 30 mismatch samples: mean, sigma, worst | `make cal-mismatch` | 10.00 MHz, 0.61%, -1.56% | 10.08 MHz, 0.74%, +1.95% | 10.07 MHz, 0.80%, +1.79% | |
 | reset release to DONE (us) | cal | 3.66 | 3.66 | 3.66 | 4.0 |
-| supply power after calibration (mW) | cal | 1.43 | 1.17 | 1.70 | 4.0 at tt |
+| supply power after calibration (mW) | cal; `make power` | 1.43 | 1.17 | 1.70 | 4.0 at tt |
 | DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
-| attenuation at 40 MHz (dB) | ac | 48.1 | 47.8 | 49.0 | 40 |
-| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.4 | -54.3 | -55.8 | -40 |
-| output noise, 1 to 20 MHz (uVrms) | noise | 241 | 217 | 257 | 300 (stretch) |
-| 10 MHz against 1 MHz from power-up (dB) | function | -2.87 | -2.81 | -3.32 | -4.0 to -2.2 |
+| attenuation at 40 MHz (dB) | ac | 48.5 | 48.1 | 48.2 | 40 |
+| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.4 | -54.2 | -55.8 | -40 |
+| output noise, 1 to 20 MHz (uVrms) | noise | 240 | 216 | 260 | 300 (stretch) |
+| 10 MHz against 1 MHz from power-up (dB) | function | -3.08 | -2.93 | -2.89 | -4.0 to -2.2 |
 | CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
-| start-up to settled bias (us) | startup | 0.89 | 1.05 | 0.79 | 2.0 |
+| start-up to settled bias (us) | startup | 0.91 | 1.07 | 0.80 | 2.0 |
 | output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
-| model: calibrated code | model | 16 | 13 | 19 | |
-| model's calibrated cutoff against the transistors' (%) | model | -1.37 | +0.69 | +1.04 | +-3 |
-| untrimmed cutoff at code 14, model (MHz) | model | 10.43 | 10.00 | 11.06 | |
-| model's calibrated cutoff alone (MHz) | model_cal | 9.98 | 10.23 | 9.97 | 9.5 to 10.5 |
+| untrimmed cutoff at code 14 (MHz) | `make untrimmed` | 10.01 | 9.60 | 10.58 | |
+| model: calibrated code | model | 14 | 12 | 16 | |
+| model's calibrated cutoff against the transistors' (%) | model | +0.78 | +0.70 | +1.13 | +-3 |
+| untrimmed cutoff at code 14, model (MHz) | model | 10.08 | 9.66 | 10.70 | |
+| model's calibrated cutoff alone (MHz) | model_cal | 10.08 | 10.16 | 10.21 | 9.5 to 10.5 |
 | controller bench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
-| controller setup and hold slack, slow and fast corners (ns) | flow | 12.92, 0.12 | | | at least 0 |
+| controller setup and hold slack, slow and fast corners (ns) | flow | 13.75, 0.12 | | | at least 0 |
 | controller routing and antenna violations | flow | 0 | | | 0 |
 
-The model_cal row comes from hand runs of `signoff sim signoff/lpf.toml
-model_cal` at each corner on this release's block decks, not yet from a CI
-run.
+The CI run of commit 33695f1 on a clean clone printed these figures, and the
+records named in the second column gave the same where they overlap. The
+power figures at ss_cold and ff_hot come from `make power`
+(doc/runs/power.txt), because the row holds the power at tt alone.
 
-At the nine crossings of the specified ranges (`make crossings`, outside CI)
-the filter calibrated to 9.92 to 10.31 MHz, as the section on crossed corners
-below gives.
+At the twelve crossings of the specified ranges (`make crossings`, outside
+CI) the filter calibrated to 9.87 to 10.07 MHz, as the section on crossed
+corners below gives.
 
 The noise figure is an estimate from .noise at the held code with the
 calibration clock stopped, because ngspice has no periodic noise analysis.
@@ -109,37 +111,58 @@ from power-up with the controller in d_cosim.
 
 ### Calibration over mismatch
 
-Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, extracted
-lpf_gm, doc/runs/cal_mismatch.txt) the search ended on code 15 or 16 in every
-sample and the calibrated cutoff on 9.83 to 10.22 MHz, with a mean of 10.03
-MHz and a sigma of 0.113 MHz (1.13%). The worst samples are -1.67% and
-+2.15% from 10 MHz. Most of the sigma is the code's quantisation, because the
-untrimmed spread moves the search by less than one step. CI holds the first
-10 of these samples to the cutoff limits (row cutoff_mismatch). The first
-release's plain StrongARM gave codes 10 to 22 and 8.67 to 11.33 MHz over 8
-samples. The sigma of each error source alone is in the mismatch budget
-(doc/mismatch_budget.md).
+Over 30 fixed-seed mismatch samples at each locked corner (`make
+cal-mismatch`, extracted lpf_gm, doc/runs/cal_mismatch.txt) every sample
+calibrated within 9.5 to 10.5 MHz:
+
+| corner | codes | mean (MHz) | sigma | worst against 10 MHz |
+|---|---|---|---|---|
+| tt | 14, 15 | 9.998 | 0.61% | -1.56% |
+| ss_cold | 12, 13 | 10.077 | 0.74% | +1.95% |
+| ff_hot | 16, 17 | 10.068 | 0.80% | +1.79% |
+
+Most samples keep the nominal code, and their spread is then the filter's
+own at that code (0.55% sigma at tt). CI holds the first 10 samples at tt to
+the cutoff limits (row cutoff_mismatch). Another 16 samples at ss_cold of a
+seed that no other run uses (`make review-ss-cold-seed-31`) calibrated to
+codes 12 and 13 and 9.78 to 10.17 MHz. The sigma of each error source alone
+is in the mismatch budget (doc/mismatch_budget.md).
 
 ### Crossed corners
 
 `make crossings` (doc/runs/crossings.txt, extracted lpf_gm) ran the block
-benches, the ac bench and the thd bench once at nine crossings of the
-specified ranges: ss at 1.08 V with low passives, cold and hot; ff at 1.08 V
-and 85 C; ff at 1.32 V and -40 C with low and with high passives; sf and fs at
--40 C and 85 C. Every crossing calibrated to 9.92 to 10.31 MHz (codes 10 to
-31) and met the DC gain, attenuation and THD rows. The stretch row's 3% was
-missed at ss, 1.08 V, -40 C with low passives (+3.13%), and ff at -40 C with
-low passives needed code 31, the top of the bank. The corners note
-(doc/corners.md) has every figure.
+benches, the ac bench and the thd bench once at twelve crossings of the
+specified ranges: ss at 1.08 V with low passives, cold and hot; ss at 85 C
+with high passives at 1.08 V and 1.32 V; ff at 1.08 V and 85 C; ff at -40 C
+with low passives at both supplies and with high passives at 1.32 V; sf and
+fs at -40 C and 85 C. Every crossing calibrated to 9.87 to 10.07 MHz (codes 4
+to 29, cutoff error -1.34% to +0.66%) and met the DC gain, attenuation, THD
+(-51.9 dBc at worst), CMFB (71.2 deg at worst) and start-up (1.16 us at
+worst) rows. The replica's decision point lies within -0.27 to +0.31 LSB of
+the filter's ideal code at the three locked corners and every crossing
+(`make trim`), and the fastest and slowest crossings leave 2.3 and 3.95 codes
+of the bank spare. The corners note (doc/corners.md) has every figure.
+
+### Calibration clock
+
+The replica integrates for one clock period: one half of its window is a low
+phase of the clock and the other a high phase, with a one-period gap between
+them in which its input crosses over. The calibration therefore does not
+depend on the clock's duty cycle. With the fixture's clock 45%, 50% and 55%
+high the ac bench at tt calibrated to code 14 and 10.006 MHz each time
+(`make duty-cycle`, doc/runs/duty_cycle.txt). At ss_cold and the cold
+crossings the input's swap started 4.8 to 7.1 ns after the gap began and
+passed its midpoint at least 42 ns before it ended (`make crossover`).
 
 ### Recalibration
 
 The code is found once, at power-up. An RSTN pulse with the supply up repeats
 the whole search (74 clock periods). At a held code the cutoff moves with
 temperature, because the pair's gm falls at constant bias current: with the
-code found at 27 C the cutoff is 11.48 MHz at -40 C and 9.02 MHz at 85 C
-(`make recal-temperature`, extracted lpf_gm, tt models). Recalibrate after a
-temperature change of more than about 15 C to stay within the cutoff limit.
+code found at 27 C (code 14) the cutoff is 11.34 MHz at -40 C and 8.91 MHz
+at 85 C (`make recal-temperature`, extracted lpf_gm, tt models), about
+-0.19% per degree. Recalibrate after a temperature change of more than 15 C
+to stay within the cutoff limit.
 
 ### Model
 
@@ -157,95 +180,80 @@ The model note (doc/model.md) has its equations and parameters.
 The model bench characterises the blocks at each corner through the
 corner's models and netlists (lpf_gm's Gm, excess phase and A0 on its own
 bias line, V_STEP and V_REF, every node's capacitance, the bank's LSB, the
-replica's held ramp at codes 14 and 22, the comparator's trip), takes the
-replica's settings by name from lpf_top's .param lines, and calibrates the
-model with those figures. Bench model_cal stops there and row model_cutoff
-holds the model's calibrated cutoff to 9.5 to 10.5 MHz, so that the planted
-ladder fault moves a figure of the model (7.69 MHz at tt under the fault,
-hand run on a patched copy). Bench model also calibrates the transistors from
-reset in the same run. The block runs go side by side, and model_cal took
-43 to 54 s a corner by hand, two block runs at a time. At the nine crossings
-the model chose the transistors' code at every one, with cutoffs 0.4 to 2.0%
-above theirs (`make model-corners` against `make crossings`). Over 1000 mismatch draws at tt the model's
-calibrated cutoff had a mean of 10.07 MHz and a sigma of 1.19%, against
-10.03 MHz and 1.13% for the transistors over 30 samples (`make model-mismatch`,
-`make cal-mismatch`). Untrimmed, at code 14, the model's cutoff spans
-9.21 to 14.07 MHz over the twelve corners, calibrated 9.96 to 10.40 MHz.
+replica's held ramp at two codes, the comparator's trip), takes the node
+shares, the nominal code and the replica's settings by name from lpf_top's
+.param lines, and calibrates the model with those figures. At tt it also
+stops when the filter's excess cutoff that the gm run's excess delay gives
+differs from lpf_top's replica_excess by more than a quarter LSB (3.949%
+against 3.95%). Bench model_cal stops there and row model_cutoff holds the
+model's calibrated cutoff to 9.5 to 10.5 MHz, so that the planted ladder
+fault moves a figure of the model (7.39 MHz at tt under the fault in CI's
+fault check). Bench model also calibrates the
+transistors from reset in the same run. At the twelve crossings the model
+chose the transistors' code at every one, with cutoffs 0.33 to 2.01% above
+theirs (`make model-corners` against `make crossings`). Over 1000 mismatch
+draws at tt the model's calibrated cutoff had a mean of 10.07 MHz and a
+sigma of 0.83%, against 10.00 MHz and 0.61% for the transistors over 30
+samples (`make model-mismatch`, `make cal-mismatch`). Untrimmed, at code 14,
+the model's cutoff spans 7.66 to 13.60 MHz over the fifteen corners and the
+transistors' 7.53 to 13.52 MHz (`make untrimmed`); calibrated, 9.94 to 10.26
+MHz and 9.87 to 10.10 MHz.
 
 `make model-speed` timed both calibrations from reset at tt in one run: the
-model's, one copy with the controller in Icarus, took 0.14 s and the
-transistors', in ngspice with the controller in d_cosim, 365 s, 2600 times
-longer (doc/runs/model_speed.txt, with a CI run sharing the machine).
+model's, one copy with the controller in Icarus, took 0.098 s and the
+transistors', in ngspice with the controller in d_cosim, 244 s, 2500 times
+longer (doc/runs/model_speed.txt, with recorded runs sharing the machine).
 
 ### Controller
 
 The controller's self-checking bench (benches/logic/tb_cal_search.sv) runs
 94 copies of the controller, each around its own copy of the model, through
 every target code, a reset in every step of a search, and comparators that
-decide too late or never. Its reset test in Icarus drives X and Z into every
-input with RSTN low and checks every output on every clock change. The flow
-script (flow/run.sh) takes the unchanged RTL through the kit's stock
-OpenROAD flow at 20 MHz and times the routed block at the slow and fast
-corners with a 5% derate (doc/controller.md, doc/flow.md).
+decide too late or never, and checks both halves of the replica's window and
+the gap in every trial. It runs with the clock 50%, 45% and 55% high, and
+takes lpf_top's settings from the netlist. Its reset test in Icarus drives X
+and Z into every input with RSTN low and checks every output on every clock
+change. The flow script (flow/run.sh) takes the unchanged RTL through the
+kit's stock OpenROAD flow at 20 MHz and times the routed block at the slow
+and fast corners with a 5% derate: 13.75 ns of setup slack and 0.12 ns of
+hold slack, with no routing or antenna violation (`make flow`,
+doc/controller.md, doc/flow.md).
 
 ### CPU time
 
 One ngspice thread per run, runs side by side. Wall seconds of each run of
-one `bash .ci/run` on a clean clone, on 8 cores (from the run folders' file
-times). The ac, noise and model benches include their calibration transient,
-and every bench simulates the nine extracted transconductors.
+one `bash .ci/run` on a clean clone of commit 33695f1, on 8 cores with an
+empty HOME (from the run folders' file times). The ac, noise and model
+benches include their calibration transient, and every bench simulates the
+nine extracted transconductors.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal | 433 | 421 | 411 |
-| function | 530 | 535 | 496 |
-| thd | 610 | 630 | 585 |
-| ac | 299 | 321 | 283 |
-| noise | 403 | 427 | 375 |
-| model (its block runs beside the transistors' calibration) | 406 | 438 | 334 |
-| model_cal (hand runs, two block runs at a time, not CI) | 43 | 51 | 54 |
-| startup | 180 | 191 | 177 |
-| ac, each of 10 mismatch samples at tt | 260 to 339 | | |
+| cal | 216 | 223 | 203 |
+| function | 275 | 278 | 268 |
+| thd | 330 | 331 | 312 |
+| ac | 235 | 252 | 220 |
+| noise | 231 | 243 | 222 |
+| model (its block runs beside the transistors' calibration) | 229 | 249 | 204 |
+| model_cal | 46 | 47 | 36 |
+| startup | 64 | 64 | 63 |
+| ac, each of 10 mismatch samples at tt | 201 to 241 | | |
 
-The offset runs took 7 to 10 s a sample (30 samples), cmfb 3 s, logic 2 s
-and flow 177 s (on two cores). The runs add up to 11,900 s. The whole of
-`bash .ci/run` took 36 minutes of wall time: 33 s of build, tests and the
-drawn transconductor's configuration, 1640 s for the filter's spec check and
-about 490 s for its planted faults, almost all of it the one function run
-that the ladder fault needed. That is over the 30 minutes that CI aims at.
-The ladder fault now reruns model_cal at the three corners, two at a time,
-instead of the function run; that CI run has not been made.
-The calibration transients of the ac, noise and model benches now step up
-to 10 ns, which took the ac runs from about 430 s to about 300 s, and the
-model bench runs its block runs beside the transistors' calibration. The
-same machine ran the previous release's CI in 28 minutes, and run times
-moved by up to 37% for the same bench from one CI run to the next on it.
+The offset runs took 6 to 8 s a sample (30 samples), cmfb 2 s, logic 3 s and
+flow 71 s. The runs add up to 7400 s. The whole of `bash .ci/run` took
+1111 s (18.5 minutes) of wall time: 1034 s for the filter's spec check,
+54 s for its three planted faults, and the rest for the build, the 303
+tests and the drawn transconductor's configuration. That is within the 30
+minutes that CI aims at. The ladder fault reruns model_cal at the three
+corners (7.39 MHz at tt under it).
 
-The CI run above predates two changes to the whole-circuit benches' fixture.
-While the controller only counts the settling time after reset, its clock is
-a triangle without corners, whose crossings cost the solver no extra time
-steps, and after DONE the clock stops. The edges on which the controller
-acts are still 100 ps ramps, so every instant at which the circuit switches
-is kept. The whole-circuit transients are also solved by KLU now, which a
-failure at ss_cold needed (design failures, 'Calibration transient stopped
-at the first trial's edge at ss_cold'); at tt it kept every time point and
-left the run time within the machine's scatter. Single runs of `signoff sim
-signoff/lpf.toml BENCH --corner CORNER --samples 0`, two side by side on the
-shared machine, took these wall seconds before and after (extracted lpf_gm,
-from the run folders' file times; the ss_cold ac run before is the nominal
-run of a 16-sample run with -j 2):
-
-| bench | tt before | tt after | ss_cold before | ss_cold after |
-|---|---|---|---|---|
-| cal | 403 | 330 | 440 | 371 |
-| function | 641 | 425 | 469 | 384 |
-| thd | 534 | 451 | 534 | 450 |
-| ac | 362 | 287 | 364 | 287 |
-| noise | 342 | 257 | 312 | 262 |
-| startup | 161 | 120 | | |
-
-Every figure came out the same, except g10_db, which fell by 0.002 dB at both
-corners, and the startup time, which moved by 2 ps.
+The whole-circuit benches' fixture lists the clock's 100 ps edges wherever
+the controller acts on the clock, and while the controller only counts the
+settling time after reset the clock is a triangle without corners, whose
+crossings cost the solver no extra time steps; after DONE it stops. The
+whole-circuit transients are solved by KLU, which a failure at ss_cold
+needed (design failures, 'Calibration transient stopped at the first
+trial's edge at ss_cold').
 
 ## Tools
 

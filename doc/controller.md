@@ -190,9 +190,9 @@ The search figures come from the controller on the real-number model, the
 reset figure from the controller alone. With the fault, 65 of the 373
 failures at each duty cycle are the target copies' DONE timing (32 in the
 first run, 33 in the second, where target 31's DONE comes before its
-mid-search reset). The signoff run of the logic bench has not been repeated
-since the window changed. The three search runs and the reset test took 4 s
-together.
+mid-search reset). The CI run of `signoff run signoff/lpf.toml` on the
+present controller printed the same two figures, and both rows were met. The
+three search runs and the reset test took 4 s together.
 
 ## Not checked
 

@@ -19,9 +19,9 @@ changed.
 | violations (routing DRC plus antenna) | 0 | 0 |
 
 The figures were printed by `make flow` (doc/runs/flow.txt) on the
-controller whose window's second half is a high phase of the clock. The
-signoff run has not been repeated on it. They come from the routed layout
-with extracted parasitics.
+controller whose window's second half is a high phase of the clock, and the
+CI run of `signoff run signoff/lpf.toml` printed the same. They come from
+the routed layout with extracted parasitics.
 
 | corner | Liberty | R and C | setup slack (ns) | hold slack (ns) |
 |---|---|---|---|---|

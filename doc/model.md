@@ -180,8 +180,8 @@ The fit cannot tell which effect goes to which parameter. At tt and code 14
 the fidelity run reads 597 fF per side of non-MIM capacitance on the
 replica's node in the window with the comparator, 390 fF of it the load
 gates, and half the cell side adds 82 fF (doc/runs/fidelity.txt). The hand
-runs of model_cal on the present replica fit a C_LOSS of 0.757 pF at tt (see
-The model alone), which has not been recorded in doc/runs/.
+corner run of model_cal on the present replica fits a C_LOSS of 0.757 pF at
+tt (`make model-corners`, doc/runs/model_corners.txt).
 
 Of the replica's parameters, the model's crossing of V_REF depends only on
 the two held ramps and the bank's step (LSB times REPLICA_C0). An error in
@@ -224,10 +224,11 @@ and an LSB of 0.024).
 | present | ss_cold | 12 | 10.163 | 9.663 | 0.778 |
 | present | ff_hot | 16 | 10.210 | 10.696 | 0.917 |
 
-With the planted ladder fault (tests/faults/ladder_unit_length.patch, applied
-to a copy of the tree by hand) the same bench at tt gave V_STEP 75.9 mV and
-V_REF 177.2 mV, code 30 and 7.69 MHz, so the fault check aims that fault at
-model_cutoff.
+With the planted ladder fault (tests/faults/ladder_unit_length.patch), the
+fault check of the CI run gave model_cutoff 7.39 MHz at tt (code 29), 7.61
+MHz at ss_cold (code 25) and 7.61 MHz at ff_hot (code 31), so the fault
+moves a figure of the model and the row catches it. A hand run on the
+previous replica had given V_STEP 75.9 mV and V_REF 177.2 mV at tt.
 
 ### Run time
 
