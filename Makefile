@@ -61,7 +61,7 @@ signoff: all
 
 # The controller's bench around the model and its reset test, in Icarus (build/logic)
 .PHONY: logic
-logic:
+logic: netlists
 	python3 benches/logic.py
 
 # Calibrate the whole filter at tt and print its code, settling time and cutoff

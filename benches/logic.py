@@ -9,12 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import held_code  # noqa: E402
 import model_bench  # noqa: E402
 
 CONTROLLER = ROOT / "rtl" / "lpf_cal_ctrl.sv"
 MODEL = ROOT / "model" / "lpf_top.sv"
 TESTBENCHES = ROOT / "benches" / "logic"
 LPF_TOP = ROOT / "spice" / "lpf_top.spice"
+CELLS = ROOT / "build" / "cells"
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # lpf_top's own settings, which the search bench passes to the model and
 # keeps no copy of. Each must be set exactly once on a .param line of the
@@ -40,18 +43,33 @@ def netlist_settings(text, source="lpf_top.spice", names=SETTINGS):
     return settings
 
 
-def model_settings(settings):
+def replica_bank(folder, cells=None, standard_cells=None):
+    """The replica bank's share, step and untrimmed fixed part (F) as lpf_replica sizes them in lpf_top, from ngspice.
+
+    The deck stubs every leaf and every kit driver from their port lists, so
+    it needs the leaf netlists that make builds and the kit's standard cells.
+    """
+    paths = sorted((cells or CELLS).glob("*.spice"))
+    if not paths:
+        raise RuntimeError(f"no leaf netlist in {cells or CELLS}; run make netlists")
+    paths.append(standard_cells or STANDARD_CELLS)
+    try:
+        netlists = "\n".join(path.read_text() for path in paths)
+    except OSError as error:
+        raise RuntimeError(f"cannot read a netlist for the replica's bank: {error}")
+    text, _, _ = model_bench.simulate(model_bench.replica_bank_deck(netlists), folder)
+    found = held_code.values(text)
+    share, step, fixed = model_bench.require(found, ("replica_share_pf", "replica_step_pf", "untrimmed_fixed_pf"), "replica bank")
+    return {"share": share * 1e-12, "step": step * 1e-12, "fixed": fixed * 1e-12}
+
+
+def model_settings(settings, bank):
     """The model's parameters that are lpf_top's settings (F, or F per side).
 
-    The replica's node is a share of c0 / (1 + excess), its step is bank_lsb of
-    that share, and its fixed part is bank_fixed of it less the non-MIM part
-    (par), half the cell side (chop) and half a step, as spice/lpf_replica.spice
-    builds it. C_REPLICA is the MIM at the nominal code untrimmed: the model
-    adds the trim's quarter steps itself.
+    The replica's share and its untrimmed fixed part are lpf_replica's own, as
+    ngspice evaluates them (replica_bank). C_REPLICA is the MIM at the nominal
+    code untrimmed: the model adds the trim's quarter steps itself.
     """
-    share = settings["replica_c0"] / (1 + settings["replica_excess"])
-    step = settings["bank_lsb"] * share
-    fixed = settings["bank_fixed"] * share - settings["replica_par"] - 0.5 * settings["replica_chop"] - 0.5 * step
     code = int(settings["nominal_code"])
     return {
         "SHARE_AX": settings["ax_share"],
@@ -59,8 +77,8 @@ def model_settings(settings):
         "SHARE_BX": settings["bx_share"],
         "SHARE_BY": settings["by_share"],
         "NOMINAL_CODE": code,
-        "REPLICA_C0": share,
-        "C_REPLICA": fixed + code * step,
+        "REPLICA_C0": bank["share"],
+        "C_REPLICA": bank["fixed"] + code * bank["step"],
         "LSB": settings["bank_lsb"],
         "TRIM": settings["replica_trim"],
     }
@@ -114,10 +132,10 @@ def run_bench(name, sources, folder, options=()):
     return output
 
 
-def runs(settings):
+def runs(settings, bank):
     """Each run as (log name, label, sources, iverilog options, figure, prefix of the lines that explain it)."""
     search = [CONTROLLER, MODEL, TESTBENCHES / "tb_cal_search.sv"]
-    model = defines(model_settings(settings))
+    model = defines(model_settings(settings, bank))
     listed = [(f"search_duty{duty}", f"search, {duty}% duty", search,
                ["-s", "tb_cal_search", f"-Ptb_cal_search.DUTY={duty / 100}", *model], "failures", "fail:")
               for duty in DUTIES]
@@ -129,10 +147,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     settings = read_settings()
+    bank = replica_bank(folder)
 
     # The search runs' failures are summed into one figure.
     figures = {}
-    for name, label, sources, options, figure_name, prefix in runs(settings):
+    for name, label, sources, options, figure_name, prefix in runs(settings, bank):
         output = run_bench(name, sources, folder, options)
         figures[figure_name] = figures.get(figure_name, 0) + figure(output, figure_name)
         explained = [line for line in output.splitlines() if line.startswith(prefix)]

@@ -69,7 +69,7 @@ def test_main_writes_its_runs_in_signoff_dir(tmp_path, monkeypatch, capsys):
 
 
 def test_search_runs_name_their_duty_cycle():
-    labels = [run[1] for run in logic.runs(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()))]
+    labels = [run[1] for run in logic.runs(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()), BANK)]
     assert labels == ["search, 50% duty", "search, 45% duty", "search, 55% duty", "reset"]
 
 
@@ -84,9 +84,12 @@ def test_settings_of_a_small_netlist():
     assert settings["bank_lsb"] == pytest.approx(0.025)
 
 
+BANK = {"share": 4e-12, "step": 0.1e-12, "fixed": 2.15e-12}
+
+
 def test_model_settings_of_a_small_netlist():
-    # share 4 pF, step 0.1 pF, fixed 2.8 - 0.5 - 0.1 - 0.05 = 2.15 pF, and 14 steps above it
-    params = logic.model_settings(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()))
+    # the bank's fixed part and 14 steps above it
+    params = logic.model_settings(logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text()), BANK)
     assert params == pytest.approx({
         "SHARE_AX": 1e-12, "SHARE_AY": 2e-12, "SHARE_BX": 3e-12, "SHARE_BY": 4e-12, "NOMINAL_CODE": 14,
         "REPLICA_C0": 4e-12, "C_REPLICA": 3.55e-12, "LSB": 0.025, "TRIM": -2,
@@ -94,11 +97,34 @@ def test_model_settings_of_a_small_netlist():
     assert "-DLPF_NOMINAL_CODE=14" in logic.defines(params)
 
 
-def test_the_excess_shrinks_the_replica_share():
-    text = (CASES / "logic_lpf_top.spice").read_text().replace("replica_excess=0 ", "replica_excess=0.25 ")
-    params = logic.model_settings(logic.netlist_settings(text))
-    assert params["REPLICA_C0"] == pytest.approx(3.2e-12)
-    assert params["C_REPLICA"] == pytest.approx(0.7 * 3.2e-12 - 0.6e-12 - 0.5 * 0.08e-12 + 14 * 0.08e-12)
+def test_replica_bank_is_lpf_replicas_own(tmp_path):
+    # lpf_replica's sizing, worked by hand from lpf_top's settings
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "leaves.spice").write_text((CASES / "leaf_ports.spice").read_text())
+    empty = tmp_path / "none.spice"
+    empty.write_text("")
+    bank = logic.replica_bank(tmp_path, cells, empty)
+    top = logic.read_settings()
+    share = top["replica_c0"] / (1 + top["replica_excess"])
+    step = top["bank_lsb"] * share
+    assert bank["share"] == pytest.approx(share, rel=1e-9)
+    assert bank["step"] == pytest.approx(step, rel=1e-9)
+    assert bank["fixed"] == pytest.approx(top["bank_fixed"] * share - top["replica_par"] - 0.5 * top["replica_chop"] - 0.5 * step,
+                                          rel=1e-9)
+
+
+def test_replica_bank_without_leaf_netlists_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no leaf netlist"):
+        logic.replica_bank(tmp_path, tmp_path / "none")
+
+
+def test_replica_bank_without_standard_cells_fails(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "leaves.spice").write_text((CASES / "leaf_ports.spice").read_text())
+    with pytest.raises(RuntimeError, match="cannot read"):
+        logic.replica_bank(tmp_path, cells, tmp_path / "none.spice")
 
 
 def test_the_project_netlist_gives_every_setting():

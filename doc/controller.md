@@ -72,17 +72,20 @@ part of the model that runs on a fixed step.
 
 The model's parameters that are lpf_top's own settings are not kept in the
 bench. benches/logic.py reads them from the .param lines of
-spice/lpf_top.spice and passes them to iverilog as macros. A setting that is
-missing, set twice or not a plain number stops it with an error, and a macro
-left undefined stops the compilation.
+spice/lpf_top.spice and passes them to iverilog as macros. The replica's
+share and fixed part come from the model bench's replica bank deck (lpf_top
+on its leaves and kit cells reduced to their ports), which ngspice evaluates
+once before the benches compile, so the bench keeps no copy of lpf_replica's
+sizing either. A setting that is missing, set twice or not a plain number
+stops it with an error, and a macro left undefined stops the compilation.
 
 | model parameter | from lpf_top.spice |
 |---|---|
 | SHARE_AX, SHARE_AY, SHARE_BX, SHARE_BY | ax_share, ay_share, bx_share, by_share |
 | NOMINAL_CODE | nominal_code |
-| REPLICA_C0 | the replica's share, replica_c0 / (1 + replica_excess) |
+| REPLICA_C0 | the replica's share as lpf_replica evaluates it |
 | LSB | bank_lsb |
-| C_REPLICA | the replica's MIM at the nominal code, untrimmed: bank_fixed of the share less replica_par, half replica_chop and half an LSB, plus nominal_code LSBs, as spice/lpf_replica.spice builds it |
+| C_REPLICA | the replica's MIM at the nominal code, untrimmed: lpf_replica's fixed part with replica_trim at 0, plus nominal_code LSBs, both as ngspice evaluates them in lpf_top |
 | TRIM | replica_trim |
 
 GM, V_STEP, RAMP_GAIN and C_LOSS are figures of the model, not settings of
