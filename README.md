@@ -282,25 +282,32 @@ bash .ci/run          # installs what the checks use, then runs `make check`: te
 `make check` builds the netlists, the controller and the layout of lpf_gm,
 runs the tests in tests/ and then `signoff run` on signoff/gm.toml and
 signoff/lpf.toml. The recorded runs are make targets with their results in
-doc/runs/, failures too:
+doc/runs/, failures too. Each writes its record aside and moves it into
+doc/runs only when its run ends (review/record.sh):
 
 | target | run |
 |---|---|
 | `make review` | block benches at tt (lpf_gm, node capacitance, comparator trip, replica ramp, bank) |
 | `make review-corners` | lpf_gm, comparator and replica at the three locked corners |
-| `make crossings` | block benches, ac and thd at the crossings of the specified ranges |
-| `make cal-mismatch` | the ac bench over 30 mismatch samples at tt, each sample's code and cutoff |
+| `make crossings` | block benches, ac and thd at the twelve crossings of the specified ranges |
+| `make trim` | the replica's decision point against the filter's ideal code at the three locked corners and the twelve crossings |
+| `make untrimmed` | the filter's cutoff at the nominal code 14 at the three locked corners and the twelve crossings |
+| `make cal-mismatch` | the ac bench over 30 mismatch samples at each locked corner, each sample's code and cutoff |
+| `make review-ss-cold-seed-31` | the ac bench over 16 samples at ss_cold of another seed (31) |
+| `make power` | the cal bench at the three locked corners: DONE, supply power after the calibration and the output at each strobe |
+| `make duty-cycle` | the ac bench at tt with the calibration clock 45%, 50% and 55% high |
+| `make crossover` | the replica's input swap against the gap at ss_cold and the cold crossings |
 | `make mismatch-sources` | the replica's ramp, the ladder's ratio and the filter's cutoff at a held code, 30 samples each |
 | `make review-comparator-mismatch` | the comparator's offset over 30 mismatch samples |
 | `make review-comparator-reference` | one calibration trial at tt: the reference that the comparator stores against V_REF on the taps, with the held ramp moved across it and CHOP and INTEG moved |
 | `make fidelity` | each systematic difference between the replica and a filter node at the three locked corners, with the trim search's tracking beside their sum (doc/replica_fidelity.md) |
 | `make cal-wave-corners` | the calibration from reset at the three locked corners, each trial's overdrive against V_REF as the comparator stored it, its decision and the wrong decisions |
-| `make recal-temperature` | the tt code held from -40 C to 85 C |
-| `make logic` | the controller's self-checking bench around the model and its reset test, in Icarus, with its run files in build/logic (not recorded) |
+| `make recal-temperature` | the tt code (14) held from -40 C to 85 C |
+| `make logic` | the controller's self-checking bench around the model at three clock duty cycles and its reset test, in Icarus, with its run files in build/logic (not recorded) |
 | `make flow` | the controller through OpenROAD-flow-scripts to a routed layout, its slack at the slow and fast corners and its routing and antenna violations |
 | `make datasheet-runs` | the datasheet's curves: the calibrated response at the three locked corners, the cutoff at every code, the output noise density and the calibration waveform at tt |
 | `make datasheet-plots` | doc/datasheet_*.png, drawn by doc/plot_datasheet.py from doc/runs/ alone |
-| `make model-corners` | the model_cal bench at the three locked corners and the nine crossings |
+| `make model-corners` | the model_cal bench at the three locked corners and the twelve crossings |
 | `make model-mismatch` | the model's calibrated and untrimmed cutoff over 1000 mismatch draws at each locked corner, from parameters that make rebuilds with model_cal when the circuit, the model or its bench has changed |
 | `make model-spectrum` | the model's response at tt from 10 kHz to 250 MHz, from the same tt parameters |
 | `make model-speed` | the model's calibration and the transistors' timed side by side at tt |
