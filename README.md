@@ -84,8 +84,9 @@ conditions, power-up sequence and curves.
 | controller setup and hold slack, slow and fast corners (ns) | flow | 13.75, 0.12 | | | at least 0 |
 | controller routing and antenna violations | flow | 0 | | | 0 |
 
-The CI run of commit 33695f1 on a clean clone printed these figures, and the
-records named in the second column gave the same where they overlap. The
+The CI runs of commits 33695f1 and 13f209a on clean clones printed these
+figures, and the records named in the second column gave the same where they
+overlap. The
 power figures at ss_cold and ff_hot come from `make power`
 (doc/runs/power.txt), because the row holds the power at tt alone.
 
@@ -222,30 +223,31 @@ doc/controller.md, doc/flow.md).
 ### CPU time
 
 One ngspice thread per run, runs side by side. Wall seconds of each run of
-one `bash .ci/run` on a clean clone of commit 33695f1, on 8 cores with an
+one `bash .ci/run` on a clean clone of commit 13f209a, on 8 cores with an
 empty HOME (from the run folders' file times). The ac, noise and model
 benches include their calibration transient, and every bench simulates the
 nine extracted transconductors.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal | 216 | 223 | 203 |
-| function | 275 | 278 | 268 |
-| thd | 330 | 331 | 312 |
-| ac | 235 | 252 | 220 |
-| noise | 231 | 243 | 222 |
-| model (its block runs beside the transistors' calibration) | 229 | 249 | 204 |
-| model_cal | 46 | 47 | 36 |
-| startup | 64 | 64 | 63 |
-| ac, each of 10 mismatch samples at tt | 201 to 241 | | |
+| cal | 196 | 203 | 189 |
+| function | 283 | 297 | 273 |
+| thd | 306 | 314 | 296 |
+| ac | 256 | 278 | 244 |
+| noise | 184 | 227 | 179 |
+| model (its block runs beside the transistors' calibration) | 198 | 226 | 225 |
+| model_cal | 33 | 43 | 40 |
+| startup | 86 | 75 | 77 |
+| ac, each of 10 mismatch samples at tt | 206 to 266 | | |
 
-The offset runs took 6 to 8 s a sample (30 samples), cmfb 2 s, logic 3 s and
-flow 71 s. The runs add up to 7400 s. The whole of `bash .ci/run` took
-1111 s (18.5 minutes) of wall time: 1034 s for the filter's spec check,
-54 s for its three planted faults, and the rest for the build, the 303
+The offset runs took 4 to 7 s a sample (30 samples), cmfb 3 s, logic 4 s and
+flow 82 s. The runs add up to 7350 s. The whole of `bash .ci/run` took
+1099 s (18.3 minutes) of wall time: 1014 s for the filter's spec check,
+59 s for its three planted faults, and the rest for the build, the 305
 tests and the drawn transconductor's configuration. That is within the 30
-minutes that CI aims at. The ladder fault reruns model_cal at the three
-corners (7.39 MHz at tt under it).
+minutes that CI aims at. The run of commit 33695f1 took 1111 s with the
+same figures. The ladder fault reruns model_cal at the three corners
+(7.39 MHz at tt under it).
 
 The whole-circuit benches' fixture lists the clock's 100 ps edges wherever
 the controller acts on the clock, and while the controller only counts the

@@ -89,8 +89,9 @@ receiver should recalibrate after a temperature change of more than 15 C.
 
 ## Results at the sign-off corners
 
-From `signoff run signoff/lpf.toml` (the CI run of commit 33695f1 on a clean
-clone), on the bench named, except the rows that name a make target.
+From `signoff run signoff/lpf.toml` (the CI runs of commits 33695f1 and
+13f209a on clean clones, which gave the same figures), on the bench named,
+except the rows that name a make target.
 
 | figure | bench | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
