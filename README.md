@@ -86,8 +86,7 @@ conditions, power-up sequence and curves.
 
 The CI runs of commits 33695f1 and 13f209a on clean clones printed these
 figures, and the records named in the second column gave the same where they
-overlap. The
-power figures at ss_cold and ff_hot come from `make power`
+overlap. The power figures at ss_cold and ff_hot come from `make power`
 (doc/runs/power.txt), because the row holds the power at tt alone.
 
 At the twelve crossings of the specified ranges (`make crossings`, outside
