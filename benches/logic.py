@@ -21,10 +21,9 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "
 
 # lpf_top's own settings, which the search bench passes to the model and
 # keeps no copy of. Each must be set exactly once on a .param line of the
-# netlist, outside any subcircuit, as a plain number.
-SETTINGS = ("ax_share", "ay_share", "bx_share", "by_share", "nominal_code",
-            "replica_c0", "replica_excess", "replica_par", "replica_chop", "replica_trim",
-            "bank_fixed", "bank_lsb")
+# netlist, outside any subcircuit, as a plain number. The replica's share and
+# fixed part come from replica_bank.
+SETTINGS = ("ax_share", "ay_share", "bx_share", "by_share", "nominal_code", "replica_trim", "bank_lsb")
 
 DUTIES = (50, 45, 55)   # percent of the clock period with CLK high, one search run each
 
@@ -38,8 +37,6 @@ def netlist_settings(text, source="lpf_top.spice", names=SETTINGS):
     settings = model_bench.settings_of(text, source, names)
     if not 0 <= settings["nominal_code"] <= 31:
         raise RuntimeError(f"{source} sets nominal_code={settings['nominal_code']:g}, which is not a code from 0 to 31")
-    if settings["replica_excess"] <= -1:
-        raise RuntimeError(f"{source} sets replica_excess={settings['replica_excess']:g}, which leaves no share")
     return settings
 
 

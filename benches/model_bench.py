@@ -7,6 +7,7 @@ transistors out (bench model_cal). Either way it writes the model's parameters
 to params.json and each block run's wall and CPU seconds to block_times.txt.
 """
 
+import cmath
 import json
 import math
 import os
@@ -289,17 +290,57 @@ def parameters(figures, settings):
     }
 
 
+# BIQUAD EQUATIONS
+# The filter's cutoff from the model's equations, as review/fidelity.py also
+# takes it.
+
+def section_gain(s, gm, a0, tau, cx, cy):
+    """v_y / v_in of one section: input, feedback and damping cells on x, forward cell on y, each Gm e^(-s tau) with Gm/A0 at its output."""
+    g = gm * cmath.exp(-s * tau)
+    g_out = gm / a0 if a0 else 0.0
+    return g * g / ((cx * s / 2 + g + 3 * g_out) * (cy * s / 2 + g_out) + g * g)
+
+
+def filter_gain(frequency, gm, a0, tau, caps):
+    s = 2j * math.pi * frequency
+    ax, ay, bx, by = caps
+    return abs(section_gain(s, gm, a0, tau, ax, ay) * section_gain(s, gm, a0, tau, bx, by))
+
+
+def cutoff(gm, a0, tau, caps):
+    """The -3 dB frequency against DC of the two sections (caps per side: ax, ay, bx, by)."""
+    if gm <= 0 or min(caps) <= 0 or (a0 and a0 <= 1):
+        raise RuntimeError(f"no cutoff for Gm {gm}, A0 {a0}, caps {caps}")
+    target = filter_gain(0, gm, a0, tau, caps) / math.sqrt(2)
+    grid = np.geomspace(1e5, 1e10, 500)
+    below = next((f for f in grid if filter_gain(f, gm, a0, tau, caps) < target), None)
+    if below is None or below == grid[0]:
+        raise RuntimeError("the sections have no -3 dB point between 100 kHz and 10 GHz")
+    low, high = grid[list(grid).index(below) - 1], below
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if filter_gain(middle, gm, a0, tau, caps) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def cutoff_terms(gm, a0, tau, caps):
+    """The ideal cells' cutoff and the fractions by which finite A0, the excess delay and both together move it."""
+    ideal = cutoff(gm, 0, 0, caps)
+    with_a0 = cutoff(gm, a0, 0, caps)
+    with_tau = cutoff(gm, 0, tau, caps)
+    both = cutoff(gm, a0, tau, caps)
+    a0_term = with_a0 / ideal - 1
+    tau_term = with_tau / ideal - 1
+    return ideal, a0_term, tau_term, both / ideal / ((1 + a0_term) * (1 + tau_term)) - 1
+
+
 # EXCESS CUTOFF
 
 def excess_cutoff(params):
-    """The fraction by which T_EXCESS raises the model's cutoff, in review/fidelity.py's closed form."""
-    if str(ROOT / "review") not in sys.path:
-        sys.path.insert(0, str(ROOT / "review"))
-    try:
-        import fidelity
-        cutoff_terms = fidelity.cutoff_terms
-    except (ImportError, AttributeError, SyntaxError) as error:
-        raise RuntimeError(f"cannot take cutoff_terms from review/fidelity.py: {error}")
+    """The fraction by which T_EXCESS raises the model's cutoff."""
     try:
         gm, a0, delay = params["GM"], params["A0"], params["T_EXCESS"] * 1e-9
         caps = [params[name] for name in ("C_AX", "C_AY", "C_BX", "C_BY")]

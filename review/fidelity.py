@@ -4,7 +4,6 @@
 Run by signoff as a command bench (review/review.toml, bench fidelity).
 """
 
-import cmath
 import math
 import os
 import re
@@ -162,38 +161,7 @@ def empty_cells(text):
 
 
 # BIQUAD EQUATIONS
-
-def section_gain(s, gm, a0, tau, cx, cy):
-    """v_y / v_in of one section: input, feedback and damping cells on x, forward cell on y, each Gm e^(-s tau) with Gm/A0 at its output."""
-    g = gm * cmath.exp(-s * tau)
-    g_out = gm / a0 if a0 else 0.0
-    return g * g / ((cx * s / 2 + g + 3 * g_out) * (cy * s / 2 + g_out) + g * g)
-
-
-def filter_gain(frequency, gm, a0, tau, caps):
-    s = 2j * math.pi * frequency
-    ax, ay, bx, by = caps
-    return abs(section_gain(s, gm, a0, tau, ax, ay) * section_gain(s, gm, a0, tau, bx, by))
-
-
-def cutoff(gm, a0, tau, caps):
-    """The -3 dB frequency against DC of the two sections (caps per side: ax, ay, bx, by)."""
-    if gm <= 0 or min(caps) <= 0 or (a0 and a0 <= 1):
-        raise RuntimeError(f"no cutoff for Gm {gm}, A0 {a0}, caps {caps}")
-    target = filter_gain(0, gm, a0, tau, caps) / math.sqrt(2)
-    grid = np.geomspace(1e5, 1e10, 500)
-    below = next((f for f in grid if filter_gain(f, gm, a0, tau, caps) < target), None)
-    if below is None or below == grid[0]:
-        raise RuntimeError("the sections have no -3 dB point between 100 kHz and 10 GHz")
-    low, high = grid[list(grid).index(below) - 1], below
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if filter_gain(middle, gm, a0, tau, caps) > target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
+# section_gain, filter_gain, cutoff and cutoff_terms are the model bench's.
 
 def cutoff_weights(gm, a0, tau, caps, step=0.005):
     """-d ln fc / d ln C of each node, by central differences."""
@@ -203,27 +171,16 @@ def cutoff_weights(gm, a0, tau, caps, step=0.005):
         down = list(caps)
         up[index] *= 1 + step
         down[index] *= 1 - step
-        weights.append(-math.log(cutoff(gm, a0, tau, up) / cutoff(gm, a0, tau, down))
+        weights.append(-math.log(model_bench.cutoff(gm, a0, tau, up) / model_bench.cutoff(gm, a0, tau, down))
                        / math.log((1 + step) / (1 - step)))
     return weights
-
-
-def cutoff_terms(gm, a0, tau, caps):
-    """The ideal cells' cutoff and the fractions by which finite A0, the excess delay and both together move it."""
-    ideal = cutoff(gm, 0, 0, caps)
-    with_a0 = cutoff(gm, a0, 0, caps)
-    with_tau = cutoff(gm, 0, tau, caps)
-    both = cutoff(gm, a0, tau, caps)
-    a0_term = with_a0 / ideal - 1
-    tau_term = with_tau / ideal - 1
-    return ideal, a0_term, tau_term, both / ideal / ((1 + a0_term) * (1 + tau_term)) - 1
 
 
 def design_code(gm, shares, fixed, lsb, target=trim.TARGET_HZ):
     """The code, continuous, at which the design's node shares give the target cutoff with ideal cells."""
     def at(code):
         scale = fixed + code * lsb
-        return cutoff(gm, 0, 0, [share * scale for share in shares])
+        return model_bench.cutoff(gm, 0, 0, [share * scale for share in shares])
     low, high = -20.0, 80.0
     if not (at(low) > target > at(high)):
         raise RuntimeError(f"the design's nodes do not reach {target / 1e6:g} MHz between codes {low} and {high}")
@@ -633,11 +590,11 @@ def main():
     node_f = nodes_at[code_f]
     caps_f = [node_f["ax"] * 1e-12 + damping_pf * 1e-12, node_f["ay"] * 1e-12,
               node_f["bx"] * 1e-12 + damping_pf * 1e-12, node_f["by"] * 1e-12]
-    fc_ideal, a0_term, tau_term, both_term = cutoff_terms(gm, a0, tau, caps_f)
+    fc_ideal, a0_term, tau_term, both_term = model_bench.cutoff_terms(gm, a0, tau, caps_f)
     fc_equations = fc_ideal * (1 + a0_term) * (1 + tau_term) * (1 + both_term)
     fc_run = cutoffs[code_f]
     filter_rest = fc_run / fc_equations - 1
-    per_ns = cutoff(gm, 0, 1e-9, caps_f) / fc_ideal - 1
+    per_ns = model_bench.cutoff(gm, 0, 1e-9, caps_f) / fc_ideal - 1
 
     # DESIGN
     # The replica's decision and the filter's 10 MHz code with the design's

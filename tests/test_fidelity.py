@@ -14,6 +14,8 @@ spec = importlib.util.spec_from_file_location("fidelity", ROOT / "review" / "fid
 fidelity = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(fidelity)
 
+import model_bench  # noqa: E402
+
 CELLS = (CASES / "fidelity_cells.spice").read_text()
 GM = 125.7e-6
 SHARES = [2.165e-12, 7.391e-12, 5.226e-12, 3.062e-12]
@@ -182,21 +184,21 @@ def test_missing_deck_param_fails(tmp_path):
 
 def test_butterworth_cutoff_is_gm_over_pi_c():
     # both sections have sqrt(Cx Cy) = 4 pF and Butterworth Q, so fc = Gm / (pi 4 pF)
-    assert fidelity.cutoff(GM, 0, 0, SHARES) == pytest.approx(GM / (math.pi * 4e-12), rel=1e-3)
-    assert fidelity.cutoff(2 * GM, 0, 0, SHARES) == pytest.approx(2 * GM / (math.pi * 4e-12), rel=1e-3)
+    assert model_bench.cutoff(GM, 0, 0, SHARES) == pytest.approx(GM / (math.pi * 4e-12), rel=1e-3)
+    assert model_bench.cutoff(2 * GM, 0, 0, SHARES) == pytest.approx(2 * GM / (math.pi * 4e-12), rel=1e-3)
 
 
 def test_finite_a0_lowers_the_cutoff_by_about_3_over_a0():
-    _, a0_term, tau_term, both = fidelity.cutoff_terms(GM, 140, 0, SHARES)
+    _, a0_term, tau_term, both = model_bench.cutoff_terms(GM, 140, 0, SHARES)
     assert a0_term * 140 == pytest.approx(-3.06, rel=0.03)
     assert tau_term == 0 and both == pytest.approx(0, abs=1e-9)
 
 
 def test_excess_delay_raises_the_cutoff_by_about_11_percent_per_ns():
-    _, a0_term, tau_term, _ = fidelity.cutoff_terms(GM, 0, 0.35e-9, SHARES)
+    _, a0_term, tau_term, _ = model_bench.cutoff_terms(GM, 0, 0.35e-9, SHARES)
     assert a0_term == 0
     assert tau_term / 0.35 == pytest.approx(0.113, rel=0.03)
-    assert fidelity.cutoff_terms(GM, 0, -0.35e-9, SHARES)[2] < 0
+    assert model_bench.cutoff_terms(GM, 0, -0.35e-9, SHARES)[2] < 0
 
 
 def test_cutoff_weights_sum_to_one_and_sit_on_the_y_nodes():
@@ -209,7 +211,7 @@ def test_cutoff_weights_sum_to_one_and_sit_on_the_y_nodes():
 
 def test_cutoff_without_capacitance_fails():
     with pytest.raises(RuntimeError, match="no cutoff"):
-        fidelity.cutoff(GM, 0, 0, [0, *SHARES[1:]])
+        model_bench.cutoff(GM, 0, 0, [0, *SHARES[1:]])
 
 
 def test_design_code_lands_where_the_cutoff_is_the_target():

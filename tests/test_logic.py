@@ -79,7 +79,6 @@ def test_settings_of_a_small_netlist():
     settings = logic.netlist_settings((CASES / "logic_lpf_top.spice").read_text())
     assert settings["ax_share"] == pytest.approx(1e-12)
     assert settings["by_share"] == pytest.approx(4e-12)
-    assert settings["replica_chop"] == pytest.approx(0.2e-12)
     assert settings["replica_trim"] == -2
     assert settings["bank_lsb"] == pytest.approx(0.025)
 
@@ -105,7 +104,7 @@ def test_replica_bank_is_lpf_replicas_own(tmp_path):
     empty = tmp_path / "none.spice"
     empty.write_text("")
     bank = logic.replica_bank(tmp_path, cells, empty)
-    top = logic.read_settings()
+    top = logic.model_bench.lpf_top_settings(names=logic.model_bench.REPLICA_SETTINGS + logic.model_bench.BANK_SETTINGS)
     share = top["replica_c0"] / (1 + top["replica_excess"])
     step = top["bank_lsb"] * share
     assert bank["share"] == pytest.approx(share, rel=1e-9)
@@ -134,11 +133,11 @@ def test_the_project_netlist_gives_every_setting():
 
 @pytest.mark.parametrize("old, new, message", [
     ("bank_lsb=0.025", "", "no bank_lsb"),
-    ("+ replica_chop=0.2p", "+ chop=0.2p", "no replica_chop"),
+    ("replica_trim=-2", "trim=-2", "no replica_trim"),
     ("ax_share=1p", "ax_share=1p ax_share=2p", "ax_share 2 times"),
     ("bx_share=3p", "bx_share=3..p", "not a number"),
     ("bx_share=3p", "bx_share={3p}", "not a number"),
-    ("replica_c0=4p", "replica_c0=four", "not a number"),
+    ("bank_lsb=0.025", "bank_lsb=small", "not a number"),
     ("nominal_code=14", "nominal_code=14.5", "not a code"),
     ("nominal_code=14", "nominal_code=32", "not a code"),
 ])

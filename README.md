@@ -50,7 +50,9 @@ nine transconductors simulated from their extracted layout (capacitance only)
 and every other block from its schematic. Every figure below was printed by
 `signoff run signoff/lpf.toml`, the run that CI makes, on the bench named in
 the second column, except the rows that name a make target, recorded runs
-outside CI. Every filter figure is from the extracted core. The rows that
+outside CI. The third column says what was simulated: "extracted" is the
+filter with its nine transconductors from their extracted layout and every
+other block from its schematic. The rows that
 name the model come from the real-number model, calibrated with figures of
 block runs on the extracted core at the same corner; the controller's rows
 come from its bench around the model (logic) and from its routed layout
@@ -58,31 +60,31 @@ come from its bench around the model (logic) and from its routed layout
 datasheet (doc/datasheet.md) gives the same results with the pins, operating
 conditions, power-up sequence and curves.
 
-| figure | bench | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|---|
-| calibrated code | ac | 14 | 12 | 16 | |
-| calibrated -3 dB cutoff (MHz) | ac | 10.01 | 10.09 | 10.10 | 9.5 to 10.5 |
-| cutoff error (%) | ac | +0.06 | +0.92 | +0.96 | +-3 (stretch) |
-| calibrated cutoff over 10 mismatch samples (MHz) | ac | 9.94 to 10.05 | | | 9.5 to 10.5 at tt |
-| calibrated cutoff over 30 mismatch samples: mean, sigma, worst | `make cal-mismatch` | 10.00 MHz, 0.61%, -1.56% | 10.08 MHz, 0.74%, +1.95% | 10.07 MHz, 0.80%, +1.79% | |
-| reset release to DONE (us) | cal | 3.66 | 3.66 | 3.66 | 4.0 |
-| supply power after calibration (mW) | cal; `make power` | 1.43 | 1.17 | 1.70 | 4.0 at tt |
-| DC gain (dB) | ac | -0.13 | -0.10 | -0.16 | 0 +-1 |
-| attenuation at 40 MHz (dB) | ac | 48.5 | 48.1 | 48.2 | 40 |
-| THD, 1 MHz, 200 mVpp (dBc) | thd | -55.4 | -54.2 | -55.8 | -40 |
-| output noise, 1 to 20 MHz (uVrms) | noise | 240 | 216 | 260 | 300 (stretch) |
-| 10 MHz against 1 MHz from power-up (dB) | function | -3.08 | -2.93 | -2.89 | -4.0 to -2.2 |
-| CMFB phase margin, worst load (deg) | cmfb | 77.2 | 76.4 | 77.1 | 45 |
-| start-up to settled bias (us) | startup | 0.91 | 1.07 | 0.80 | 2.0 |
-| output offset sigma, 30 samples (mV) | offset | 3.10 | | | 10 at tt |
-| untrimmed cutoff at code 14 (MHz) | `make untrimmed` | 10.01 | 9.60 | 10.58 | |
-| model: calibrated code | model | 14 | 12 | 16 | |
-| model's calibrated cutoff against the transistors' (%) | model | +0.78 | +0.70 | +1.13 | +-3 |
-| untrimmed cutoff at code 14, model (MHz) | model | 10.08 | 9.66 | 10.70 | |
-| model's calibrated cutoff alone (MHz) | model_cal | 10.08 | 10.16 | 10.21 | 9.5 to 10.5 |
-| controller bench failures, unknown outputs after reset | logic | 0, 0 | | | 0, 0 |
-| controller setup and hold slack, slow and fast corners (ns) | flow | 13.75, 0.12 | | | at least 0 |
-| controller routing and antenna violations | flow | 0 | | | 0 |
+| figure | bench | source | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| calibrated code | ac | extracted | 14 | 12 | 16 | |
+| calibrated -3 dB cutoff (MHz) | ac | extracted | 10.01 | 10.09 | 10.10 | 9.5 to 10.5 |
+| cutoff error (%) | ac | extracted | +0.06 | +0.92 | +0.96 | +-3 (stretch) |
+| calibrated cutoff over 10 mismatch samples (MHz) | ac | extracted | 9.94 to 10.05 | |  | 9.5 to 10.5 at tt |
+| calibrated cutoff over 30 mismatch samples: mean, sigma, worst | `make cal-mismatch` | extracted | 10.00 MHz, 0.61%, -1.56% | 10.08 MHz, 0.74%, +1.95% | 10.07 MHz, 0.80%, +1.79% | |
+| reset release to DONE (us) | cal | extracted | 3.66 | 3.66 | 3.66 | 4.0 |
+| supply power after calibration (mW) | cal; `make power` | extracted | 1.43 | 1.17 | 1.70 | 4.0 at tt |
+| DC gain (dB) | ac | extracted | -0.13 | -0.10 | -0.16 | 0 +-1 |
+| attenuation at 40 MHz (dB) | ac | extracted | 48.5 | 48.1 | 48.2 | 40 |
+| THD, 1 MHz, 200 mVpp (dBc) | thd | extracted | -55.4 | -54.2 | -55.8 | -40 |
+| output noise, 1 to 20 MHz (uVrms) | noise | extracted | 240 | 216 | 260 | 300 (stretch) |
+| 10 MHz against 1 MHz from power-up (dB) | function | extracted | -3.08 | -2.93 | -2.89 | -4.0 to -2.2 |
+| CMFB phase margin, worst load (deg) | cmfb | extracted | 77.2 | 76.4 | 77.1 | 45 |
+| start-up to settled bias (us) | startup | extracted | 0.91 | 1.07 | 0.80 | 2.0 |
+| output offset sigma, 30 samples (mV) | offset | extracted | 3.10 | |  | 10 at tt |
+| untrimmed cutoff at code 14 (MHz) | `make untrimmed` | extracted | 10.01 | 9.60 | 10.58 | |
+| model: calibrated code | model | model | 14 | 12 | 16 | |
+| model's calibrated cutoff against the transistors' (%) | model | model and extracted | +0.78 | +0.70 | +1.13 | +-3 |
+| untrimmed cutoff at code 14, model (MHz) | model | model | 10.08 | 9.66 | 10.70 | |
+| model's calibrated cutoff alone (MHz) | model_cal | model | 10.08 | 10.16 | 10.21 | 9.5 to 10.5 |
+| controller bench failures, unknown outputs after reset | logic | RTL on the model, RTL alone | 0, 0 | |  | 0, 0 |
+| controller setup and hold slack, slow and fast corners (ns) | flow | routed layout | 13.75, 0.12 | |  | at least 0 |
+| controller routing and antenna violations | flow | routed layout | 0 | |  | 0 |
 
 The CI runs of commits 33695f1 and 13f209a on clean clones printed these
 figures, and the records named in the second column gave the same where they

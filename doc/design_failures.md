@@ -502,7 +502,13 @@ their edges, and the bank reset is two periods instead of three. The ac
 bench at tt calibrated to code 14 and 10.006 MHz with the clock 45%, 50%
 and 55% high (`make duty-cycle`, doc/runs/duty_cycle.txt), and the
 controller's bench checks both halves and the gap in every trial at all
-three duty cycles.
+three duty cycles. In hand runs of the 45% and 55% calibration decks with
+the window lines saved, the window node inside lpf_intsw was high for 27.51
+and 22.51 ns, and for 22.51 and 27.51 ns, 50.02 ns in both. The first
+trial's held ramp (code 16) still came out 0.58 mV higher at 55% than at
+45%, about 0.17 LSB, because the halves' different lengths weigh the
+straight and crossed halves' small differences (the ladder's sag while
+crossed, the droop) differently; both runs kept code 14.
 
 ## Records emptied by stopped runs
 The record targets piped their runs through tee into doc/runs, so a run that

@@ -130,9 +130,9 @@ lpf_top's replica_excess shrinks the replica's share by the filter's excess
 cutoff at tt, which the cells' excess phase gives the filter and not the
 replica. The bench computes that excess cutoff at every corner from the
 model's own parameters: the fraction by which T_EXCESS raises the cutoff of
-the two sections with GM, A0 and C_AX to C_BY, in the closed form of
-review/fidelity.py (cutoff_terms, imported). It prints it as
-excess_cutoff_pct.
+the two sections with GM, A0 and C_AX to C_BY, from the biquad equations
+in the bench itself (cutoff_terms, which review/fidelity.py also uses). It
+prints it as excess_cutoff_pct.
 
 At tt it also prints what replica_excess leaves of it as a cutoff error,
 excess_diff_pct = ((1 + excess) / (1 + replica_excess) - 1) x 100, and the
