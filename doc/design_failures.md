@@ -530,3 +530,24 @@ about 100 mV at the hot crossings, as much as the saturation margin that the
 loads and tails keep there, and a gain of 2 holds it to a third of that. The
 weakest working loop has a DC gain of 3.7 (node x of section A at ss, 85 C,
 1.08 V, passives low), and the three locked corners have 16 or more.
+
+## Excess allowance read as a trim of zero
+lpf_top sized the replica's share by replica_excess (0.0395), the filter's
+excess cutoff at tt, while replica_trim read 0, so a correction of 1.61 LSB
+(-6.45 quarter-LSB steps) stood nowhere as a trim and no run tied it to the
+cells. A redrawn lpf_gm would have left it stale unseen. It is now booked as
+a correction fitted at tt (trim.py prints it as excess_trim_steps), and the
+model bench at tt stops when the gm run's excess cutoff leaves it by more
+than a quarter LSB.
+
+## Held-code review bench on the previous tt code
+review/held_ac.sp held code 15, the tt calibration's code of the previous
+design, as a typed copy, so the first `make recal-temperature` of this
+release gave 9.77 MHz at 27 C instead of the calibrated 10.01 MHz. The
+deck now holds code 14, and the record was run again.
+
+## Figures cut from the records' summary lines
+signoff sim prints only the first figures of each run on its summary line,
+so the first power record showed the power at each corner only as a range,
+and the model speed record lost its timings. Both targets now add each
+run's figures from its own log to the record.
