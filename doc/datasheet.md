@@ -25,7 +25,7 @@ lpf_top (spice/lpf_top.spice, and model/lpf_top.sv with the same ports):
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | in | differential input, common mode 0.66 VDD |
-| OUTP, OUTN | out | differential output, common mode VCM, for 0.5 pF per side |
+| OUTP, OUTN | out | differential output, common mode VCM, for a load of 0.5 pF per side, part of the filter's capacitance |
 | VCM | out | 0.66 VDD, the filter's common-mode reference |
 | IREF | in | 10 uA bench reference current |
 | CODE[4:0] | in | bank code, from the controller |
@@ -48,7 +48,7 @@ is held. Its ports and sequence are in the controller note.
 | reference current | 10 uA into IREF, 1 MOhm across it in the benches |
 | calibration clock | 20 MHz, 100 ps edges, high for 45% to 55% of the period |
 | source | 500 Ohm per input side |
-| load | 0.5 pF per output side |
+| load | 0.5 pF per output side, part of the output integrating capacitance of the second biquad (section B), which the calibration does not measure. The calibrated cutoff holds for this load, and a larger load lowers it. |
 | sign-off corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs) |
 
 ## Power-up and recalibration
